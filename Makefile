@@ -1,0 +1,28 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.PHONY: all netlists top test clean
+
+all: top
+
+netlists: build/spice/test_control.spice
+
+build/synth/test_control.json: rtl/test_control.sv rtl/synth.tcl
+	mkdir -p build/synth
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -c rtl/synth.tcl
+
+build/spice/test_control.spice: build/synth/test_control.json tools/yosys_to_spice.py
+	mkdir -p build/spice
+	$(PYTHON) tools/yosys_to_spice.py build/synth/test_control.json $(CELL_SPICE) > $@.tmp
+	mv $@.tmp $@
+
+top: netlists
+	$(SIGNOFF) sim signoff/indrailsense.toml top --corner tt
+
+test: netlists
+	bash tools/check.sh
+
+clean:
+	rm -rf build

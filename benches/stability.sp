@@ -1,0 +1,209 @@
+loop gain of every feedback loop at every 0.1 V of common mode
+
+* supply, reference and bench common mode
+vsupply vdd 0 {vdd}
+vreference vref_source 0 {vref}
+rreference vref_source vref 10
+vcommon vcm_source 0 {vref}
+rcommon vcm_source vcm 1k
+
+* shunt through its source impedance, inn mirrors inp about the common mode
+vshunt common 0 dc 0.9
+vdiff inp_source common dc 0
+einn inn_source common inp_source common -1
+rinp inp_source inp 50
+rinn inn_source inn 50
+
+* normal mode, set by kit inverters
+vpd_in pd_in 0 {vdd}
+vnormal_in normal_in 0 0
+vshort_in short_in 0 {vdd}
+vinjp_in injp_in 0 {vdd}
+vinjn_in injn_in 0 {vdd}
+vatbp_in atbp_in 0 {vdd}
+vatbn_in atbn_in 0 {vdd}
+xdrvpd pd_in 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
+xdrvnormal normal_in 0 0 vdd vdd en_normal sky130_fd_sc_hd__inv_1
+xdrvshort short_in 0 0 vdd vdd en_short sky130_fd_sc_hd__inv_1
+xdrvinjp injp_in 0 0 vdd vdd en_inj_pos sky130_fd_sc_hd__inv_1
+xdrvinjn injn_in 0 0 vdd vdd en_inj_neg sky130_fd_sc_hd__inv_1
+xdrvatbp atbp_in 0 0 vdd vdd en_atb_p sky130_fd_sc_hd__inv_1
+xdrvatbn atbn_in 0 0 vdd vdd en_atb_n sky130_fd_sc_hd__inv_1
+
+xbias vdd 0 pd nb pb bgood bias
+xmatrix vdd 0 inp inn vcm vref yp yn xp xn atb out bgood en_normal en_short en_inj_pos en_inj_neg en_atb_p en_atb_n test_matrix
+
+* conveyors with their loops opened at the sense gates
+xconveyorp vdd 0 yp xp sensep zp nb pb conveyor
+xconveyorn vdd 0 yn xn sensen zn nb pb conveyor
+lbreakp xp sensep 1g
+cinjectp sensep injectp 1
+vinjectp injectp 0 dc 0 ac 0
+lbreakn xn sensen 1g
+cinjectn sensen injectn 1
+vinjectn injectn 0 dc 0 ac 0
+
+* r1 and r2 of the input stage
+xr1p0 zp r1p1 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr1p1 r1p1 r1p2 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr1p2 r1p2 r1p3 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr1p3 r1p3 r1p4 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr1p4 r1p4 vref 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr1n0 zn r1n1 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr1n1 r1n1 r1n2 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr1n2 r1n2 r1n3 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr1n3 r1n3 r1n4 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr1n4 r1n4 vref 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr2a0 xp r2a1 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr2a1 r2a1 r2a2 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr2a2 r2a2 r2a3 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr2a3 r2a3 xn 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr2b0 xp r2b1 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr2b1 r2b1 r2b2 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr2b2 r2b2 r2b3 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr2b3 r2b3 xn 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+
+* ddcc with its loop opened at the feedback gate
+xddcc vdd 0 zn zp vref xd sensed sum nb pb ddcc
+lbreakd xd sensed 1g
+cinjectd sensed injectd 1
+vinjectd injectd 0 dc 0 ac 0
+xr30 xd r31 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr31 r31 r32 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr32 r32 r33 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr33 r33 r34 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr34 r34 vref 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+
+* output amplifier with its loop opened at the inverting gate
+xopamp vdd 0 vref senseo out nb pb opamp
+lbreako sum senseo 1g
+cinjecto senseo injecto 1
+vinjecto injecto 0 dc 0 ac 0
+xr40 out r41 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr41 r41 r42 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr42 r42 r43 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr43 r43 r44 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr44 r44 r45 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr45 r45 r46 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr46 r46 r47 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr47 r47 r48 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr48 r48 r49 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr49 r49 r410 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr410 r410 r411 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr411 r411 r412 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr412 r412 r413 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr413 r413 r414 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr414 r414 r415 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr415 r415 r416 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr416 r416 r417 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr417 r417 r418 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr418 r418 r419 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr419 r419 sum 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xc4 out sum sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* adc sampling load and tester bus
+cout out 0 2p
+catb atb 0 10p
+ratb atb 0 1meg
+
+.control
+op
+let supply = v(vdd)
+set supply_value = "$&supply"
+setplot const
+let steps = floor((op1.supply - 0.4) / 0.1 + 0.5)
+let k = 0
+while k le steps
+  let cm = 0.2 + 0.1 * k
+  alter vshunt dc = cm
+
+  alter vatbp_in dc = $supply_value
+  alter vatbn_in dc = $supply_value
+  alter vinjectp acmag = 1
+  ac dec 40 1k 10g
+  let loop = -v(xp) / v(sensep)
+  let loop_db = db(loop)
+  let loop_phase = 180 / pi * cph(loop)
+  meas ac crossover when loop_db = 0 fall = 1
+  meas ac phase find loop_phase at = crossover
+  let ccii_pm_deg = 180 + phase
+  print ccii_pm_deg
+  destroy all
+  setplot const
+  alter vinjectp acmag = 0
+
+  alter vinjectn acmag = 1
+  ac dec 40 1k 10g
+  let loop = -v(xn) / v(sensen)
+  let loop_db = db(loop)
+  let loop_phase = 180 / pi * cph(loop)
+  meas ac crossover when loop_db = 0 fall = 1
+  meas ac phase find loop_phase at = crossover
+  let ccii_pm_deg = 180 + phase
+  print ccii_pm_deg
+  destroy all
+  setplot const
+  alter vinjectn acmag = 0
+
+  alter vinjectd acmag = 1
+  ac dec 40 1k 10g
+  let loop = -v(xd) / v(sensed)
+  let loop_db = db(loop)
+  let loop_phase = 180 / pi * cph(loop)
+  meas ac crossover when loop_db = 0 fall = 1
+  meas ac phase find loop_phase at = crossover
+  let ddcc_pm_deg = 180 + phase
+  print ddcc_pm_deg
+  destroy all
+  setplot const
+  alter vinjectd acmag = 0
+
+  alter vinjecto acmag = 1
+  ac dec 40 1k 10g
+  let loop = -v(sum) / v(senseo)
+  let loop_db = db(loop)
+  let loop_phase = 180 / pi * cph(loop)
+  meas ac crossover when loop_db = 0 fall = 1
+  meas ac phase find loop_phase at = crossover
+  let opamp_pm_deg = 180 + phase
+  print opamp_pm_deg
+  destroy all
+  setplot const
+  alter vinjecto acmag = 0
+
+* analog test bus on, one side at a time
+  alter vatbp_in dc = 0
+  alter vinjectp acmag = 1
+  ac dec 40 1k 10g
+  let loop = -v(xp) / v(sensep)
+  let loop_db = db(loop)
+  let loop_phase = 180 / pi * cph(loop)
+  meas ac crossover when loop_db = 0 fall = 1
+  meas ac phase find loop_phase at = crossover
+  let ccii_pm_deg = 180 + phase
+  print ccii_pm_deg
+  destroy all
+  setplot const
+  alter vinjectp acmag = 0
+  alter vatbp_in dc = $supply_value
+
+  alter vatbn_in dc = 0
+  alter vinjectn acmag = 1
+  ac dec 40 1k 10g
+  let loop = -v(xn) / v(sensen)
+  let loop_db = db(loop)
+  let loop_phase = 180 / pi * cph(loop)
+  meas ac crossover when loop_db = 0 fall = 1
+  meas ac phase find loop_phase at = crossover
+  let ccii_pm_deg = 180 + phase
+  print ccii_pm_deg
+  destroy all
+  setplot const
+  alter vinjectn acmag = 0
+  alter vatbn_in dc = $supply_value
+
+  let k = k + 1
+end
+.endc
+
+.end

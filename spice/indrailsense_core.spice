@@ -1,0 +1,55 @@
+* analog core: test matrix, input stage, ddcc, output amplifier, bias
+
+.include input_stage.spice
+
+.subckt indrailsense_core vdd vss inp inn vref vcm out atb pd en_normal en_short en_inj_pos en_inj_neg en_atb_p en_atb_n
+
+xbias vdd vss pd nb pb bgood bias
+xmatrix vdd vss inp inn vcm vref yp yn xp xn atb out bgood en_normal en_short en_inj_pos en_inj_neg en_atb_p en_atb_n test_matrix
+xinput vdd vss yp yn zp zn xp xn vref nb pb input_stage
+
+* z_n drives y1 and z_p drives y2, so out rises with inp
+xddcc vdd vss zn zp vref xd xd sum nb pb ddcc
+
+* r3, five units from ddcc x to vref
+xr3a xd r3a vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr3b r3a r3b vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr3c r3b r3c vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr3d r3c r3d vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr3e r3d vref vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+
+xopamp vdd vss vref sum out nb pb opamp
+
+* r4, twenty units from out to the summing node
+xr4a out r4a vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr4b r4a r4b vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr4c r4b r4c vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr4d r4c r4d vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr4e r4d r4e vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr4f r4e r4f vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr4g r4f r4g vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr4h r4g r4h vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr4i r4h r4i vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr4j r4i r4j vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr4k r4j r4k vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr4l r4k r4l vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr4m r4l r4m vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr4n r4m r4n vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr4o r4n r4o vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr4p r4o r4p vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr4q r4p r4q vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr4r r4q r4r vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr4s r4r r4s vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr4t r4s sum vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+
+* c4 sets the last pole near 40 MHz with r4
+xc4 out sum sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* wire loads of the long nets
+cwzp zp vss 20f
+cwzn zn vss 20f
+cwvref vref vss 40f
+cwsum sum vss 10f
+cwout out vss 30f
+
+.ends

@@ -1,0 +1,60 @@
+"""Settling time of OUT after each input step of the top bench.
+
+Reads top_out.txt (wrdata of v(out) and the differential input) from the run
+folder and prints settle_ns for every step, in the order of the steps.
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waveform import WaveformError, fail, last_time_outside, read_columns, run_dir, window_mean
+
+TOLERANCE = 0.01
+FINAL_WINDOW = 50e-9
+MARGIN = 5e-9
+
+
+def step_edges(time, differential):
+    """Times at which the differential input crosses zero, interpolated."""
+    edges = []
+    for index in range(1, len(time)):
+        before, after = differential[index - 1], differential[index]
+        if (before < 0) != (after < 0) and before != after:
+            fraction = -before / (after - before)
+            edges.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    return edges
+
+
+def settling_times(time, output, differential):
+    edges = step_edges(time, differential)
+    if not edges:
+        raise WaveformError("no input step in the record")
+    results = []
+    for number, edge in enumerate(edges):
+        stop = edges[number + 1] if number + 1 < len(edges) else time[-1]
+        if stop - edge < 4 * FINAL_WINDOW:
+            raise WaveformError(f"step at {edge:.3e} s is too close to the next event")
+        initial = window_mean(time, output, edge - MARGIN - FINAL_WINDOW, edge - MARGIN)
+        end = stop - MARGIN
+        final = window_mean(time, output, end - FINAL_WINDOW, end)
+        band = TOLERANCE * abs(final - initial)
+        if band == 0:
+            raise WaveformError(f"output does not move at the step at {edge:.3e} s")
+        settled = last_time_outside(time, output, edge, end - FINAL_WINDOW, final, band)
+        results.append(settled - edge)
+    return results
+
+
+def main():
+    try:
+        time, (output, differential) = read_columns(os.path.join(run_dir(), "top_out.txt"), 2)
+        results = settling_times(time, output, differential)
+    except WaveformError as error:
+        fail(str(error))
+    for value in results:
+        print(f"settle_ns = {value * 1e9:.2f}")
+
+
+if __name__ == "__main__":
+    main()
