@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists top test clean
+.PHONY: all netlists top test design clean
 
 all: top
 
@@ -23,6 +23,10 @@ top: netlists
 
 test: netlists
 	bash tools/check.sh
+
+design:
+	for corner in ss_cold ff_hot; do $(SIGNOFF) sim signoff/indrailsense.toml ccii_zx --corner $$corner || exit 1; done
+	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/indrailsense.toml ddcc_zx --corner $$corner || exit 1; done
 
 clean:
 	rm -rf build

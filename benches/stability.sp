@@ -31,19 +31,19 @@ xdrvatbp atbp_in 0 0 vdd vdd en_atb_p sky130_fd_sc_hd__inv_1
 xdrvatbn atbn_in 0 0 vdd vdd en_atb_n sky130_fd_sc_hd__inv_1
 
 xbias vdd 0 pd nb pb bgood bias
-xmatrix vdd 0 inp inn vcm vref yp yn xp xn atb out bgood en_normal en_short en_inj_pos en_inj_neg en_atb_p en_atb_n test_matrix
+xmatrix vdd 0 inp inn vcm vref yp yn drivep driven atb out bgood en_normal en_short en_inj_pos en_inj_neg en_atb_p en_atb_n test_matrix
 
-* conveyors with their loops opened at the sense gates
-xconveyorp vdd 0 yp xp sensep zp nb pb conveyor
-xconveyorn vdd 0 yn xn sensen zn nb pb conveyor
-lbreakp xp sensep 1g
-cinjectp sensep injectp 1
-vinjectp injectp 0 dc 0 ac 0
-lbreakn xn sensen 1g
-cinjectn sensen injectn 1
-vinjectn injectn 0 dc 0 ac 0
+* each loop is opened at its sense gate by a series source and a shunt current
+* source, and the two injections are combined so the gate load on the driving
+* node stays in the loop
 
-* r1 and r2 of the input stage
+* conveyors and the resistors of the input stage
+xconveyorp vdd 0 yp drivep sensep zp nb pb conveyor
+xconveyorn vdd 0 yn driven sensen zn nb pb conveyor
+vbreakp sensep drivep dc 0 ac 0
+iinjectp 0 sensep dc 0 ac 0
+vbreakn sensen driven dc 0 ac 0
+iinjectn 0 sensen dc 0 ac 0
 xr1p0 zp r1p1 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr1p1 r1p1 r1p2 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr1p2 r1p2 r1p3 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
@@ -54,31 +54,29 @@ xr1n1 r1n1 r1n2 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr1n2 r1n2 r1n3 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr1n3 r1n3 r1n4 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr1n4 r1n4 vref 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr2a0 xp r2a1 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr2a0 drivep r2a1 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr2a1 r2a1 r2a2 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr2a2 r2a2 r2a3 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr2a3 r2a3 xn 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr2b0 xp r2b1 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr2a3 r2a3 driven 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr2b0 drivep r2b1 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr2b1 r2b1 r2b2 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr2b2 r2b2 r2b3 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr2b3 r2b3 xn 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr2b3 r2b3 driven 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 
-* ddcc with its loop opened at the feedback gate
-xddcc vdd 0 zn zp vref xd sensed sum nb pb ddcc
-lbreakd xd sensed 1g
-cinjectd sensed injectd 1
-vinjectd injectd 0 dc 0 ac 0
-xr30 xd r31 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+* ddcc and r3
+xddcc vdd 0 zn zp vref drived sensed driveo nb pb ddcc
+vbreakd sensed drived dc 0 ac 0
+iinjectd 0 sensed dc 0 ac 0
+xr30 drived r31 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr31 r31 r32 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr32 r32 r33 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr33 r33 r34 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr34 r34 vref 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 
-* output amplifier with its loop opened at the inverting gate
+* output amplifier, r4 and c4
 xopamp vdd 0 vref senseo out nb pb opamp
-lbreako sum senseo 1g
-cinjecto senseo injecto 1
-vinjecto injecto 0 dc 0 ac 0
+vbreako senseo driveo dc 0 ac 0
+iinjecto 0 senseo dc 0 ac 0
 xr40 out r41 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr41 r41 r42 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr42 r42 r43 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
@@ -98,8 +96,8 @@ xr415 r415 r416 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr416 r416 r417 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr417 r417 r418 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr418 r418 r419 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr419 r419 sum 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-xc4 out sum sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xr419 r419 driveo 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xc4 out driveo sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * adc sampling load and tester bus
 cout out 0 2p
@@ -117,89 +115,130 @@ while k le steps
   let cm = 0.2 + 0.1 * k
   alter vshunt dc = cm
 
-  alter vatbp_in dc = $supply_value
-  alter vatbn_in dc = $supply_value
-  alter vinjectp acmag = 1
-  ac dec 40 1k 10g
-  let loop = -v(xp) / v(sensep)
-  let loop_db = db(loop)
-  let loop_phase = 180 / pi * cph(loop)
-  meas ac crossover when loop_db = 0 fall = 1
+  alter vbreakp acmag = 1
+  ac dec 40 1k 2g
+  let voltage_ratio = -v(drivep) / v(sensep)
+  set voltage_plot = $curplot
+  alter vbreakp acmag = 0
+  alter iinjectp acmag = 1
+  ac dec 40 1k 2g
+  let current_ratio = i(vbreakp) / (1 - i(vbreakp))
+  let tv = $voltage_plot.voltage_ratio
+  let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
+  let loop_magnitude = mag(loop_gain)
+  let loop_phase = 180 / pi * cph(loop_gain)
+  meas ac crossover when loop_magnitude = 1 fall = 1
   meas ac phase find loop_phase at = crossover
   let ccii_pm_deg = 180 + phase
   print ccii_pm_deg
+  alter iinjectp acmag = 0
   destroy all
   setplot const
-  alter vinjectp acmag = 0
 
-  alter vinjectn acmag = 1
-  ac dec 40 1k 10g
-  let loop = -v(xn) / v(sensen)
-  let loop_db = db(loop)
-  let loop_phase = 180 / pi * cph(loop)
-  meas ac crossover when loop_db = 0 fall = 1
+  alter vbreakn acmag = 1
+  ac dec 40 1k 2g
+  let voltage_ratio = -v(driven) / v(sensen)
+  set voltage_plot = $curplot
+  alter vbreakn acmag = 0
+  alter iinjectn acmag = 1
+  ac dec 40 1k 2g
+  let current_ratio = i(vbreakn) / (1 - i(vbreakn))
+  let tv = $voltage_plot.voltage_ratio
+  let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
+  let loop_magnitude = mag(loop_gain)
+  let loop_phase = 180 / pi * cph(loop_gain)
+  meas ac crossover when loop_magnitude = 1 fall = 1
   meas ac phase find loop_phase at = crossover
   let ccii_pm_deg = 180 + phase
   print ccii_pm_deg
+  alter iinjectn acmag = 0
   destroy all
   setplot const
-  alter vinjectn acmag = 0
 
-  alter vinjectd acmag = 1
-  ac dec 40 1k 10g
-  let loop = -v(xd) / v(sensed)
-  let loop_db = db(loop)
-  let loop_phase = 180 / pi * cph(loop)
-  meas ac crossover when loop_db = 0 fall = 1
+  alter vbreakd acmag = 1
+  ac dec 40 1k 2g
+  let voltage_ratio = -v(drived) / v(sensed)
+  set voltage_plot = $curplot
+  alter vbreakd acmag = 0
+  alter iinjectd acmag = 1
+  ac dec 40 1k 2g
+  let current_ratio = i(vbreakd) / (1 - i(vbreakd))
+  let tv = $voltage_plot.voltage_ratio
+  let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
+  let loop_magnitude = mag(loop_gain)
+  let loop_phase = 180 / pi * cph(loop_gain)
+  meas ac crossover when loop_magnitude = 1 fall = 1
   meas ac phase find loop_phase at = crossover
   let ddcc_pm_deg = 180 + phase
   print ddcc_pm_deg
+  alter iinjectd acmag = 0
   destroy all
   setplot const
-  alter vinjectd acmag = 0
 
-  alter vinjecto acmag = 1
-  ac dec 40 1k 10g
-  let loop = -v(sum) / v(senseo)
-  let loop_db = db(loop)
-  let loop_phase = 180 / pi * cph(loop)
-  meas ac crossover when loop_db = 0 fall = 1
+  alter vbreako acmag = 1
+  ac dec 40 1k 2g
+  let voltage_ratio = -v(driveo) / v(senseo)
+  set voltage_plot = $curplot
+  alter vbreako acmag = 0
+  alter iinjecto acmag = 1
+  ac dec 40 1k 2g
+  let current_ratio = i(vbreako) / (1 - i(vbreako))
+  let tv = $voltage_plot.voltage_ratio
+  let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
+  let loop_magnitude = mag(loop_gain)
+  let loop_phase = 180 / pi * cph(loop_gain)
+  meas ac crossover when loop_magnitude = 1 fall = 1
   meas ac phase find loop_phase at = crossover
   let opamp_pm_deg = 180 + phase
   print opamp_pm_deg
+  alter iinjecto acmag = 0
   destroy all
   setplot const
-  alter vinjecto acmag = 0
 
 * analog test bus on, one side at a time
   alter vatbp_in dc = 0
-  alter vinjectp acmag = 1
-  ac dec 40 1k 10g
-  let loop = -v(xp) / v(sensep)
-  let loop_db = db(loop)
-  let loop_phase = 180 / pi * cph(loop)
-  meas ac crossover when loop_db = 0 fall = 1
+  alter vbreakp acmag = 1
+  ac dec 40 1k 2g
+  let voltage_ratio = -v(drivep) / v(sensep)
+  set voltage_plot = $curplot
+  alter vbreakp acmag = 0
+  alter iinjectp acmag = 1
+  ac dec 40 1k 2g
+  let current_ratio = i(vbreakp) / (1 - i(vbreakp))
+  let tv = $voltage_plot.voltage_ratio
+  let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
+  let loop_magnitude = mag(loop_gain)
+  let loop_phase = 180 / pi * cph(loop_gain)
+  meas ac crossover when loop_magnitude = 1 fall = 1
   meas ac phase find loop_phase at = crossover
   let ccii_pm_deg = 180 + phase
   print ccii_pm_deg
+  alter iinjectp acmag = 0
   destroy all
   setplot const
-  alter vinjectp acmag = 0
-  alter vatbp_in dc = $supply_value
 
+  alter vatbp_in dc = $supply_value
   alter vatbn_in dc = 0
-  alter vinjectn acmag = 1
-  ac dec 40 1k 10g
-  let loop = -v(xn) / v(sensen)
-  let loop_db = db(loop)
-  let loop_phase = 180 / pi * cph(loop)
-  meas ac crossover when loop_db = 0 fall = 1
+  alter vbreakn acmag = 1
+  ac dec 40 1k 2g
+  let voltage_ratio = -v(driven) / v(sensen)
+  set voltage_plot = $curplot
+  alter vbreakn acmag = 0
+  alter iinjectn acmag = 1
+  ac dec 40 1k 2g
+  let current_ratio = i(vbreakn) / (1 - i(vbreakn))
+  let tv = $voltage_plot.voltage_ratio
+  let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
+  let loop_magnitude = mag(loop_gain)
+  let loop_phase = 180 / pi * cph(loop_gain)
+  meas ac crossover when loop_magnitude = 1 fall = 1
   meas ac phase find loop_phase at = crossover
   let ccii_pm_deg = 180 + phase
   print ccii_pm_deg
+  alter iinjectn acmag = 0
   destroy all
   setplot const
-  alter vinjectn acmag = 0
+
   alter vatbn_in dc = $supply_value
 
   let k = k + 1

@@ -24,6 +24,7 @@ rfeedback out sum 40k
 cout out 0 2p
 cclamp bgood 0 10f
 
+.option method=gear
 .tran 2n {tramp+45u} 0 20n
 
 .control

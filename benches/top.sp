@@ -47,6 +47,8 @@ catb atb 0 10p
 ratb atb 0 1meg
 csdo sdo 0 5f
 
+.option method=gear
+
 .control
 tran 0.5n 15u 0 2n
 meas tran out_low avg v(out) from = 10.8u to = 10.95u

@@ -42,8 +42,8 @@ xr4r r4q r4r vss sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr4s r4r r4s vss sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr4t r4s sum vss sky130_fd_pr__res_high_po w=2.85 l=16.3
 
-* c4 sets the last pole near 40 MHz with r4
-xc4 out sum sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* c4 sets the feedback zero of the output loop with r4
+xc4 out sum sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * wire loads of the long nets
 cwzp zp vss 20f

@@ -1,0 +1,49 @@
+* input stage: two conveyors with r1 and r2
+
+.subckt input_stage vdd vss yp yn zp zn xp xn vref nb pb
+
+xconvp vdd vss yp xp xp zp nb pb conveyor
+xconvn vdd vss yn xn xn zn nb pb conveyor
+
+* r1, five units from each z to vref
+xr1p1 zp r1p1 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr1p2 r1p1 r1p2 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr1p3 r1p2 r1p3 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr1p4 r1p3 r1p4 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr1p5 r1p4 vref vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr1n1 zn r1n1 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr1n2 r1n1 r1n2 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr1n3 r1n2 r1n3 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr1n4 r1n3 r1n4 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr1n5 r1n4 vref vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+
+* r2, two strings of four units in parallel
+xr2a1 xp r2a1 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr2a2 r2a1 r2a2 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr2a3 r2a2 r2a3 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr2a4 r2a3 xn vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr2b1 xp r2b1 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr2b2 r2b1 r2b2 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr2b3 r2b2 r2b3 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr2b4 r2b3 xn vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+
+* common-mode load at the r2 midpoints
+* the midpoints carry no differential current, so these caps leave g1 alone. they
+* give each x node a resistive load for common mode, without which the x loops
+* see only capacitance and oscillate together.
+xcma1 r2a2 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcma2 r2a2 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcma3 r2a2 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcma4 r2a2 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcmb1 r2b2 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcmb2 r2b2 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcmb3 r2b2 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcmb4 r2b2 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* wire loads
+cxp xp vss 20f
+cxn xn vss 20f
+czp zp vss 20f
+czn zn vss 20f
+
+.ends input_stage

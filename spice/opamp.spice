@@ -1,0 +1,34 @@
+.subckt opamp vdd vss inp inn out nb pb
+
+* cascode biases
+xmbp1 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode, fold sources keep 0.3 V
+xmbn1 vcp nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA
+xmbp2 vcm pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA
+xmbn2 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one vdsat above the mirror gate
+
+* input pair
+xmt tail nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 40 uA
+xm1 fo inp tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ gm for 90 MHz with cc
+xm2 fd inn tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matched to xm1
+
+* folded cascode
+xmfd fd pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 30 uA, pair half plus 10 uA
+xmfo fo pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ matched to xmfd
+xmcd md vcp fd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA branch
+xmco o1 vcp fo vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xmcd
+xmnd md vcm nd vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low-voltage cascode
+xmno o1 vcm no vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xmnd
+xmmd nd md vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low density, 0.15 V headroom
+xmmo no md vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xmmd
+cwo1 o1 vss 5f $ wire load
+
+* output stage
+xmo out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 $ weak inversion, gain at 0.1 V vsd
+xmsink out nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 100 uA, r4 plus slew
+cwout out vss 10f $ wire load
+
+* miller compensation
+xrz o1 cz vss sky130_fd_pr__res_high_po w=2.85 l=55 $ 6.4 kohm, zero near the output pole
+xcc cz out sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.9 pF
+
+.ends
