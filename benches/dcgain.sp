@@ -42,12 +42,12 @@ ratb atb 0 1meg
 .control
 op
 let top = v(vdd) - 0.2 + 0.001
-dc vdiff -0.0175 0.0175 0.035 vshunt 0.2 $&top 0.02
+dc vshunt 0.2 $&top 0.02 vdiff -0.0175 0.0175 0.035
 let output = v(out)
 let points = length(output) / 2
 let k = 0
 while k lt points
-  let gain = (output[2 * k + 1] - output[2 * k]) / 0.07
+  let gain = (output[k + points] - output[k]) / 0.07
   print gain
   let k = k + 1
 end

@@ -34,10 +34,11 @@ xbias vdd 0 pd nb pb bgood bias
 xmatrix vdd 0 inp inn vcm vref yp yn drivep driven atb out bgood en_normal en_short en_inj_pos en_inj_neg en_atb_p en_atb_n test_matrix
 
 * each loop is opened at its sense gate by a series source and a shunt current
-* source, and the two injections are combined so the gate load on the driving
-* node stays in the loop
+* source. the two injections are combined so that the gate load on the driving
+* node stays in the loop. the conveyors are opened together, in phase for the
+* common-mode loop and in antiphase for the differential one.
 
-* conveyors and the resistors of the input stage
+* conveyors, resistors and common-mode caps of the input stage
 xconveyorp vdd 0 yp drivep sensep zp nb pb conveyor
 xconveyorn vdd 0 yn driven sensen zn nb pb conveyor
 vbreakp sensep drivep dc 0 ac 0
@@ -62,6 +63,14 @@ xr2b0 drivep r2b1 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr2b1 r2b1 r2b2 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr2b2 r2b2 r2b3 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr2b3 r2b3 driven 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
+xcma1 r2a2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcma2 r2a2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcma3 r2a2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcma4 r2a2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcmb1 r2b2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcmb2 r2b2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcmb3 r2b2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcmb4 r2b2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * ddcc and r3
 xddcc vdd 0 zn zp vref drived sensed driveo nb pb ddcc
@@ -116,14 +125,21 @@ while k le steps
   alter vshunt dc = cm
 
   alter vbreakp acmag = 1
+  alter vbreakp acphase = 0
+  alter vbreakn acmag = 1
+  alter vbreakn acphase = 180
   ac dec 40 1k 2g
   let voltage_ratio = -v(drivep) / v(sensep)
-  set voltage_plot = $curplot
+  set voltage_plot = "$curplot"
   alter vbreakp acmag = 0
+  alter vbreakn acmag = 0
   alter iinjectp acmag = 1
+  alter iinjectp acphase = 0
+  alter iinjectn acmag = 1
+  alter iinjectn acphase = 180
   ac dec 40 1k 2g
   let current_ratio = i(vbreakp) / (1 - i(vbreakp))
-  let tv = $voltage_plot.voltage_ratio
+  let tv = {$voltage_plot}.voltage_ratio
   let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
   let loop_magnitude = mag(loop_gain)
   let loop_phase = 180 / pi * cph(loop_gain)
@@ -132,18 +148,26 @@ while k le steps
   let ccii_pm_deg = 180 + phase
   print ccii_pm_deg
   alter iinjectp acmag = 0
+  alter iinjectn acmag = 0
   destroy all
   setplot const
 
+  alter vbreakp acmag = 1
+  alter vbreakp acphase = 0
   alter vbreakn acmag = 1
+  alter vbreakn acphase = 0
   ac dec 40 1k 2g
-  let voltage_ratio = -v(driven) / v(sensen)
-  set voltage_plot = $curplot
+  let voltage_ratio = -v(drivep) / v(sensep)
+  set voltage_plot = "$curplot"
+  alter vbreakp acmag = 0
   alter vbreakn acmag = 0
+  alter iinjectp acmag = 1
+  alter iinjectp acphase = 0
   alter iinjectn acmag = 1
+  alter iinjectn acphase = 0
   ac dec 40 1k 2g
-  let current_ratio = i(vbreakn) / (1 - i(vbreakn))
-  let tv = $voltage_plot.voltage_ratio
+  let current_ratio = i(vbreakp) / (1 - i(vbreakp))
+  let tv = {$voltage_plot}.voltage_ratio
   let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
   let loop_magnitude = mag(loop_gain)
   let loop_phase = 180 / pi * cph(loop_gain)
@@ -151,19 +175,22 @@ while k le steps
   meas ac phase find loop_phase at = crossover
   let ccii_pm_deg = 180 + phase
   print ccii_pm_deg
+  alter iinjectp acmag = 0
   alter iinjectn acmag = 0
   destroy all
   setplot const
 
   alter vbreakd acmag = 1
+  alter vbreakd acphase = 0
   ac dec 40 1k 2g
   let voltage_ratio = -v(drived) / v(sensed)
-  set voltage_plot = $curplot
+  set voltage_plot = "$curplot"
   alter vbreakd acmag = 0
   alter iinjectd acmag = 1
+  alter iinjectd acphase = 0
   ac dec 40 1k 2g
   let current_ratio = i(vbreakd) / (1 - i(vbreakd))
-  let tv = $voltage_plot.voltage_ratio
+  let tv = {$voltage_plot}.voltage_ratio
   let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
   let loop_magnitude = mag(loop_gain)
   let loop_phase = 180 / pi * cph(loop_gain)
@@ -176,14 +203,16 @@ while k le steps
   setplot const
 
   alter vbreako acmag = 1
+  alter vbreako acphase = 0
   ac dec 40 1k 2g
   let voltage_ratio = -v(driveo) / v(senseo)
-  set voltage_plot = $curplot
+  set voltage_plot = "$curplot"
   alter vbreako acmag = 0
   alter iinjecto acmag = 1
+  alter iinjecto acphase = 0
   ac dec 40 1k 2g
   let current_ratio = i(vbreako) / (1 - i(vbreako))
-  let tv = $voltage_plot.voltage_ratio
+  let tv = {$voltage_plot}.voltage_ratio
   let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
   let loop_magnitude = mag(loop_gain)
   let loop_phase = 180 / pi * cph(loop_gain)
@@ -195,17 +224,24 @@ while k le steps
   destroy all
   setplot const
 
-* analog test bus on, one side at a time
+* analog test bus on
   alter vatbp_in dc = 0
   alter vbreakp acmag = 1
+  alter vbreakp acphase = 0
+  alter vbreakn acmag = 1
+  alter vbreakn acphase = 180
   ac dec 40 1k 2g
   let voltage_ratio = -v(drivep) / v(sensep)
-  set voltage_plot = $curplot
+  set voltage_plot = "$curplot"
   alter vbreakp acmag = 0
+  alter vbreakn acmag = 0
   alter iinjectp acmag = 1
+  alter iinjectp acphase = 0
+  alter iinjectn acmag = 1
+  alter iinjectn acphase = 180
   ac dec 40 1k 2g
   let current_ratio = i(vbreakp) / (1 - i(vbreakp))
-  let tv = $voltage_plot.voltage_ratio
+  let tv = {$voltage_plot}.voltage_ratio
   let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
   let loop_magnitude = mag(loop_gain)
   let loop_phase = 180 / pi * cph(loop_gain)
@@ -214,20 +250,26 @@ while k le steps
   let ccii_pm_deg = 180 + phase
   print ccii_pm_deg
   alter iinjectp acmag = 0
+  alter iinjectn acmag = 0
   destroy all
   setplot const
 
-  alter vatbp_in dc = $supply_value
-  alter vatbn_in dc = 0
+  alter vbreakp acmag = 1
+  alter vbreakp acphase = 0
   alter vbreakn acmag = 1
+  alter vbreakn acphase = 0
   ac dec 40 1k 2g
-  let voltage_ratio = -v(driven) / v(sensen)
-  set voltage_plot = $curplot
+  let voltage_ratio = -v(drivep) / v(sensep)
+  set voltage_plot = "$curplot"
+  alter vbreakp acmag = 0
   alter vbreakn acmag = 0
+  alter iinjectp acmag = 1
+  alter iinjectp acphase = 0
   alter iinjectn acmag = 1
+  alter iinjectn acphase = 0
   ac dec 40 1k 2g
-  let current_ratio = i(vbreakn) / (1 - i(vbreakn))
-  let tv = $voltage_plot.voltage_ratio
+  let current_ratio = i(vbreakp) / (1 - i(vbreakp))
+  let tv = {$voltage_plot}.voltage_ratio
   let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
   let loop_magnitude = mag(loop_gain)
   let loop_phase = 180 / pi * cph(loop_gain)
@@ -235,11 +277,12 @@ while k le steps
   meas ac phase find loop_phase at = crossover
   let ccii_pm_deg = 180 + phase
   print ccii_pm_deg
+  alter iinjectp acmag = 0
   alter iinjectn acmag = 0
   destroy all
   setplot const
 
-  alter vatbn_in dc = $supply_value
+  alter vatbp_in dc = $supply_value
 
   let k = k + 1
 end
