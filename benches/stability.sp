@@ -1,5 +1,7 @@
 loop gain of every feedback loop at every 0.1 V of common mode
 
+.include spice/input_stage.spice
+
 * supply, reference and bench common mode
 vsupply vdd 0 {vdd}
 vreference vref_source 0 {vref}
@@ -38,39 +40,14 @@ xmatrix vdd 0 inp inn vcm vref yp yn drivep driven atb out bgood en_normal en_sh
 * node stays in the loop. the conveyors are opened together, in phase for the
 * common-mode loop and in antiphase for the differential one.
 
-* conveyors, resistors and common-mode caps of the input stage
+* conveyors with the resistor network of the input stage
 xconveyorp vdd 0 yp drivep sensep zp nb pb conveyor
 xconveyorn vdd 0 yn driven sensen zn nb pb conveyor
 vbreakp sensep drivep dc 0 ac 0
 iinjectp 0 sensep dc 0 ac 0
 vbreakn sensen driven dc 0 ac 0
 iinjectn 0 sensen dc 0 ac 0
-xr1p0 zp r1p1 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr1p1 r1p1 r1p2 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr1p2 r1p2 r1p3 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr1p3 r1p3 r1p4 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr1p4 r1p4 vref 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr1n0 zn r1n1 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr1n1 r1n1 r1n2 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr1n2 r1n2 r1n3 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr1n3 r1n3 r1n4 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr1n4 r1n4 vref 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr2a0 drivep r2a1 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr2a1 r2a1 r2a2 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr2a2 r2a2 r2a3 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr2a3 r2a3 driven 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr2b0 drivep r2b1 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr2b1 r2b1 r2b2 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr2b2 r2b2 r2b3 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr2b3 r2b3 driven 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-xcma1 r2a2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcma2 r2a2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcma3 r2a2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcma4 r2a2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcmb1 r2b2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcmb2 r2b2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcmb3 r2b2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcmb4 r2b2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xnetwork 0 zp zn drivep driven vref input_network
 
 * ddcc and r3
 xddcc vdd 0 zn zp vref drived sensed driveo nb pb ddcc

@@ -1,9 +1,15 @@
 * input stage: two conveyors with r1 and r2
 
 .subckt input_stage vdd vss yp yn zp zn xp xn vref nb pb
-
 xconvp vdd vss yp xp xp zp nb pb conveyor
 xconvn vdd vss yn xn xn zn nb pb conveyor
+xnetwork vss zp zn xp xn vref input_network
+.ends input_stage
+
+* the resistor network is its own subcircuit so that the loop bench can open
+* the conveyors at their sense ports and keep the same load
+
+.subckt input_network vss zp zn xp xn vref
 
 * r1, five units from each z to vref
 xr1p1 zp r1p1 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
@@ -28,17 +34,11 @@ xr2b3 r2b2 r2b3 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr2b4 r2b3 xn vss sky130_fd_pr__res_high_po w=2.85 l=16.3
 
 * common-mode load at the r2 midpoints
-* the midpoints carry no differential current, so these caps leave g1 alone. they
-* give each x node a resistive load for common mode, without which the x loops
-* see only capacitance and oscillate together.
-xcma1 r2a2 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcma2 r2a2 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcma3 r2a2 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcma4 r2a2 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcmb1 r2b2 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcmb2 r2b2 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcmb3 r2b2 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcmb4 r2b2 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* the midpoints carry no differential current, so these caps leave g1 alone.
+* for common mode they put each x node on 2 kohm to ac ground above 3 MHz,
+* without which the x loops see only capacitance and oscillate together.
+xcma r2a2 vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
+xcmb r2b2 vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
 
 * wire loads
 cxp xp vss 20f
@@ -46,4 +46,4 @@ cxn xn vss 20f
 czp zp vss 20f
 czn zn vss 20f
 
-.ends input_stage
+.ends input_network

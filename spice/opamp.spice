@@ -18,8 +18,8 @@ xmcd md vcp fd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 
 xmco o1 vcp fo vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xmcd
 xmnd md vcm nd vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low-voltage cascode
 xmno o1 vcm no vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xmnd
-xmmd nd md vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low density, 0.15 V headroom
-xmmo no md vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xmmd
+xmmd nd md vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short, mirror pole near 200 MHz
+xmmo no md vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmmd
 cwo1 o1 vss 5f $ wire load
 
 * output stage
@@ -28,7 +28,7 @@ xmsink out nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.
 cwout out vss 10f $ wire load
 
 * miller compensation
-xrz o1 cz vss sky130_fd_pr__res_high_po w=2.85 l=55 $ 6.4 kohm, zero near the output pole
-xcc cz out sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.9 pF
+xrz o1 cz vss sky130_fd_pr__res_high_po w=2.85 l=14 $ 1.7 kohm, just past 1/gm of xmo
+xcc cz out sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.35 pF, crossover near 25 MHz
 
 .ends

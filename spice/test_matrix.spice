@@ -121,11 +121,16 @@ xfoot_pos divider_foot inj_pos_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 nf=1
 xfoot_neg divider_foot inj_neg_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.2 kohm, 0.02% of the string
 
 * analog test bus
-xatb_pn atb atb_p_n xp vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ few kohm, small load on x
-xatb_pp atb atb_p_p xp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ carries the upper range
-xatb_nn atb atb_n_n xn vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ few kohm, small load on x
-xatb_np atb atb_n_p xn vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ carries the upper range
-catb atb vss 10f $ wire load
+xatb_pn bus atb_p_n xp vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ few kohm, small load on x
+xatb_pp bus atb_p_p xp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ carries the upper range
+xatb_nn bus atb_n_n xn vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ few kohm, small load on x
+xatb_np bus atb_n_p xn vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ carries the upper range
+catb bus vss 10f $ wire load
+
+* series resistor to the pin
+* the tester's 10 pF would otherwise sit on an x node through the switch alone
+* and cost the x loop about 15 degrees of margin
+xratb bus atb vss sky130_fd_pr__res_high_po w=2.85 l=87.6 $ 10 kohm
 
 * output clamp until the bias runs
 xclamp_p clamp bgood vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
