@@ -60,8 +60,8 @@ The plan was reviewed before any circuit was sized, by working concrete cases th
    * - M3
      - The tester's 1 Mohm on ATB draws 0.9 uA from X, which moves OUT by 36 mV.
      - minor
-     - OUT is read with ATB off, and the ATB reading is stated with the switch resistance.
-     - stability with ATB on, datasheet (pending)
+     - OUT is read with ATB off, and the ATB reading is stated with the switch resistance and the 10 kohm series resistor that isolates the tester's 10 pF from the X loop.
+     - stability with ATB on (ccii_stability), datasheet (pending)
    * - M4
      - ATB code 11 joined both X nodes, and an asynchronous reset swapped switches with no break.
      - minor

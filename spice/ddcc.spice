@@ -21,15 +21,15 @@ xmta ta nt vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=8 ad=9.28 as=11.6 pd=66.3
 xmtb tb nt vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ 20 uA
 
 * input pairs
-* Each lvt device sits in its own isolated p-well (deep n-well) with the body tied to its source.
-* Pair b rides on x while pair a stays at vref, so a grounded body gives a square-law x error near 1%.
+* each lvt device sits in its own isolated p-well (deep n-well) with the body tied to its source.
+* pair b rides on x while pair a stays at vref, so a grounded body gives a square-law x error near 1%.
 xma1 fb y1 sa1 sa1 sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ 96 um2, offset against the pair pole
 xma2 fa y2 sa2 sa2 sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ matched to xma1
 xmb1 fb y3 sb1 sb1 sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ matched to xma1
 xmb2 fa xs sb2 sb2 sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ matched to xma1
 
 * degeneration, 10 kohm in each source leg
-* The legs share one tail per pair, so a tail mismatch stays common to both sides.
+* the legs share one tail per pair, so a tail mismatch stays common to both sides.
 xra1 sa1 ta vss sky130_fd_pr__res_high_po w=2.85 l=87.6
 xra2 sa2 ta vss sky130_fd_pr__res_high_po w=2.85 l=87.6
 xrb1 sb1 tb vss sky130_fd_pr__res_high_po w=2.85 l=87.6
@@ -61,7 +61,7 @@ xmnz nz nt vss vss sky130_fd_pr__nfet_01v8 w=96 l=4 nf=12 ad=13.92 as=16.24 pd=9
 cwz z vss 10f $ wire load
 
 * miller compensation
-* The series resistor puts a zero under the x stage pole, which the doubled pair gm brings inside the loop band.
+* the series resistor puts a zero under the x stage pole, which the doubled pair gm brings inside the loop band.
 xrz go cz vss sky130_fd_pr__res_high_po w=2.85 l=175 $ 20 kohm
 xcc cz xf sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF
 

@@ -1,7 +1,7 @@
 * test switch matrix
 
 * gate driver with a delayed turn-on
-* Both gate phases follow nand(enable, delayed enable). A falling enable opens the switch through
+* both gate phases follow nand(enable, delayed enable). A falling enable opens the switch through
 * the nand at once, while a rising one must first pass the slow chain, so every change of mode
 * opens the old switch before the new one closes, including one forced by RESET_N.
 .subckt test_matrix_driver vdd vss enable ngate pgate

@@ -45,7 +45,7 @@ The 5-bit word is shifted in on rising SCLK edges with LOAD low, most significan
 | 1:0 | 01 | both inputs shorted to VCM |
 | 1:0 | 10, 11 | divider step of +VREF/45 or -VREF/45 |
 
-The tester reads gain as (V_OUT(+) - V_OUT(-))/(2·VREF/45) and offset as (V_OUT(short) - VREF)/gain, both with ATB off.
+The tester reads gain as (V_OUT(+) - V_OUT(-))/(2·VREF/45) and offset as (V_OUT(short) - VREF)/gain, both with ATB off. With ATB on, the tester's 1 Mohm draws current from X, so OUT is not specified, and the ATB pin reads V_X · 1 Mohm / (1 Mohm + R_on + 10 kohm), where 10 kohm is the series resistor that keeps the tester's capacitance off the X loop.
 
 ## Tools
 
