@@ -33,7 +33,7 @@ Conveyor
 
 Each conveyor is a CCII+ with an nfet_01v8_lvt pair (120/1, 120 um²) beside a pfet_01v8 pair (560/0.25, 140 um²) that sits in its own well tied to its sources. The two pairs share one 30 uA tail. A tail switch steers the PMOS tail into the lvt tail above about 0.75 V, so the summed weak-inversion gm, and with it the loop crossover, stays nearly flat over the input range. A folded cascode sums the two pairs into the node ``drive``, which drives the gate of MOP directly. A half-size replica of MOP, subtracted from 30 uA, feeds the diode that sets the gate of MON, so both output devices keep a quiescent current of about 10 uA when either pair is cut off. The loop senses at ``xs`` and drives at ``xf``, and the two are joined at the R2 terminal. Cascoded copies of MOP and MON, with their drains held by replica stacks near 1.2 V and 0.6 V, deliver the Z current.
 
-The plan asked for a Miller-compensated X loop. Three Miller arrangements were tried and all oscillated in common mode (see below), so the dominant pole is a 1.8 pF MIM capacitor from ``drive`` to VSS beside about 1 pF of gates. Each conveyor draws 191 uA to 199 uA over the corners.
+The plan asked for a Miller-compensated X loop. Three Miller arrangements were tried and all oscillated in common mode (see below), so the dominant pole is a 1.8 pF MIM capacitor from ``drive`` to VSS beside about 1 pF of gates. Each conveyor draws 191 uA to 199 uA over the corners (block scratch bench).
 
 Z/X current gain
 ~~~~~~~~~~~~~~~~
@@ -61,7 +61,7 @@ Between Y = 0.3 V and 1.4 V the first cut held the gain within 0.9967 to 1.0071 
 Sizing passes
 ~~~~~~~~~~~~~
 
-.. list-table:: Whole-amplifier figures of each pass (sign-off benches at tt, schematic; the third pass from ``signoff run`` of the committed netlists)
+.. list-table:: Whole-amplifier figures of each pass (sign-off benches at tt, schematic; the third pass from the CI run of commit 270ea3c)
    :header-rows: 1
 
    * - Pass
@@ -109,7 +109,7 @@ The input stage contains both conveyors and a resistor network of identical res_
 DDCC
 ----
 
-Pair A (Y1, Y2) and pair B (Y3, X) are nfet_01v8_lvt devices of 96 um², each pair on one 20 uA tail with 10 kohm of degeneration in each source leg, folded into one load. The X stage and the Z copy are identical cascoded stages at 30 uA that share their cascode biases. Each lvt input device has its body tied to its own source, because pair B follows X while pair A stays at VREF and a grounded body gave a square-law X error near 1%. A drawn DDCC must therefore place each of these devices in its own isolated p-well. The DDCC draws 157 uA at tt.
+Pair A (Y1, Y2) and pair B (Y3, X) are nfet_01v8_lvt devices of 96 um², each pair on one 20 uA tail with 10 kohm of degeneration in each source leg, folded into one load. The X stage and the Z copy are identical cascoded stages at 30 uA that share their cascode biases. Each lvt input device has its body tied to its own source, because pair B follows X while pair A stays at VREF and a grounded body gave a square-law X error near 1%. A drawn DDCC must therefore place each of these devices in its own isolated p-well. The DDCC draws 157 uA at tt (block scratch bench).
 
 .. list-table:: DDCC Z/X current gain, X from 0.72 V to 1.08 V (ddcc_zx, ``make design``, schematic)
    :header-rows: 1
@@ -135,19 +135,19 @@ Failures
 * A fold mirror that shared its cascode bias with the X sinks could not pull its output below about 0.46 V at ss_cold. The fold mirror has its own, lower cascode bias.
 * Output cascodes at l=1 gave a Z/X error of 0.11% to 0.12%. Longer cascodes (NMOS 32/2, PMOS 120/1.5) brought it under 0.1%.
 * The first cut split each pair's tail into two 5 uA sources, and fold PMOS devices of 2% mismatch at 15 uA were referred through the small gm of the degenerated pair. Its X-loop offset sigma was 10.8 mV over 30 samples, 2 mV at the amplifier input. One tail per pair with split degeneration, long fold sources and larger input devices cut it to 1.86 mV (0.37 mV at the input). The Z copy mismatch is 0.32 uA sigma.
-* 128 um² input devices with heavy degeneration and a large mirror moved the crossover onto the X stage poles and the margin fell to 4 deg. 96 um² devices, a 4/3 mirror and 0.29 pF with 20 kohm in series restored 54 deg to 59 deg in the stability bench.
+* 128 um² input devices with heavy degeneration and a large mirror moved the crossover onto the X stage poles and the margin fell to 4 deg. 96 um² devices, a 4/3 mirror and 0.29 pF with 20 kohm in series restored 52 deg to 59 deg over the corners in the stability bench (CI run of commit 270ea3c).
 
 Output amplifier
 ----------------
 
-The output amplifier has a folded-cascode first stage with an nfet_01v8_lvt pair (16/0.5, 40 uA tail) and a pfet_01v8 output device (200/0.5) that runs in weak inversion at 100 uA, so it keeps its gain with 0.1 V across it at OUT = 1.6 V and VDD = 1.7 V. Open-loop gain is 95 dB to 103 dB at the output extremes at tt. Miller compensation is 1.35 pF with a 1.7 kohm nulling resistor. It draws 186 uA at tt.
+The output amplifier has a folded-cascode first stage with an nfet_01v8_lvt pair (16/0.5, 40 uA tail) and a pfet_01v8 output device (200/0.5) that runs in weak inversion at 100 uA, so it keeps its gain with 0.1 V across it at OUT = 1.6 V and VDD = 1.7 V. Open-loop gain is 95 dB to 103 dB at the output extremes at tt, and it draws 186 uA there (block scratch benches). Miller compensation is 1.35 pF with a 1.7 kohm nulling resistor.
 
 Failures
 ~~~~~~~~
 
 * Plain Miller compensation with a 100 um wide output device put the second pole near 35 MHz and oscillated in the R4 ∥ C4 loop. A larger first-stage gm, a 200 um output device at 100 uA and a nulling resistor fixed it.
 * A cascode (Ahuja) compensation reached 63 deg in small signal but settled into a 60 MHz oscillation after large steps. It was dropped.
-* A block bench with an assumed 0.3 pF on the inverting input read 61 deg, and later a bench with a real DDCC read 73 deg at the first 0 dB crossing, which lay in a notch of the loop gain. The stability bench, which opens the loop by double injection in the whole signal path, read 33 deg at tt. The real feedback factor is about 1 at high frequency because the DDCC Z output is a current source. A 4/1 mirror in the folded cascode (its pole was near 50 MHz) and 1.35 pF of Miller capacitance give 50 deg to 58 deg over the corners.
+* A block bench with an assumed 0.3 pF on the inverting input read 61 deg, and later a bench with a real DDCC read 73 deg at the first 0 dB crossing, which lay in a notch of the loop gain. The stability bench, which opens the loop by double injection in the whole signal path, read 33 deg at tt. The real feedback factor is about 1 at high frequency because the DDCC Z output is a current source. A 4/1 mirror in the folded cascode (its pole was near 50 MHz) and 1.35 pF of Miller capacitance give 50 deg to 58 deg over the corners (CI run of commit 270ea3c).
 
 Test matrix
 -----------
