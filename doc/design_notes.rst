@@ -1,14 +1,14 @@
 Design notes
 ============
 
-These notes record how each block of IndRailSense was sized, the figures of the design benches that set the sizes, and every design failure met on the way with its cause and fix. Every figure names the run that made it. All of them come from the schematic (SPICE netlists with junction areas and estimated wire loads), because no block is drawn yet.
+These notes record how each block of IndRailSense was sized, the figures of the design benches that set the sizes, and every design failure met on the way with its cause and fix. All figures come from the schematic (SPICE netlists with junction areas and estimated wire loads), because no block is drawn yet. A figure that names a sign-off bench, a design bench or a CI run can be made again from the repository. A figure marked as from a scratch deck, and every figure in the failure lists that names no bench, comes from block-level scratch decks run while sizing, which are not kept in the repository.
 
 Bias reference
 --------------
 
 The reference is a beta multiplier with a ratio of 5 between its two NMOS devices and a source resistor of five signal units (about 10 kohm). Its two diode devices are the distributed references of every block: ``nb`` is the gate of an nfet_01v8 4/2 carrying the unit current and ``pb`` the gate of a pfet_01v8 20/1 carrying the same current. A weak PMOS pulls a start-up node high while ``nb`` is low and kicks ``pb`` down, and it is overridden once ``nb`` rises. Power-down pulls ``nb`` to VSS and ``pb`` to VDD and grounds the start-up node. Bias-good compares one unit current against a sub-microamp pull-up and is buffered by one inverter.
 
-.. list-table:: Unit current (bias scratch bench, schematic)
+.. list-table:: Unit current (operating point of the bias with mirror loads, scratch deck, schematic)
    :header-rows: 1
 
    * - Corner
@@ -152,7 +152,7 @@ Failures
 Test matrix
 -----------
 
-The input, short, inject and ATB switches are nfet_01v8_lvt devices beside short pfet_01v8 devices. The normal switch (lvt 21/0.35 beside pfet 28/0.15) is 1.58 kohm at its worst common mode at ss_cold (1.01 V). Each switch has a driver that builds its gate phases from nand(enable, delayed enable), so a gate opens at once and closes only after a delay chain. The worst break between modes is 2.65 ns at ff_hot. The inject divider is 45 units of res_high_po 2.85/174 from VREF to VSS with a 0.2 kohm foot switch, on only in the two inject modes (about 1 uA from VREF). Its step is within 0.025% of VREF/45 at every corner. The OUT clamp is an NMOS that conducts while bias-good is low. These figures come from the block scratch benches at the four corners.
+The input, short, inject and ATB switches are nfet_01v8_lvt devices beside short pfet_01v8 devices. The normal switch (lvt 21/0.35 beside pfet 28/0.15) is 1.58 kohm at its worst common mode at ss_cold (1.01 V). Each switch has a driver that builds its gate phases from nand(enable, delayed enable), so a gate opens at once and closes only after a delay chain. The worst break between modes is 2.65 ns at ff_hot. The inject divider is 45 units of res_high_po 2.85/174 from VREF to VSS with a 0.2 kohm foot switch, on only in the two inject modes (about 1 uA from VREF). Its step is within 0.025% of VREF/45 at every corner. The OUT clamp is an NMOS that conducts while bias-good is low. These figures come from block scratch decks at the four corners.
 
 Failures
 ~~~~~~~~

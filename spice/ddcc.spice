@@ -30,10 +30,10 @@ xmb2 fa xs sb2 sb2 sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=6 ad=6.96 as=9.28 pd=
 
 * degeneration, 10 kohm in each source leg
 * the legs share one tail per pair, so a tail mismatch stays common to both sides.
-xra1 sa1 ta vss sky130_fd_pr__res_high_po w=2.85 l=87.6
-xra2 sa2 ta vss sky130_fd_pr__res_high_po w=2.85 l=87.6
-xrb1 sb1 tb vss sky130_fd_pr__res_high_po w=2.85 l=87.6
-xrb2 sb2 tb vss sky130_fd_pr__res_high_po w=2.85 l=87.6
+xra1 sa1 ta vss sky130_fd_pr__res_high_po w=2.85 l=87.6 $ 10 kohm, gm set by the resistor
+xra2 sa2 ta vss sky130_fd_pr__res_high_po w=2.85 l=87.6 $ 10 kohm, gm set by the resistor
+xrb1 sb1 tb vss sky130_fd_pr__res_high_po w=2.85 l=87.6 $ 10 kohm, gm set by the resistor
+xrb2 sb2 tb vss sky130_fd_pr__res_high_po w=2.85 l=87.6 $ 10 kohm, gm set by the resistor
 
 * folded cascode
 xmfa fa pf vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=8 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ 25 uA, long for matching

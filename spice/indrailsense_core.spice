@@ -12,38 +12,38 @@ xinput vdd vss yp yn zp zn xp xn vref nb pb input_stage
 xddcc vdd vss zn zp vref xd xd sum nb pb ddcc
 
 * r3, five units from ddcc x to vref
-xr3a xd r3a vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr3b r3a r3b vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr3c r3b r3c vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr3d r3c r3d vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr3e r3d vref vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr3a xd r3a vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ 2 kohm signal unit, 2.85 wide for matching
+xr3b r3a r3b vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr3c r3b r3c vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr3d r3c r3d vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr3e r3d vref vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
 
 xopamp vdd vss vref sum out nb pb opamp
 
 * r4, twenty units from out to the summing node
-xr4a out r4a vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr4b r4a r4b vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr4c r4b r4c vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr4d r4c r4d vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr4e r4d r4e vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr4f r4e r4f vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr4g r4f r4g vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr4h r4g r4h vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr4i r4h r4i vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr4j r4i r4j vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr4k r4j r4k vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr4l r4k r4l vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr4m r4l r4m vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr4n r4m r4n vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr4o r4n r4o vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr4p r4o r4p vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr4q r4p r4q vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr4r r4q r4r vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr4s r4r r4s vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr4t r4s sum vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr4a out r4a vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ 2 kohm signal unit, 2.85 wide for matching
+xr4b r4a r4b vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr4c r4b r4c vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr4d r4c r4d vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr4e r4d r4e vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr4f r4e r4f vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr4g r4f r4g vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr4h r4g r4h vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr4i r4h r4i vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr4j r4i r4j vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr4k r4j r4k vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr4l r4k r4l vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr4m r4l r4m vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr4n r4m r4n vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr4o r4n r4o vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr4p r4o r4p vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr4q r4p r4q vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr4r r4q r4r vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr4s r4r r4s vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr4t r4s sum vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
 
 * c4 sets the feedback zero of the output loop with r4
-xc4 out sum sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xc4 out sum sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 0.16 pF, feedback zero near 25 MHz with r4
 
 * wire loads of the long nets
 cwzp zp vss 20f

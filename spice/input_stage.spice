@@ -12,33 +12,33 @@ xnetwork vss zp zn xp xn vref input_network
 .subckt input_network vss zp zn xp xn vref
 
 * r1, five units from each z to vref
-xr1p1 zp r1p1 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr1p2 r1p1 r1p2 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr1p3 r1p2 r1p3 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr1p4 r1p3 r1p4 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr1p5 r1p4 vref vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr1n1 zn r1n1 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr1n2 r1n1 r1n2 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr1n3 r1n2 r1n3 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr1n4 r1n3 r1n4 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr1n5 r1n4 vref vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr1p1 zp r1p1 vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ 2 kohm signal unit, 2.85 wide for matching
+xr1p2 r1p1 r1p2 vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr1p3 r1p2 r1p3 vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr1p4 r1p3 r1p4 vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr1p5 r1p4 vref vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr1n1 zn r1n1 vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr1n2 r1n1 r1n2 vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr1n3 r1n2 r1n3 vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr1n4 r1n3 r1n4 vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr1n5 r1n4 vref vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
 
 * r2, two strings of four units in parallel
-xr2a1 xp r2a1 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr2a2 r2a1 r2a2 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr2a3 r2a2 r2a3 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr2a4 r2a3 xn vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr2b1 xp r2b1 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr2b2 r2b1 r2b2 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr2b3 r2b2 r2b3 vss sky130_fd_pr__res_high_po w=2.85 l=16.3
-xr2b4 r2b3 xn vss sky130_fd_pr__res_high_po w=2.85 l=16.3
+xr2a1 xp r2a1 vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr2a2 r2a1 r2a2 vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr2a3 r2a2 r2a3 vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr2a4 r2a3 xn vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr2b1 xp r2b1 vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr2b2 r2b1 r2b2 vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr2b3 r2b2 r2b3 vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
+xr2b4 r2b3 xn vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
 
 * common-mode load at the r2 midpoints
 * the midpoints carry no differential current, so these caps leave g1 alone.
 * for common mode they put each x node on 2 kohm to ac ground above 3 MHz,
 * without which the x loops see only capacitance and oscillate together.
-xcma r2a2 vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
-xcmb r2b2 vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
+xcma r2a2 vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122 $ 30 pF, 2 kohm common-mode load above 3 MHz
+xcmb r2b2 vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122 $ 30 pF, 2 kohm common-mode load above 3 MHz
 
 * wire loads
 cxp xp vss 20f

@@ -72,50 +72,50 @@ xinj_neg_np yn inj_neg_p vref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.1
 * tap0 is vref itself and tap1 is one unit below it, so the step is vref/45. The string draws
 * current only while one of the enables at its foot is on.
 xdivider_1 vref tap1 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ 20 kohm, 0.09% sigma
-xdivider_2 tap1 tap2 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_3 tap2 tap3 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_4 tap3 tap4 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_5 tap4 tap5 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_6 tap5 tap6 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_7 tap6 tap7 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_8 tap7 tap8 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_9 tap8 tap9 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_10 tap9 tap10 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_11 tap10 tap11 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_12 tap11 tap12 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_13 tap12 tap13 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_14 tap13 tap14 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_15 tap14 tap15 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_16 tap15 tap16 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_17 tap16 tap17 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_18 tap17 tap18 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_19 tap18 tap19 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_20 tap19 tap20 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_21 tap20 tap21 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_22 tap21 tap22 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_23 tap22 tap23 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_24 tap23 tap24 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_25 tap24 tap25 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_26 tap25 tap26 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_27 tap26 tap27 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_28 tap27 tap28 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_29 tap28 tap29 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_30 tap29 tap30 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_31 tap30 tap31 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_32 tap31 tap32 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_33 tap32 tap33 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_34 tap33 tap34 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_35 tap34 tap35 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_36 tap35 tap36 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_37 tap36 tap37 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_38 tap37 tap38 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_39 tap38 tap39 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_40 tap39 tap40 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_41 tap40 tap41 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_42 tap41 tap42 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_43 tap42 tap43 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_44 tap43 tap44 vss sky130_fd_pr__res_high_po w=2.85 l=174
-xdivider_45 tap44 divider_foot vss sky130_fd_pr__res_high_po w=2.85 l=174
+xdivider_2 tap1 tap2 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_3 tap2 tap3 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_4 tap3 tap4 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_5 tap4 tap5 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_6 tap5 tap6 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_7 tap6 tap7 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_8 tap7 tap8 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_9 tap8 tap9 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_10 tap9 tap10 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_11 tap10 tap11 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_12 tap11 tap12 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_13 tap12 tap13 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_14 tap13 tap14 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_15 tap14 tap15 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_16 tap15 tap16 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_17 tap16 tap17 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_18 tap17 tap18 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_19 tap18 tap19 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_20 tap19 tap20 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_21 tap20 tap21 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_22 tap21 tap22 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_23 tap22 tap23 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_24 tap23 tap24 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_25 tap24 tap25 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_26 tap25 tap26 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_27 tap26 tap27 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_28 tap27 tap28 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_29 tap28 tap29 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_30 tap29 tap30 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_31 tap30 tap31 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_32 tap31 tap32 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_33 tap32 tap33 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_34 tap33 tap34 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_35 tap34 tap35 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_36 tap35 tap36 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_37 tap36 tap37 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_38 tap37 tap38 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_39 tap38 tap39 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_40 tap39 tap40 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_41 tap40 tap41 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_42 tap41 tap42 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_43 tap42 tap43 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_44 tap43 tap44 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+xdivider_45 tap44 divider_foot vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
 ctap1 tap1 vss 10f $ wire load
 xfoot_pos divider_foot inj_pos_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.2 kohm, 0.02% of the string
 xfoot_neg divider_foot inj_neg_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.2 kohm, 0.02% of the string

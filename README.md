@@ -1,6 +1,6 @@
 # IndRailSense
 
-IndRailSense is a current-mode instrumentation amplifier hard macro for per-rail current telemetry, built with SKY130 1.8 V devices. It amplifies the drop across a core-rail shunt by +20 V/V with at least 5 MHz of bandwidth into the 2 pF sampling capacitor of the following ADC, and accepts any input common mode from 0.2 V to VDD - 0.2 V. A serial test register lets the production tester short the inputs, inject a known step, route an X node to the analog test bus or power the macro down.
+IndRailSense is a current-mode instrumentation amplifier hard macro for per-rail current telemetry, built with SKY130 1.8 V devices. It is specified to amplify the drop across a core-rail shunt by +20 V/V with at least 5 MHz of bandwidth into the 2 pF sampling capacitor of the following ADC, over any input common mode from 0.2 V to VDD - 0.2 V. The results below show which of these rows the present design meets. A serial test register lets the production tester short the inputs, inject a known step, route an X node to the analog test bus or power the macro down.
 
 Two rail-to-rail CCII+ conveyors copy INP and INN onto their X nodes, so the differential input flows through R2 as a current. Class-AB mirrors copy it to the Z nodes, where R1 returns it to VREF. A DDCC forces the difference of the Z voltages across R3 and delivers the same current into the virtual ground of a two-stage Miller amplifier, whose feedback resistor R4 sets the output. The gain is the ratio of resistor unit counts, 2·R1/R2 · R4/R3 = 5 · 4.
 
