@@ -32,7 +32,7 @@ xdrvinjn injn_in 0 0 vdd vdd en_inj_neg sky130_fd_sc_hd__inv_1
 xdrvatbp atbp_in 0 0 vdd vdd en_atb_p sky130_fd_sc_hd__inv_1
 xdrvatbn atbn_in 0 0 vdd vdd en_atb_n sky130_fd_sc_hd__inv_1
 
-xbias vdd 0 pd nb pb bgood bias
+xbias vdd 0 pd nb pb bgood pdb bias
 xmatrix vdd 0 inp inn vcm vref yp yn drivep driven atb out bgood en_normal en_short en_inj_pos en_inj_neg en_atb_p en_atb_n test_matrix
 
 * each loop is opened at its sense gate by a series source and a shunt current
@@ -41,8 +41,8 @@ xmatrix vdd 0 inp inn vcm vref yp yn drivep driven atb out bgood en_normal en_sh
 * common-mode loop and in antiphase for the differential one.
 
 * conveyors with the resistor network of the input stage
-xconveyorp vdd 0 yp drivep sensep zp nb pb conveyor
-xconveyorn vdd 0 yn driven sensen zn nb pb conveyor
+xconveyorp vdd 0 yp drivep sensep zp nb pb pd pdb conveyor
+xconveyorn vdd 0 yn driven sensen zn nb pb pd pdb conveyor
 vbreakp sensep drivep dc 0 ac 0
 iinjectp 0 sensep dc 0 ac 0
 vbreakn sensen driven dc 0 ac 0
@@ -50,7 +50,7 @@ iinjectn 0 sensen dc 0 ac 0
 xnetwork 0 zp zn drivep driven vref input_network
 
 * ddcc and r3
-xddcc vdd 0 zn zp vref drived sensed driveo nb pb ddcc
+xddcc vdd 0 zn zp vref drived sensed driveo nb pb pd pdb ddcc
 vbreakd sensed drived dc 0 ac 0
 iinjectd 0 sensed dc 0 ac 0
 xr30 drived r31 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
@@ -60,7 +60,7 @@ xr33 r33 r34 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr34 r34 vref 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 
 * output amplifier, r4 and c4
-xopamp vdd 0 vref senseo out nb pb opamp
+xopamp vdd 0 vref senseo out nb pb pd pdb opamp
 vbreako senseo driveo dc 0 ac 0
 iinjecto 0 senseo dc 0 ac 0
 xr40 out r41 0 sky130_fd_pr__res_high_po w=2.85 l=16.3

@@ -13,13 +13,13 @@ vpd_in pd_in 0 pwl(0 0 {tramp+20u} 0 {tramp+20.001u} {vdd} {tramp+25u} {vdd} {tr
 xpd1 pd_in 0 0 vdd vdd pd_b sky130_fd_sc_hd__inv_1
 xpd2 pd_b 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
 
-xbias vdd_bias 0 pd nb pb bgood bias
+xbias vdd_bias 0 pd nb pb bgood pdb bias
 
 * every block that hangs on nb and pb
-xinput vdd 0 vref vref zp zn xp xn vref nb pb input_stage
-xddcc vdd 0 zn zp vref xd xd sum nb pb ddcc
+xinput vdd 0 vref vref zp zn xp xn vref nb pb pd pdb input_stage
+xddcc vdd 0 zn zp vref xd xd sum nb pb pd pdb ddcc
 rddcc xd vref 10k
-xopamp vdd 0 vref sum out nb pb opamp
+xopamp vdd 0 vref sum out nb pb pd pdb opamp
 rfeedback out sum 40k
 cout out 0 2p
 cclamp bgood 0 10f

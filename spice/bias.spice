@@ -1,6 +1,6 @@
 * beta multiplier reference with start-up, power-down and bias-good
 
-.subckt bias vdd vss pd nb pb bgood
+.subckt bias vdd vss pd nb pb bgood pdb
 
 * core loop
 xmp1 nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32 $ pb reference, 10 uA

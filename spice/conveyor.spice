@@ -1,6 +1,6 @@
 * rail-to-rail ccii+ current conveyor
 
-.subckt conveyor vdd vss y xf xs z nb pb
+.subckt conveyor vdd vss y xf xs z nb pb pd pdb
 
 * lvt nmos input pair
 xmn1 ft1 xs tn vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 nf=8 ad=34.8 as=34.8 pd=244.64 ps=244.64 $ 120 um2 for 0.5 mV sigma, weak inversion
@@ -73,5 +73,9 @@ xmb11 zpmid zpmid vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.
 xmb12 vzn pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA
 xmb13 vzn vzn znset vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica of nmos cascode
 xmb14 znset znset vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy drain near 0.6 V
+
+* power-down
+xpdp drive pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mop off
+xpdn gn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mon off
 
 .ends conveyor

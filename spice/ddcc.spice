@@ -1,4 +1,4 @@
-.subckt ddcc vdd vss y1 y2 y3 xf xs z nb pb
+.subckt ddcc vdd vss y1 y2 y3 xf xs z nb pb pd pdb
 
 * cascode biases
 xmbp1 vcn pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA

@@ -4,12 +4,12 @@
 
 .subckt indrailsense_core vdd vss inp inn vref vcm out atb pd en_normal en_short en_inj_pos en_inj_neg en_atb_p en_atb_n
 
-xbias vdd vss pd nb pb bgood bias
+xbias vdd vss pd nb pb bgood pdb bias
 xmatrix vdd vss inp inn vcm vref yp yn xp xn atb out bgood en_normal en_short en_inj_pos en_inj_neg en_atb_p en_atb_n test_matrix
-xinput vdd vss yp yn zp zn xp xn vref nb pb input_stage
+xinput vdd vss yp yn zp zn xp xn vref nb pb pd pdb input_stage
 
 * z_n drives y1 and z_p drives y2, so out rises with inp
-xddcc vdd vss zn zp vref xd xd sum nb pb ddcc
+xddcc vdd vss zn zp vref xd xd sum nb pb pd pdb ddcc
 
 * r3, five units from ddcc x to vref
 xr3a xd r3a vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ 2 kohm signal unit, 2.85 wide for matching
@@ -18,7 +18,7 @@ xr3c r3b r3c vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
 xr3d r3c r3d vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
 xr3e r3d vref vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
 
-xopamp vdd vss vref sum out nb pb opamp
+xopamp vdd vss vref sum out nb pb pd pdb opamp
 
 * r4, twenty units from out to the summing node
 xr4a out r4a vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ 2 kohm signal unit, 2.85 wide for matching

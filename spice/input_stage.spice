@@ -1,8 +1,8 @@
 * input stage: two conveyors with r1 and r2
 
-.subckt input_stage vdd vss yp yn zp zn xp xn vref nb pb
-xconvp vdd vss yp xp xp zp nb pb conveyor
-xconvn vdd vss yn xn xn zn nb pb conveyor
+.subckt input_stage vdd vss yp yn zp zn xp xn vref nb pb pd pdb
+xconvp vdd vss yp xp xp zp nb pb pd pdb conveyor
+xconvn vdd vss yn xn xn zn nb pb pd pdb conveyor
 xnetwork vss zp zn xp xn vref input_network
 .ends input_stage
 

@@ -1,4 +1,4 @@
-.subckt opamp vdd vss inp inn out nb pb
+.subckt opamp vdd vss inp inn out nb pb pd pdb
 
 * cascode biases
 xmbp1 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode, fold sources keep 0.3 V

@@ -15,7 +15,7 @@ vdiff d 0 0
 ey1 y1 0 vol='v(ref) + v(d)/2'
 ey2 y2 0 vol='v(ref) - v(d)/2'
 
-xdut vdd 0 y1 y2 ref xf xs z nb pb ddcc
+xdut vdd 0 y1 y2 ref xf xs z nb pb 0 vdd ddcc
 
 * r3, five units from x to vref
 vix xf xs 0
