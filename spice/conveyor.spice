@@ -1,6 +1,6 @@
 * rail-to-rail ccii+ current conveyor
 
-.subckt conveyor vdd vss y xf xs z nb pb pd pdb
+.subckt conveyor vdd vss y xf xs xo z vref nb pb pd pdb
 
 * lvt nmos input pair
 xmn1 ft1 xs tn vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 nf=8 ad=34.8 as=34.8 pd=244.64 ps=244.64 $ 120 um2 for 0.5 mV sigma, weak inversion
@@ -24,12 +24,12 @@ xmvb vsw pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58
 * folded cascode summing stage
 xmp3 ft1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=4 ad=46.4 as=46.4 pd=322.32 ps=322.32 $ 30 uA, long for matching
 xmp4 ft2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=4 ad=46.4 as=46.4 pd=322.32 ps=322.32 $ 30 uA, long for matching
-xmp5 dl vcp ft1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ cascode
-xmp6 drive vcp ft2 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ cascode
-xmn5 dl vcn fb1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ cascode
-xmn6 drive vcn fb2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ cascode
-xmn3 fb1 dl vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ small, a longer mirror pole costs 15 deg
-xmn4 fb2 dl vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ small, a longer mirror pole costs 15 deg
+xmp5 dl vcp ft1 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ cascode, low vdsat under a high sum node
+xmp6 sum vcp ft2 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ cascode, low vdsat under a high sum node
+xmn5 dl vcn fb1 vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ cascode
+xmn6 sum vcn fb2 vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ cascode
+xmn3 fb1 dl vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ wide, saturated at 65 uA with 0.3 V
+xmn4 fb2 dl vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ wide, saturated at 65 uA with 0.3 V
 
 * cascode biases
 xmb1 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the top source drop
@@ -37,45 +37,54 @@ xmb2 vcp nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58
 xmb3 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 nf=1 ad=0.174 as=0.174 pd=2.38 ps=2.38 $ sets 0.25 V on the bottom sinks
 xmb4 vcn pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA
 
+* miller compensation, own x and the other conveyor's x
+xrz sum cz vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ 2 kohm, near 1/gm of the output stage
+xcc cz xf sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, own x
+xrx sum cx vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ 2 kohm
+xcx cx xo sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pF from the other x, so common mode sees 6.1 pF and differential 0.3 pF
+
+* follower driving the output gates
+* the matched output devices and their copies put about 4 pF on drive, so a
+* follower keeps that pole away from the loop crossover
+xmf vdd sum drive vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=31.9 as=34.8 pd=257.3 ps=290.1 $ weak inversion, low vgs under the folded cascode
+xmfs drive nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ 80 uA
+
 * class-ab x output
-* mop is driven straight from the summing node, whose own capacitance is
-* the dominant pole, so no intermediate node sits in the fast path
-xmop xf drive vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=29 as=29 pd=202.32 ps=202.32 $ 100 um2, 10 uA near weak inversion
-xmon xf gn vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ l=2 balances the gds/id of mop
+xmop xf drive vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=12 ad=37.7 as=40.6 pd=263.48 ps=290.56 $ 480 um2, saturated with 0.18 V at 50 uA
+xmon xf gn vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8 $ 128 um2, saturated with 0.18 V
 
-* mon gate from a half replica of mop subtracted from 30 uA
-xmpr rep drive vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 nf=2 ad=14.5 as=14.5 pd=101.16 ps=101.16 $ half of mop
-xmnd rep rep vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, fast
-xmnf gn rep vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ twice the replica current
-xmib gn pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=2 ad=17.4 as=17.4 pd=121.16 ps=121.16 $ 30 uA sets iq to 10 uA
-xmdn gn gn vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ twice mon for a faster gn node
-cgn gn vss 5f $ wire load
-
-* dominant pole
-* a miller cap from xf was tried and oscillates, because the common-mode
-* crossover it sets sits above the gate pole of mop
-xcc drive vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF beside 1 pF of gates
-cdrive drive vss 5f $ wire load
+* quasi-floating mon gate
+* the dc level comes from a diode replica through a long triode device, the
+* signal from drive through cq, so mon sinks on fast edges
+xmrd rb rb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ quarter of mon, iq = 40 uA
+xmrb rb pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA
+xmrr rb vdd gn vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 200 kohm, corner near 200 khz
+xcq sum gn sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF against 1.4 pF of gates
 
 * cascoded z copy
-* the copies are 1.35% wider to centre the z/x gain over the x range
-xmzp zp drive vdd vdd sky130_fd_pr__pfet_01v8 w=101.35 l=1 nf=4 ad=29.39 as=29.39 pd=205.02 ps=205.02 $ copy of mop
-xmzpc z vzp zp zp sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ short, own well, low vsg
-xmzn zn gn vss vss sky130_fd_pr__nfet_01v8 w=40.54 l=2 nf=4 ad=11.76 as=11.76 pd=83.4 ps=83.4 $ copy of mon
-xmznc z vzn zn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ lvt for low drop
+xmzp zpc drive vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=12 ad=37.7 as=40.6 pd=263.48 ps=290.56 $ copy of mop
+xmzpc z vzp zpc vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ 10 um fingers like its replica
+xmzn znc gn vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8 $ copy of mon
+xmznc z vzn znc vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ 10 um fingers like its replica
 
-* copy drain bias
-xmb7 vzp vzp zpset zpset sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ replica of pmos cascode
-xmb8 vzp nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA
-xmb9 zpset pb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ 20 uA
-xmb10 zpset zpset zpmid vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ zpset near 1.2 V
-xmb11 zpmid zpmid vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ zpset near 1.2 V
-xmb12 vzn pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA
-xmb13 vzn vzn znset vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica of nmos cascode
-xmb14 znset znset vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy drain near 0.6 V
+* copy drain levels
+* a diode replica of each cascode hangs from x at the cascode's current density,
+* so the copy drain sits exactly at x where the output device is near the edge
+* of saturation. elsewhere a follower from vref takes over and holds the drain
+* about 0.4 V inside z. the replica currents are kept small because they leave
+* x and change as the follower takes over.
+xmrp vzp vzp xs vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.5 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ vsg of xmzpc at 1 uA
+xmsq vdd vref vzp vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, floor near vref + 0.3 V at mzp
+xmsps vzp nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 uA
+xmrn vzn vzn xs vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vgs of xmznc at 1 uA
+xmzl vdd vref zl vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ vref minus one gate drop
+xmzls zl nb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=2 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2 uA
+xmsz vss zl vzn vzn sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ceiling near vref - 0.35 V at mzn
+xmsns vzn pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA
 
 * power-down
-xpdp drive pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mop off
+xpds sum pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower off
+xpdp drive pdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mop off
 xpdn gn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mon off
 
 .ends conveyor

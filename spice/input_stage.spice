@@ -1,8 +1,8 @@
 * input stage: two conveyors with r1 and r2
 
 .subckt input_stage vdd vss yp yn zp zn xp xn vref nb pb pd pdb
-xconvp vdd vss yp xp xp zp nb pb pd pdb conveyor
-xconvn vdd vss yn xn xn zn nb pb pd pdb conveyor
+xconvp vdd vss yp xp xp xn zp vref nb pb pd pdb conveyor
+xconvn vdd vss yn xn xn xp zn vref nb pb pd pdb conveyor
 xnetwork vss zp zn xp xn vref input_network
 .ends input_stage
 
@@ -32,18 +32,5 @@ xr2b1 xp r2b1 vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
 xr2b2 r2b1 r2b2 vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
 xr2b3 r2b2 r2b3 vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
 xr2b4 r2b3 xn vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
-
-* common-mode load at the r2 midpoints
-* the midpoints carry no differential current, so these caps leave g1 alone.
-* for common mode they put each x node on 2 kohm to ac ground above 3 MHz,
-* without which the x loops see only capacitance and oscillate together.
-xcma r2a2 vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122 $ 30 pF, 2 kohm common-mode load above 3 MHz
-xcmb r2b2 vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122 $ 30 pF, 2 kohm common-mode load above 3 MHz
-
-* wire loads
-cxp xp vss 20f
-cxn xn vss 20f
-czp zp vss 20f
-czn zn vss 20f
 
 .ends input_network
