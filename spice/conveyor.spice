@@ -41,7 +41,7 @@ xmb4 vcn pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58
 xrz sum cz vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ 2 kohm, near 1/gm of the output stage
 xcc cz xf sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, own x
 xrx sum cx vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ 2 kohm
-xcx cx xo sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pF from the other x, so common mode sees 6.1 pF and differential 0.3 pF
+xcx cx xo sky130_fd_pr__cap_mim_m3_1 w=48 l=48 $ 4.6 pF from the other x, so common mode sees 7.8 pF and differential none
 
 * follower driving the output gates
 * the matched output devices and their copies put about 4 pF on drive, so a
@@ -56,7 +56,7 @@ xmon xf gn vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=68.6
 * quasi-floating mon gate
 * the dc level comes from a diode replica through a long triode device, the
 * signal from drive through cq, so mon sinks on fast edges
-xmrd rb rb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ quarter of mon, iq = 40 uA
+xmrd rb rb vss vss sky130_fd_pr__nfet_01v8 w=25.6 l=2 nf=2 ad=3.71 as=7.42 pd=27.02 ps=54.04 $ 0.4 of mon, iq = 25 uA keeps mop below its knee at 0.18 V
 xmrb rb pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA
 xmrr rb vdd gn vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 200 kohm, corner near 200 khz
 xcq sum gn sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF against 1.4 pF of gates
@@ -73,14 +73,14 @@ xmznc z vzn znc vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=1
 * of saturation. elsewhere a follower from vref takes over and holds the drain
 * about 0.4 V inside z. the replica currents are kept small because they leave
 * x and change as the follower takes over.
-xmrp vzp vzp xs vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.5 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ vsg of xmzpc at 1 uA
+xmrp vzp vzp xs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ vsg of xmzpc at 0.3 uA
 xmsq vdd vref vzp vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, floor near vref + 0.3 V at mzp
-xmsps vzp nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 uA
-xmrn vzn vzn xs vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vgs of xmznc at 1 uA
+xmsps vzp nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.3 uA, small so x barely feels the handover
+xmrn vzn vzn xs vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ vgs of xmznc at 0.3 uA
 xmzl vdd vref zl vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ vref minus one gate drop
 xmzls zl nb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=2 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2 uA
 xmsz vss zl vzn vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ceiling near vref - 0.35 V at mzn
-xmsns vzn pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA
+xmsns vzn pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=1 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ 0.3 uA, small so x barely feels the handover
 
 * power-down
 xpds sum pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower off
