@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists top test design clean
+.PHONY: all netlists top test design crossings clean
 
 all: top
 
@@ -21,12 +21,26 @@ build/spice/test_control.spice: build/synth/test_control.json tools/yosys_to_spi
 top: netlists
 	$(SIGNOFF) sim signoff/indrailsense.toml top --corner tt
 
-test: netlists
+test: netlists gds
 	bash tools/check.sh
 
 design:
 	for corner in ss_cold ff_hot; do $(SIGNOFF) sim signoff/indrailsense.toml ccii_zx --corner $$corner || exit 1; done
 	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/indrailsense.toml ddcc_zx --corner $$corner || exit 1; done
 
+crossings: netlists
+	$(PYTHON) tools/crossings.py 4
+
 clean:
 	rm -rf build
+
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+GDS_CELLS := input_stage
+
+.PHONY: gds
+
+gds: $(GDS_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/input_stage.py
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/input_stage.py $* $@

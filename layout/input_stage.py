@@ -1,0 +1,628 @@
+import os
+import struct
+import sys
+import zlib
+
+import klayout.db as db
+import klayout.lay as lay
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
+    "rpm": (86, 20), "polyres": (66, 13), "capm": (89, 44),
+}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# cut size, spacing, least enclosure by either metal, enclosure on two adjacent sides
+CUTS = {
+    "mcon": (0.17, 0.19, 0.03, 0.06),
+    "via": (0.15, 0.17, 0.055, 0.085),
+    "via2": (0.2, 0.2, 0.065, 0.085),
+    "via3": (0.2, 0.2, 0.065, 0.09),
+}
+METALS = ["li", "met1", "met2", "met3", "met4"]
+CUT_ABOVE = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3"}
+
+UNIT_WIDTH, UNIT_LENGTH = 2.85, 16.3
+HEAD = 2.08
+UNIT_PITCH = UNIT_WIDTH + 0.48
+
+# gate bars stand clear of the other device's finger ends, and their licons 0.235 from p diffusion
+GATE_GAP, BAR = 0.34, 0.33
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Drawing:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2))
+        return x1, y1, x2, y2
+
+    def label(self, metal, text, x, y):
+        self.cell.shapes(self.layout.layer(*LABELS[metal])).insert(db.DText(text, snap(x), snap(y)))
+
+    def cuts(self, layer, x1, y1, x2, y2, size, space):
+        """fill a box with a centred array of square cuts; returns how many fit"""
+        if x2 - x1 < size - 1e-6 or y2 - y1 < size - 1e-6:
+            return 0
+        pitch = size + space
+        across = int((x2 - x1 - size) / pitch + 1e-6) + 1
+        up = int((y2 - y1 - size) / pitch + 1e-6) + 1
+        left = snap((x1 + x2 - (across - 1) * pitch - size) / 2)
+        bottom = snap((y1 + y2 - (up - 1) * pitch - size) / 2)
+        for i in range(across):
+            for j in range(up):
+                self.box(layer, left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size)
+        return across * up
+
+
+def via(drawing, cut, x1, y1, x2, y2, across=None, along=None):
+    """cuts of one via layer inside a box that both metals cover, kept across and along from its x and y edges"""
+    size, space, least, adjacent = CUTS[cut]
+    across = least if across is None else across
+    along = adjacent if along is None else along
+    if drawing.cuts(cut, x1 + across, y1 + along, x2 - across, y2 - along, size, space) == 0:
+        raise ValueError(f"no {cut} fits in ({x1}, {y1}; {x2}, {y2})")
+
+
+def licon_column(drawing, x, y1, y2):
+    """licons centred on x from y1 to y2 under an li strip; returns the strip's ends"""
+    count = int((y2 - y1 - 0.17) / 0.34 + 1e-6) + 1
+    first = snap((y1 + y2 - (count - 1) * 0.34 - 0.17) / 2)
+    for n in range(count):
+        drawing.box("licon", x - 0.085, first + n * 0.34, x + 0.085, first + n * 0.34 + 0.17)
+    top = first + (count - 1) * 0.34 + 0.17
+    drawing.box("li", x - 0.085, first - 0.08, x + 0.085, top + 0.08)
+    return first - 0.08, top + 0.08
+
+
+def mcon_column(drawing, x, y1, y2, width=0.26):
+    """mcons along an li column, with a met1 strip over them"""
+    count = int((y2 - y1 - 0.17) / 0.36 + 1e-6) + 1
+    first = snap((y1 + y2 - (count - 1) * 0.36 - 0.17) / 2)
+    for n in range(count):
+        drawing.box("mcon", x - 0.085, first + n * 0.36, x + 0.085, first + n * 0.36 + 0.17)
+    drawing.box("met1", x - width / 2, first - 0.06, x + width / 2, first + (count - 1) * 0.36 + 0.17 + 0.06)
+
+
+def contact_row(drawing, x1, x2, y, metal=True):
+    """licons along a horizontal strip centred on y, with li and optionally mcons and met1"""
+    count = int((x2 - x1 - 0.17) / 0.34 + 1e-6) + 1
+    first = snap((x1 + x2 - (count - 1) * 0.34 - 0.17) / 2)
+    for n in range(count):
+        drawing.box("licon", first + n * 0.34, y - 0.085, first + n * 0.34 + 0.17, y + 0.085)
+    last = first + (count - 1) * 0.34 + 0.17
+    drawing.box("li", first - 0.08, y - 0.085, last + 0.08, y + 0.085)
+    if metal:
+        drawing.cuts("mcon", first - 0.02, y - 0.085, last + 0.02, y + 0.085, 0.17, 0.19)
+        drawing.box("met1", first - 0.08, y - 0.13, last + 0.08, y + 0.13)
+    return first - 0.08, last + 0.08
+
+
+# transistors
+
+class Row:
+    def __init__(self, x, y, width, length, fingers):
+        self.x, self.y, self.width, self.length, self.fingers = x, y, width, length, fingers
+        self.pitch = 0.29 + length
+        self.bars = {}
+
+    def column_x(self, n):
+        return snap(self.x + 0.145 + n * self.pitch)
+
+    def finger_x(self, n):
+        return snap(self.x + 0.29 + n * self.pitch)
+
+    @property
+    def right(self):
+        return snap(self.x + len(self.fingers) * self.pitch + 0.29)
+
+    @property
+    def top(self):
+        return snap(self.y + self.width)
+
+
+def mos_row(drawing, kind, x, y, width, length, fingers, columns, sides):
+    """one diffusion strip of vertical fingers; a "dummy" finger is tied to its outer column"""
+    row = Row(x, y, width, length, fingers)
+    assert len(columns) == len(fingers) + 1
+    drawing.box("diff", x, y, row.right, row.top)
+
+    for n in range(len(columns)):
+        low, high = licon_column(drawing, row.column_x(n), y + 0.06, row.top - 0.06)
+        mcon_column(drawing, row.column_x(n), low, high)
+
+    bars = {"top": row.top + GATE_GAP + BAR / 2, "bottom": y - GATE_GAP - BAR / 2}
+    for device in dict.fromkeys(fingers):
+        if device == "dummy":
+            continue
+        side = sides[device]
+        centre = bars[side]
+        # every bar spans all working fingers, so a gate can be picked up anywhere along the row
+        spots = [n for n, name in enumerate(fingers) if name != "dummy"]
+        overhang = max(0.0, 0.135 - length / 2)
+        left, right = row.finger_x(spots[0]) - overhang, row.finger_x(spots[-1]) + length + overhang
+        drawing.box("poly", left, centre - BAR / 2, right, centre + BAR / 2)
+        ends = contact_row(drawing, left + 0.05, right - 0.05, centre)
+        drawing.box("npc", left - 0.05, centre - 0.185, right + 0.05, centre + 0.185)
+        row.bars[device] = (*ends, centre)
+
+    for n, device in enumerate(fingers):
+        finger = row.finger_x(n)
+        # a dummy's gate is contacted above its outer column, whose li runs straight up to it
+        if device == "dummy":
+            outer = n if n == 0 else n + 1
+            column = row.column_x(outer)
+            centre = bars["top"]
+            drawing.box("poly", finger, y - 0.13, finger + length, centre + BAR / 2)
+            drawing.box("poly", min(column - 0.135, finger), centre - BAR / 2, max(column + 0.135, finger + length), centre + BAR / 2)
+            drawing.box("licon", column - 0.085, centre - 0.085, column + 0.085, centre + 0.085)
+            drawing.box("li", column - 0.085, row.top - 0.3, column + 0.085, centre + 0.165)
+            drawing.box("npc", column - 0.185, centre - 0.185, column + 0.185, centre + 0.185)
+        elif sides[device] == "top":
+            drawing.box("poly", finger, y - 0.13, finger + length, bars["top"])
+        else:
+            drawing.box("poly", finger, bars["bottom"], finger + length, row.top + 0.13)
+
+    implant = {"nfet": "nsdm", "nfet_lvt": "nsdm", "pfet": "psdm"}[kind]
+    drawing.box(implant, x - 0.125, y - 0.125, row.right + 0.125, row.top + 0.125)
+    if kind == "nfet_lvt":
+        drawing.box("lvtn", x - 0.18, y - 0.18, row.right + 0.18, row.top + 0.18)
+    return row
+
+
+def drop(drawing, x, y, top, bottom="met1"):
+    """a single-cut via stack centred on (x, y) from met1 or met2 up to top"""
+    levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+    for lower, upper in zip(levels, levels[1:]):
+        cut = CUT_ABOVE[lower]
+        size = CUTS[cut][0]
+        drawing.box(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        if lower == "met1":
+            drawing.box("met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+        drawing.box(upper, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+
+
+def centroid_rows(orders, source, drains, fingers):
+    """rows of finger pairs in the orders given (for example "ABBA" and "BAAB"), each pair on its own
+    drain between two sources, with a dummy at both ends; drains maps each letter to its drain net"""
+    assert fingers % (2 * len(orders[0])) == 0, "each letter must stand for an even number of fingers"
+    rows = []
+    for order in orders:
+        names = ["dummy"] + [device for device in order for _ in range(fingers // len(order))] + ["dummy"]
+        columns = [source, source]
+        for n in range(1, len(names) - 1):
+            columns.append(drains[names[n]] if n % 2 == 1 else source)
+        columns.append(source)
+        rows.append((names, columns))
+    return rows
+
+
+def single_row(device, fingers, source, drain):
+    """one device of several fingers between dummies, sources and drains alternating"""
+    columns = [source] + [source if n % 2 == 0 else drain for n in range(fingers + 1)]
+    columns.append(columns[-1])
+    return [(["dummy"] + [device] * fingers + ["dummy"], columns)]
+
+
+# groups
+
+STRAP_PITCH, STRAP_WIDTH = 0.8, 0.5
+TAP_GAP = 1.41
+
+
+def mos(kind, width, length, rows, gates):
+    """rows of one transistor size; gates maps each device to (side, net)"""
+    return [("mos", kind, width, length, names, columns, gates) for names, columns in rows]
+
+
+def small(kind, *devices):
+    """single-finger devices given as (w, l, drain, gate, source)"""
+    return [("small", kind, devices)]
+
+
+def resistors(*units):
+    """res_high_po units given as (top head net, bottom head net)"""
+    return [("res", units)]
+
+
+def draw_mos(drawing, x, y, spec):
+    """a mos_row with its straps inside the fingers"""
+    _, kind, width, length, names, columns, gates = spec
+    sides = {device: side for device, (side, _) in gates.items()}
+    row = mos_row(drawing, kind, x, y + GATE_GAP + BAR, width, length, names, columns, sides)
+    nets = list(dict.fromkeys(columns))
+    pitch = width / len(nets)
+    if pitch < 0.8:
+        raise ValueError(f"{len(nets)} straps do not fit in fingers {width} wide")
+    straps = []
+    for n, net in enumerate(nets):
+        centre, strap = row.y + pitch * (n + 0.5), min(0.64, pitch - 0.3)
+        for column, name in enumerate(columns):
+            if name == net:
+                via(drawing, "via", row.column_x(column) - 0.13, centre - strap / 2, row.column_x(column) + 0.13, centre + strap / 2)
+        straps.append((net, centre, strap))
+    bars = [(net, row.bars[device]) for device, (_, net) in gates.items()]
+    return row.top + GATE_GAP + BAR, row.right, straps, bars
+
+
+def draw_small(drawing, x, y, spec):
+    """devices side by side, sources and drains strapped below them and gates above"""
+    _, kind, devices = spec
+    lower = list(dict.fromkeys(net for _, _, drain, _, source in devices for net in (source, drain)))
+    upper = list(dict.fromkeys(gate for _, _, _, gate, _ in devices))
+    base = y + len(lower) * STRAP_PITCH + 0.6
+    ceiling = base + max(width for width, *_ in devices) + GATE_GAP + BAR + 0.6
+    below = {net: y + STRAP_PITCH * (n + 0.5) for n, net in enumerate(lower)}
+    above = {net: ceiling + STRAP_PITCH * (n + 0.5) for n, net in enumerate(upper)}
+    for width, length, drain, gate, source in devices:
+        row = mos_row(drawing, kind, x, base, width, length, ["m"], [source, drain], {"m": "top"})
+        for column, net in enumerate((source, drain)):
+            at = row.column_x(column)
+            # the li of a 0.42 um finger is at its least area, so it is lengthened
+            drawing.box("li", at - 0.085, base - 0.1, at + 0.085, base + width + 0.1)
+            drawing.box("met1", at - 0.13, below[net] - 0.25, at + 0.13, base + width / 2)
+            via(drawing, "via", at - 0.13, below[net] - 0.25, at + 0.13, below[net] + 0.25)
+        left, right, centre = row.bars["m"]
+        at = (left + right) / 2
+        drawing.box("met1", at - 0.13, centre, at + 0.13, above[gate] + 0.25)
+        via(drawing, "via", at - 0.13, above[gate] - 0.25, at + 0.13, above[gate] + 0.25)
+        x = row.right + 0.7
+    straps = [(net, at, STRAP_WIDTH) for net, at in (*below.items(), *above.items())]
+    return ceiling + len(upper) * STRAP_PITCH, x - 0.7, straps, []
+
+
+def draw_res(drawing, x, y, spec):
+    """units side by side, every head wired down or up to a strap of its net"""
+    units = spec[1]
+    lower = list(dict.fromkeys(bottom for _, bottom in units))
+    upper = list(dict.fromkeys(top for top, _ in units))
+    base = y + len(lower) * STRAP_PITCH + 0.6
+    height = UNIT_LENGTH + 2 * HEAD
+    ceiling = base + height + 0.6
+    below = {net: y + STRAP_PITCH * (n + 0.5) for n, net in enumerate(lower)}
+    above = {net: ceiling + STRAP_PITCH * (n + 0.5) for n, net in enumerate(upper)}
+    for n, (top, bottom) in enumerate(units):
+        heads = resistor(drawing, x + n * UNIT_PITCH, base)
+        for (head_x, head_y), level in zip(heads, (below[bottom], above[top])):
+            drawing.box("met1", head_x - 0.5, min(head_y, level - 0.25), head_x + 0.5, max(head_y, level + 0.25))
+            via(drawing, "via", head_x - 0.5, level - 0.25, head_x + 0.5, level + 0.25, 0.085, 0.085)
+    right = x + (len(units) - 1) * UNIT_PITCH + UNIT_WIDTH
+    resistor_implants(drawing, x, base, right, base + height)
+    straps = [(net, at, STRAP_WIDTH) for net, at in (*below.items(), *above.items())]
+    return ceiling + len(upper) * STRAP_PITCH, right, straps, []
+
+
+def group(layout, name, ring, body, rows):
+    """rows stacked upwards inside a guard ring, every net on a met3 riser at an even x of the cell;
+    returns the cell, the risers and the size"""
+    drawing = Drawing(layout, name)
+    draw = {"mos": draw_mos, "small": draw_small, "res": draw_res}
+    y, right, tops, straps, bars = 1.41, 0, [], [], []
+    for spec in rows:
+        top, end, row_straps, row_bars = draw[spec[0]](drawing, 1.41, y, spec)
+        tops.append(top)
+        straps += row_straps
+        bars += row_bars
+        right = max(right, end)
+        y = top + TAP_GAP
+
+    # one riser a net on every second micron; a group too narrow for its risers is widened
+    nets = list(dict.fromkeys([net for net, *_ in straps] + [net for net, _ in bars] + [body]))
+    end = max(right + 0.2, 2 * len(nets) + 0.3)
+    slots = int((end - 0.3) / 2 + 1e-6)
+    risers = {net: 2 * (1 + round(n * (slots - 1) / max(1, len(nets) - 1))) for n, net in enumerate(nets)}
+    inner = (0.41, 0.41, end + 0.8, tops[-1] + 1.0)
+    width, height = inner[2] + 0.41, inner[3] + 0.41
+
+    # a tap strip between rows keeps every diffusion within 15 um of a tap (latch-up rules LU.2 and LU.3)
+    implant = "psdm" if ring == "p" else "nsdm"
+    for top in tops[:-1]:
+        strip = top + 0.5
+        drawing.box("tap", inner[0], strip, inner[2], strip + 0.41)
+        drawing.box(implant, inner[0], strip - 0.125, inner[2], strip + 0.535)
+        contact_row(drawing, inner[0] + 0.2, inner[2] - 0.2, strip + 0.205, metal=False)
+        drawing.box("li", inner[0], strip + 0.12, inner[2], strip + 0.29)
+        drawing.box("met1", inner[0], strip + 0.06, inner[2], strip + 0.35)
+        drawing.cuts("mcon", inner[0] + 0.1, strip + 0.12, inner[2] - 0.1, strip + 0.29, 0.17, 0.19)
+
+    for net, at, strap in straps:
+        drawing.box("met2", 1.21, at - strap / 2, end, at + strap / 2)
+        drop(drawing, risers[net], at, "met3", "met2")
+    for net, (left, right, at) in bars:
+        drawing.box("met1", min(left, risers[net] - 0.16), at - 0.13, max(right, risers[net] + 0.16), at + 0.13)
+        drop(drawing, risers[net], at, "met3")
+    for at in risers.values():
+        drawing.box("met3", at - 0.3, 0, at + 0.3, height)
+    tap_ring(drawing, *inner, ring)
+    drop(drawing, risers[body], height - 0.205, "met3")
+    return drawing.cell, risers, (width, height)
+
+
+# capacitor
+
+def capacitor(layout, name, width, length, top, bottom):
+    """a cap_mim_m3_1 whose plates come down to the cell's lower edge on met3 risers"""
+    drawing = Drawing(layout, name)
+    x, y = 1.6, 2.8
+    drawing.box("capm", x, y, x + width, y + length)
+    drawing.box("met3", x - 0.2, y - 0.2, x + width + 0.2, y + length + 0.2)
+    drawing.box("met4", x + 0.195, y + 0.195, x + width - 0.195, y + length - 0.195)
+    drawing.cuts("via3", x + 0.4, y + 0.4, x + width - 0.4, y + 1.2, 0.2, 0.2)
+    plate, finger = 4.0, 6.0
+    drawing.box("met3", plate - 0.3, 0, plate + 0.3, y)
+    # the top plate's riser stays 1.34 um from capm (Magic's capm.11)
+    drawing.box("met4", finger - 0.3, 0.6, finger + 0.3, y + 1.0)
+    drop(drawing, finger, 0.9, "met4", "met3")
+    drawing.box("met3", finger - 0.3, 0, finger + 0.3, 1.2)
+    return drawing.cell, {bottom: plate, top: finger}, (x + width + 1.6, y + length + 1.6)
+
+
+# taps and rings
+
+def tap_ring(drawing, x1, y1, x2, y2, kind, width=0.41):
+    """a tap ring whose inner edge is the box given, contacted to li and met1 all round"""
+    implant, well = ("psdm", None) if kind == "p" else ("nsdm", "nwell")
+    outer = (x1 - width, y1 - width, x2 + width, y2 + width)
+    for side in ((outer[0], outer[1], x1, outer[3]), (x2, outer[1], outer[2], outer[3]),
+                 (x1, outer[1], x2, y1), (x1, y2, x2, outer[3])):
+        drawing.box("tap", *side)
+    middle = width / 2
+    licon_column(drawing, x1 - middle, y1 - middle + 0.2, y2 + middle - 0.2)
+    licon_column(drawing, x2 + middle, y1 - middle + 0.2, y2 + middle - 0.2)
+    contact_row(drawing, x1 - middle + 0.2, x2 + middle - 0.2, y1 - middle, metal=False)
+    contact_row(drawing, x1 - middle + 0.2, x2 + middle - 0.2, y2 + middle, metal=False)
+    for metal in ("li", "met1"):
+        for side in ((outer[0], outer[1], x1, outer[3]), (x2, outer[1], outer[2], outer[3]),
+                     (x1, outer[1], x2, y1), (x1, y2, x2, outer[3])):
+            drawing.box(metal, *side)
+    for side in ((outer[0], outer[1] + 0.1, x1, outer[3] - 0.1), (x2, outer[1] + 0.1, outer[2], outer[3] - 0.1)):
+        drawing.cuts("mcon", side[0] + 0.12, side[1], side[2] - 0.12, side[3], 0.17, 0.19)
+    for side in ((x1 + 0.2, outer[1], x2 - 0.2, y1), (x1 + 0.2, y2, x2 - 0.2, outer[3])):
+        drawing.cuts("mcon", side[0], side[1] + 0.12, side[2], side[3] - 0.12, 0.17, 0.19)
+    for side in ((outer[0], outer[1], x1, outer[3]), (x2, outer[1], outer[2], outer[3]),
+                 (x1, outer[1], x2, y1), (x1, y2, x2, outer[3])):
+        drawing.box(implant, side[0] - 0.125, side[1] - 0.125, side[2] + 0.125, side[3] + 0.125)
+    if well:
+        drawing.box(well, outer[0] - 0.18, outer[1] - 0.18, outer[2] + 0.18, outer[3] + 0.18)
+    return outer
+
+
+# resistors
+
+def resistor(drawing, x, y):
+    """one res_high_po unit standing on (x, y), its body 2.85 by 16.3; returns the two head centres"""
+    total = UNIT_LENGTH + 2 * HEAD
+    drawing.box("poly", x, y, x + UNIT_WIDTH, y + total)
+    drawing.box("polyres", x, y + HEAD, x + UNIT_WIDTH, y + HEAD + UNIT_LENGTH)
+    low, high = y + HEAD, y + HEAD + UNIT_LENGTH
+    heads = []
+    # slotted licons 0.19 by 2.0 are the only contact that the kit allows on this resistor
+    for slot, li in (((y + 0.08, low), (y, low + 0.08)), ((high, high + 2.0), (high - 0.08, high + HEAD))):
+        for n in range(4):
+            left = x + 0.265 + n * 0.71
+            drawing.box("licon", left, slot[0], left + 0.19, slot[1])
+        drawing.box("li", x, li[0], x + UNIT_WIDTH, li[1])
+        drawing.cuts("mcon", x + 0.06, li[0] + 0.1, x + UNIT_WIDTH - 0.06, li[1] - 0.1, 0.17, 0.19)
+        drawing.box("met1", x + 0.02, li[0] + 0.055, x + UNIT_WIDTH - 0.02, li[1] - 0.055)
+        heads.append((x + UNIT_WIDTH / 2, (li[0] + li[1]) / 2))
+    return heads
+
+
+def resistor_implants(drawing, x1, y1, x2, y2):
+    """the marker and implant layers over units whose poly spans the box given"""
+    drawing.box("rpm", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
+    drawing.box("psdm", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
+    drawing.box("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
+
+
+# resistor network
+
+# units left to right, with p and n the two r1 strings and a and b the two r2 strings.
+# r1 and r2 are both centred, though p and n alone sit 0.1 unit either side of the middle
+NETWORK = ["dummy", "n", "a", "b", "p", "p", "n", "p", "a", "b", "b", "a", "n", "p", "n", "n", "b", "a", "p", "dummy"]
+
+# wires between heads as (net, side, level, units), with levels counted outwards from the row.
+# a unit of -1 or len(NETWORK) runs the wire on to the ring on that side
+NETWORK_WIRES = [
+    ("r1n4", "top", 0, [1, 6]), ("r2a2", "top", 0, [8, 11]), ("r1n2", "top", 0, [12, 14]),
+    ("r1p2", "top", 1, [5, 7]), ("r2b2", "top", 1, [9, 10]), ("r1p4", "top", 1, [13, 18]),
+    ("xp", "top", 2, [-1, 2, 3]), ("xn", "top", 2, [16, 17, 20]),
+    ("zp", "top", 3, [-1, 4]), ("zn", "top", 3, [15, 20]),
+    ("r1p1", "bottom", 0, [4, 5]), ("r1n3", "bottom", 0, [6, 12]), ("r1n1", "bottom", 0, [14, 15]),
+    ("r2a1", "bottom", 1, [2, 8]), ("r2b3", "bottom", 1, [10, 16]),
+    ("r2b1", "bottom", 2, [3, 9]), ("r2a3", "bottom", 2, [11, 17]),
+    ("r1p3", "bottom", 3, [7, 13]),
+    ("vref", "bottom", 4, [-1, 1, 18, 20]),
+]
+WIRE_WIDTH, WIRE_PITCH = 1.2, 1.6
+
+
+def input_network(layout):
+    """both r1 strings and r2 in one row inside a p ring; returns the cell, its wires and its size"""
+    drawing = Drawing(layout, "input_network")
+    top_levels = 1 + max(level for _, side, level, _ in NETWORK_WIRES if side == "top")
+    bottom_levels = 1 + max(level for _, side, level, _ in NETWORK_WIRES if side == "bottom")
+    height = UNIT_LENGTH + 2 * HEAD
+    row_y = 0.41 + 1.0 + bottom_levels * WIRE_PITCH
+    heads = [resistor(drawing, 1.41 + n * UNIT_PITCH, row_y) for n in range(len(NETWORK))]
+    right = 1.41 + (len(NETWORK) - 1) * UNIT_PITCH + UNIT_WIDTH
+    resistor_implants(drawing, 1.41, row_y, right, row_y + height)
+    ring = tap_ring(drawing, 0.41, 0.41, right + 1.0, row_y + height + top_levels * WIRE_PITCH + 1.0, "p")
+
+    wires = {}
+    for net, side, level, units in NETWORK_WIRES:
+        if side == "top":
+            centre = row_y + height + 0.2 + level * WIRE_PITCH + WIRE_WIDTH / 2
+        else:
+            centre = row_y - 0.2 - level * WIRE_PITCH - WIRE_WIDTH / 2
+        spots = [heads[unit][0 if side == "bottom" else 1] for unit in units if 0 <= unit < len(NETWORK)]
+        left = 0.81 if units[0] < 0 else spots[0][0] - 0.6
+        end = right + 0.6 if units[-1] >= len(NETWORK) else spots[-1][0] + 0.6
+        drawing.box("met2", left, centre - WIRE_WIDTH / 2, end, centre + WIRE_WIDTH / 2)
+        for head_x, head_y in spots:
+            drawing.box("met1", head_x - 0.5, min(head_y, centre - WIRE_WIDTH / 2), head_x + 0.5, max(head_y, centre + WIRE_WIDTH / 2))
+            via(drawing, "via", head_x - 0.5, centre - WIRE_WIDTH / 2, head_x + 0.5, centre + WIRE_WIDTH / 2, 0.085, 0.085)
+        wires[net] = centre
+
+    # dummies tie to the ring at both heads
+    for unit, edge in ((0, ring[0] + 0.2), (len(NETWORK) - 1, ring[2] - 0.2)):
+        for head_x, head_y in heads[unit]:
+            drawing.box("met1", min(edge, head_x), head_y - 0.8, max(edge, head_x), head_y + 0.8)
+    wires["vss"] = ring[3] - 0.205
+    return drawing.cell, wires, (ring[2], ring[3])
+# conveyor, drawn for the p side and mirrored for the n side
+
+CONVEYOR_GROUPS = {
+    "input_nmos": ("p", "vss", mos("nfet_lvt", 15, 1, centroid_rows(("ABBA", "BAAB"), "tn", {"A": "ft1", "B": "ft2"}, 8),
+                                   {"A": ("top", "xs"), "B": ("bottom", "y")})),
+    "input_pmos": ("n", "tp", mos("pfet", 28, 0.25, centroid_rows(("ABBA",), "tp", {"A": "fb1", "B": "fb2"}, 40),
+                                  {"A": ("top", "xs"), "B": ("bottom", "y")})),
+    "tail_switch": ("n", "tp", mos("pfet", 25, 0.25, single_row("M", 8, "tp", "sw"), {"M": ("top", "vsw")})),
+    "load": ("n", "vdd", mos("pfet", 40, 2, centroid_rows(("ABBA",), "vdd", {"A": "ft1", "B": "ft2"}, 8),
+                             {"A": ("top", "pb"), "B": ("bottom", "pb")})),
+    "output_pmos": ("n", "vdd", mos("pfet", 20, 2, centroid_rows(("AB", "BA"), "vdd", {"A": "xf", "B": "zpc"}, 12),
+                                    {"A": ("top", "drive"), "B": ("bottom", "drive")})),
+    "cascode_pmos": ("n", "vdd", mos("pfet", 10, 0.5, single_row("M", 16, "zpc", "z"), {"M": ("top", "vzp")})
+                     + mos("pfet", 10, 0.5, single_row("M", 6, "ft1", "dl"), {"M": ("top", "vcp")})
+                     + mos("pfet", 10, 0.5, single_row("M", 6, "ft2", "sum"), {"M": ("top", "vcp")})),
+    "bias_pmos": ("n", "vdd", mos("pfet", 15, 1, single_row("M", 4, "vdd", "tp"), {"M": ("top", "pb")})
+                  + mos("pfet", 10, 1, [(["dummy", "A", "B", "dummy"], ["vsw", "vsw", "vdd", "vcn", "vcn"])],
+                        {"A": ("top", "pb"), "B": ("bottom", "pb")})),
+    "small_pmos": ("n", "vdd", small("pfet", (20, 1, "rb", "pb", "vdd"), (0.6, 1, "vzn", "pb", "vdd"), (2, 1, "vcp", "vcp", "vdd"),
+                                     (2, 1, "vss", "zl", "vzn"), (2, 0.15, "drive", "pdb", "vdd"), (0.42, 0.5, "vzp", "vzp", "xs"))),
+    "output_nmos": ("p", "vss", mos("nfet", 8, 2, centroid_rows(("AB", "BA"), "vss", {"A": "xf", "B": "znc"}, 8),
+                                    {"A": ("top", "gn"), "B": ("bottom", "gn")})
+                    + mos("nfet", 10, 0.5, single_row("M", 8, "znc", "z"), {"M": ("top", "vzn")})),
+    "sink": ("p", "vss", mos("nfet", 6, 2, centroid_rows(("ABBA",), "vss", {"A": "fb1", "B": "fb2"}, 8),
+                             {"A": ("top", "dl"), "B": ("bottom", "dl")})
+             + mos("nfet", 10, 0.5, single_row("M", 3, "fb1", "dl"), {"M": ("top", "vcn")})
+             + mos("nfet", 10, 0.5, single_row("M", 3, "fb2", "sum"), {"M": ("top", "vcn")})
+             + mos("nfet_lvt", 10, 0.5, single_row("M", 12, "drive", "vdd"), {"M": ("top", "sum")})),
+    "bias_nmos": ("p", "vss", mos("nfet", 8, 2, single_row("M", 4, "vss", "drive"), {"M": ("top", "nb")})
+                  + mos("nfet", 12.8, 2, single_row("M", 2, "vss", "rb"), {"M": ("top", "rb")})
+                  + mos("nfet", 4, 2, [(["dummy", "A", "A", "B", "B", "dummy"], ["vss", "vss", "sw", "vss", "tn", "vss", "vss"])],
+                        {"A": ("top", "sw"), "B": ("bottom", "sw")})),
+    "small_nmos": ("p", "vss", small("nfet", (1, 20, "rb", "vdd", "gn"), (1.2, 0.5, "vzn", "vzn", "xs"), (1, 0.15, "sum", "pd", "vss"),
+                                     (1, 0.15, "gn", "pd", "vss"), (4, 1, "vsw", "vsw", "vss"))
+                   + small("nfet", (0.42, 2, "tn", "nb", "vss"), (2, 2, "vcp", "nb", "vss"), (0.6, 2, "vcn", "vcn", "vss"),
+                           (0.42, 4, "vdd", "vref", "vzp"), (0.42, 6, "vzp", "nb", "vss"), (0.42, 2, "vdd", "vref", "zl"),
+                           (0.84, 2, "zl", "nb", "vss"))),
+    "compensation": ("p", "vss", resistors(("vss", "vss"), ("sum", "cz"), ("sum", "cx"), ("vss", "vss"))),
+}
+CAPACITORS = {"miller": (40, 40, "cz", "xf"), "cross_miller": (48, 48, "cx", "xo"), "coupling": (32, 32, "sum", "gn")}
+
+# each row from the middle outwards; the network stands in the middle of the lower row
+LOWER = ["output_pmos", "output_nmos", "sink", "cross_miller", "bias_pmos", "input_nmos", "cascode_pmos"]
+UPPER = ["compensation", "coupling", "miller", "load", "input_pmos", "small_pmos", "bias_nmos", "small_nmos", "tail_switch"]
+GAP = 2.0
+
+# risers of the two conveyors land on the network's wires at these places, counted in units from the left.
+# each sense riser lands between the heads of the two r2 strings and its force riser beside them, so the two
+# meet only at r2's own terminal
+LANDINGS = [("p:xs", "xp", 2.5), ("p:xf", "xp", 1.0), ("n:xo", "xp", 0.0), ("p:z", "zp", 3.5),
+            ("n:xs", "xn", 16.5), ("n:xf", "xn", 18.0), ("p:xo", "xn", 19.0), ("n:z", "zn", 15.5),
+            ("vref", "vref", 9.5), ("vss", "vss", 10.5)]
+
+# the channel between the rows, two tracks to a slot (met2 and met4), from the bottom.
+# the n side's xo has its own track, because it crosses the p side's on the way to the other x
+SHARED = ["vdd", "vss", "vref", "nb", "pb", "pd", "pdb"]
+TRACKS = ["vss", "vdd", "xf", "xs", "xo", "n:xo", "z", "y", "vref", "nb", "pb", "pd", "pdb", "tn", "ft1", "ft2", "tp",
+          "fb1", "fb2", "sw", "vsw", "dl", "sum", "vcp", "vcn", "cz", "cx", "drive", "gn", "rb", "zpc", "vzp", "vzn", "zl"]
+PORTS = {"p:y": "yp", "n:y": "yn", "p:z": "zp", "n:z": "zn", "p:xf": "xp", "n:xf": "xn"} | {net: net for net in SHARED}
+
+
+def key(side, net):
+    return net if net in SHARED else f"{side}:{net}"
+
+
+def input_stage(layout):
+    drawing = Drawing(layout, "input_stage")
+    cells = {name: group(layout, name, *spec) for name, spec in CONVEYOR_GROUPS.items()}
+    cells |= {name: capacitor(layout, name, *spec) for name, spec in CAPACITORS.items()}
+    network, wires, (width, height) = input_network(layout)
+    channel = (len(TRACKS) + 1) // 2 + 0.6
+    risers = {}
+
+    def place(cell, x, y, turn):
+        drawing.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(turn, db.DVector(x, y))))
+
+    # network in the middle, its landings on even x
+    origin = snap(-width / 2)
+    place(network, origin, -height, db.DTrans.R0)
+    for name, wire, unit in LANDINGS:
+        at = 2 * round((origin + 1.41 + unit * UNIT_PITCH + UNIT_WIDTH / 2) / 2)
+        level = wires[wire] - height
+        drop(drawing, at, level, "met3", "met1" if wire == "vss" else "met2")
+        risers.setdefault(name, []).append((at, level))
+
+    # rows of groups, the lower on even x and the upper on odd x, so that their risers never meet in the channel.
+    # every cell turns its riser ends to the channel, so the lower row is flipped
+    for names, parity, edge, y, turns in ((LOWER, 0, -width / 2 - GAP, 0, (db.DTrans.M0, db.DTrans.R180)),
+                                          (UPPER, 1, -GAP / 2, channel, (db.DTrans.R0, db.DTrans.M90))):
+        for name in names:
+            cell, nets, (size_x, _) = cells[name]
+            x = 2 * ((edge - size_x - parity) // 2) + parity
+            for side, sign, turn in (("p", 1, turns[0]), ("n", -1, turns[1])):
+                place(cell, sign * x, y, turn)
+                for net, at in nets.items():
+                    risers.setdefault(key(side, net), []).append((sign * (x + at), y))
+            edge = x - GAP
+
+    # tracks, with a stub from each riser
+    for name, spots in risers.items():
+        if len(spots) < 2 and name not in PORTS:
+            continue
+        slot = TRACKS.index(name if name in TRACKS else name.split(":")[1])
+        level, metal = 0.8 + slot // 2, ("met2", "met4")[slot % 2]
+        for at, end in spots:
+            drawing.box("met3", at - 0.3, min(end, level - 0.3), at + 0.3, max(end, level + 0.3))
+            drop(drawing, at, level, *(("met3", "met2") if metal == "met2" else ("met4", "met3")))
+        left, right = min(at for at, _ in spots) - 0.4, max(at for at, _ in spots) + 0.4
+        drawing.box(metal, left, level - 0.25, right, level + 0.25)
+        if name in PORTS:
+            drawing.label(metal, PORTS[name], (left + right) / 2, level)
+    return drawing.cell
+
+
+def picture(gds, png):
+    """a picture of the layout, whose PNG text names this script"""
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 1600, 420)
+    text = b"Software\0layout/input_stage.py"
+    chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
+    with open(png, "rb") as file:
+        data = file.read()
+    with open(png, "wb") as file:
+        file.write(data[:33] + chunk + data[33:])
+
+
+CELLS = {"input_stage": input_stage}
+
+
+def main(name, path, png=None):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    CELLS[name](layout)
+    layout.write(path)
+    if png:
+        picture(path, png)
+
+
+# python3 layout/input_stage.py input_stage build/gds/input_stage.gds [doc/input_stage.png]
+if __name__ == "__main__":
+    main(*sys.argv[1:])
