@@ -62,7 +62,16 @@ cwz z vss 10f $ wire load
 
 * miller compensation
 * the series resistor puts a zero under the x stage pole, which the doubled pair gm brings inside the loop band.
-xrz go cz vss sky130_fd_pr__res_high_po w=2.85 l=175 $ 20 kohm
-xcc cz xf sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF
+xrz go cz vss sky130_fd_pr__res_high_po w=2.85 l=220 $ 25 kohm
+xcc cz xf sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.39 pF, 64 deg at tt
+
+* power-down
+xpdgo go pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ x stage and z copy off
+xpdcp vcp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
+xpdpf pf pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
+xpdcn vcn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
+xpdcm vcm pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
+xpdnt nt pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tails and sinks off
+xpdmd md pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
 
 .ends

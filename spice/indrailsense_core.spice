@@ -18,7 +18,11 @@ xr3c r3b r3c vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
 xr3d r3c r3d vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
 xr3e r3d vref vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
 
-xopamp vdd vss vref sum out nb pb pd pdb opamp
+* the output amplifier is held off with the output clamp until bias-good,
+* so it never fights the clamp and leaves no saturated node behind at release
+xhold_p hold bgood vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+xhold_n hold bgood vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, off and leaking in power-down
+xopamp vdd vss vref sum out nb pb hold bgood opamp
 
 * r4, twenty units from out to the summing node
 xr4a out r4a vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ 2 kohm signal unit, 2.85 wide for matching

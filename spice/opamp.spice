@@ -8,8 +8,8 @@ xmbn2 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.
 
 * input pair
 xmt tail nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 40 uA
-xm1 fo inp tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ gm for 90 MHz with cc
-xm2 fd inn tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matched to xm1
+xm1 fo inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ moderate inversion, wide linear range for fast steps on sum
+xm2 fd inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ matched to xm1
 
 * folded cascode
 xmfd fd pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 30 uA, pair half plus 10 uA
@@ -24,11 +24,17 @@ cwo1 o1 vss 5f $ wire load
 
 * output stage
 xmo out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 $ weak inversion, gain at 0.1 V vsd
-xmsink out nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 100 uA, r4 plus slew
+xmsink out nb vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 150 uA, falling slew into 2 pF
 cwout out vss 10f $ wire load
 
 * miller compensation
-xrz o1 cz vss sky130_fd_pr__res_high_po w=2.85 l=14 $ 1.7 kohm, just past 1/gm of xmo
-xcc cz out sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.35 pF, crossover near 25 MHz
+xrz o1 cz vss sky130_fd_pr__res_high_po w=2.85 l=28 $ 3.3 kohm, zero near 50 MHz
+xcc cz out sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.97 pF, crossover near 30 MHz
+
+* power-down
+xpdo o1 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output device off
+xpdp vcp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ beats the 10 uA sink
+xpdn vcm pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ beats the 10 uA source
+xpdm md pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror off
 
 .ends

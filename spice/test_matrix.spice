@@ -10,7 +10,7 @@
 xdelay_p slow enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ quick reset
 xdelay_n slow enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down sets the delay
 xdelay_c vss slow vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate capacitance
-xdelayed_p delayed slow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+xdelayed_p delayed slow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, turn-on path only, low leakage
 xdelayed_n delayed slow vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
 
 * gate phases
@@ -18,7 +18,7 @@ xnand_p1 pgate enable vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as
 xnand_p2 pgate delayed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast turn-off
 xnand_n1 pgate delayed stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 0.2 pF
 xnand_n2 stack enable vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 0.2 pF
-xphase_p ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 0.2 pF
+xphase_p ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turn-on only, long for low leakage
 xphase_n ngate pgate vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast turn-off
 
 .ends test_matrix_driver
@@ -69,56 +69,28 @@ xinj_neg_nn yn inj_neg_n vref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=1 ad
 xinj_neg_np yn inj_neg_p vref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ helps at fast corners
 
 * step divider
-* tap0 is vref itself and tap1 is one unit below it, so the step is vref/45. The string draws
-* current only while one of the enables at its foot is on.
-xdivider_1 vref tap1 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ 20 kohm, 0.09% sigma
-xdivider_2 tap1 tap2 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_3 tap2 tap3 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_4 tap3 tap4 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_5 tap4 tap5 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_6 tap5 tap6 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_7 tap6 tap7 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_8 tap7 tap8 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_9 tap8 tap9 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_10 tap9 tap10 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_11 tap10 tap11 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_12 tap11 tap12 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_13 tap12 tap13 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_14 tap13 tap14 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_15 tap14 tap15 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_16 tap15 tap16 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_17 tap16 tap17 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_18 tap17 tap18 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_19 tap18 tap19 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_20 tap19 tap20 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_21 tap20 tap21 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_22 tap21 tap22 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_23 tap22 tap23 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_24 tap23 tap24 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_25 tap24 tap25 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_26 tap25 tap26 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_27 tap26 tap27 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_28 tap27 tap28 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_29 tap28 tap29 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_30 tap29 tap30 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_31 tap30 tap31 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_32 tap31 tap32 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_33 tap32 tap33 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_34 tap33 tap34 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_35 tap34 tap35 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_36 tap35 tap36 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_37 tap36 tap37 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_38 tap37 tap38 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_39 tap38 tap39 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_40 tap39 tap40 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_41 tap40 tap41 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_42 tap41 tap42 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_43 tap42 tap43 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_44 tap43 tap44 vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
-xdivider_45 tap44 divider_foot vss sky130_fd_pr__res_high_po w=2.85 l=174 $ same divider unit
+* four units in parallel above tap1 and eleven in series below it give exactly
+* vref/45 (1/(1 + 4*11)), and average the top unit, so a 15-unit string is as
+* accurate as a 45-unit one of three times the unit area. the string draws
+* current only while one of the inject enables turns on its foot.
+xdivider_top1 vref tap1 vss sky130_fd_pr__res_high_po w=2.85 l=87.6 $ 10 kohm unit, 0.14% sigma
+xdivider_top2 vref tap1 vss sky130_fd_pr__res_high_po w=2.85 l=87.6 $ same divider unit
+xdivider_top3 vref tap1 vss sky130_fd_pr__res_high_po w=2.85 l=87.6 $ same divider unit
+xdivider_top4 vref tap1 vss sky130_fd_pr__res_high_po w=2.85 l=87.6 $ same divider unit
+xdivider_1 tap1 tap2 vss sky130_fd_pr__res_high_po w=2.85 l=87.6 $ same divider unit
+xdivider_2 tap2 tap3 vss sky130_fd_pr__res_high_po w=2.85 l=87.6 $ same divider unit
+xdivider_3 tap3 tap4 vss sky130_fd_pr__res_high_po w=2.85 l=87.6 $ same divider unit
+xdivider_4 tap4 tap5 vss sky130_fd_pr__res_high_po w=2.85 l=87.6 $ same divider unit
+xdivider_5 tap5 tap6 vss sky130_fd_pr__res_high_po w=2.85 l=87.6 $ same divider unit
+xdivider_6 tap6 tap7 vss sky130_fd_pr__res_high_po w=2.85 l=87.6 $ same divider unit
+xdivider_7 tap7 tap8 vss sky130_fd_pr__res_high_po w=2.85 l=87.6 $ same divider unit
+xdivider_8 tap8 tap9 vss sky130_fd_pr__res_high_po w=2.85 l=87.6 $ same divider unit
+xdivider_9 tap9 tap10 vss sky130_fd_pr__res_high_po w=2.85 l=87.6 $ same divider unit
+xdivider_10 tap10 tap11 vss sky130_fd_pr__res_high_po w=2.85 l=87.6 $ same divider unit
+xdivider_11 tap11 divider_foot vss sky130_fd_pr__res_high_po w=2.85 l=87.6 $ same divider unit
 ctap1 tap1 vss 10f $ wire load
-xfoot_pos divider_foot inj_pos_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.2 kohm, 0.02% of the string
-xfoot_neg divider_foot inj_neg_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.2 kohm, 0.02% of the string
+xfoot_pos divider_foot inj_pos_n vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 nf=2 ad=3.48 as=6.96 pd=26.58 ps=53.16 $ about 50 ohm, 0.04% of the string
+xfoot_neg divider_foot inj_neg_n vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 nf=2 ad=3.48 as=6.96 pd=26.58 ps=53.16 $ about 50 ohm, 0.04% of the string
 
 * analog test bus
 xatb_pn bus atb_p_n xp vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ few kohm, small load on x
@@ -134,7 +106,7 @@ xratb bus atb vss sky130_fd_pr__res_high_po w=2.85 l=87.6 $ 10 kohm
 
 * output clamp until the bias runs
 xclamp_p clamp bgood vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
-xclamp_n clamp bgood vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+xclamp_n clamp bgood vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, off and leaking in power-down
 xclamp out clamp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for low leakage
 
 .ends test_matrix

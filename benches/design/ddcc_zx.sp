@@ -57,11 +57,17 @@ end
 
 let zx_error_pct = 100*worst
 let x_error_pct = 100*xworst
+* the bow of x is even in the input, so it cancels in a full-scale gain
+let last = points - 1
+let x_gain_error_pct = 100*((vx[last] - vx[0])/(v(d)[last] - v(d)[0]) - 1)
+let x_bow_mv = 1000*((vx[last] + vx[0])/2 - vx[mid])
 let zx_offset_na = 1e9*(iz[mid] - ix[mid])
 let ix_max_ua = 1e6*maximum(ix)
 let ix_min_ua = 1e6*minimum(ix)
 echo "zx_error_pct = $&zx_error_pct"
 echo "x_error_pct = $&x_error_pct"
+echo "x_gain_error_pct = $&x_gain_error_pct"
+echo "x_bow_mv = $&x_bow_mv"
 echo "zx_offset_na = $&zx_offset_na"
 echo "ix_max_ua = $&ix_max_ua"
 echo "ix_min_ua = $&ix_min_ua"
