@@ -1,57 +1,40 @@
 input offset and shorted-input readback at 0.9 V
 
 .include spice/indrailsense_core.spice
+.include benches/harness.spice
 
-* supply, reference and bench common mode
-vsupply vdd 0 {vdd}
-vreference vref_source 0 {vref}
-rreference vref_source vref 10
-vcommon vcm_source 0 {vref}
-rcommon vcm_source vcm 1k
-
-* shunt through its source impedance, inn mirrors inp about the common mode
+* shunt
 vshunt common 0 dc 0.9
 vdiff inp_source common dc 0
-einn inn_source common inp_source common -1
-rinp inp_source inp 50
-rinn inn_source inn 50
-
-* normal mode, set by kit inverters
-vpd_in pd_in 0 {vdd}
-vnormal_in normal_in 0 0
-vshort_in short_in 0 {vdd}
-vinjp_in injp_in 0 {vdd}
-vinjn_in injn_in 0 {vdd}
-vatbp_in atbp_in 0 {vdd}
-vatbn_in atbn_in 0 {vdd}
-xdrvpd pd_in 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
-xdrvnormal normal_in 0 0 vdd vdd en_normal sky130_fd_sc_hd__inv_1
-xdrvshort short_in 0 0 vdd vdd en_short sky130_fd_sc_hd__inv_1
-xdrvinjp injp_in 0 0 vdd vdd en_inj_pos sky130_fd_sc_hd__inv_1
-xdrvinjn injn_in 0 0 vdd vdd en_inj_neg sky130_fd_sc_hd__inv_1
-xdrvatbp atbp_in 0 0 vdd vdd en_atb_p sky130_fd_sc_hd__inv_1
-xdrvatbn atbn_in 0 0 vdd vdd en_atb_n sky130_fd_sc_hd__inv_1
 
 xdut vdd 0 inp inn vref vcm out atb pd en_normal en_short en_inj_pos en_inj_neg en_atb_p en_atb_n indrailsense_core
 
-* adc sampling load and tester bus
-cout out 0 2p
-catb atb 0 10p
-ratb atb 0 1meg
 .control
 dc vdiff -0.0175 0.0175 0.0175
 let gain = (v(out)[2] - v(out)[0]) / 0.07
 let reference = v(vref_source)[1]
 let supply = v(vdd)[1]
 set supply_value = "$&supply"
-let offset_normal = 1000 * (v(out)[1] - reference) / gain
+let vos_mv = 1000 * (v(out)[1] - reference) / gain
+
+* tester readback with atb off
+* the offset is divided by the gain of the injected steps, as the tester reads it
 alter vdiff dc = 0
 alter vnormal_in dc = $supply_value
 alter vshort_in dc = 0
 op
-let readback_mv = 1000 * (v(out) - dc1.reference) / dc1.gain
-let vos_mv = dc1.offset_normal
-let readback_error_mv = readback_mv - vos_mv
+let out_short = v(out)
+alter vshort_in dc = $supply_value
+alter vinjp_in dc = 0
+op
+let out_positive = v(out)
+alter vinjp_in dc = $supply_value
+alter vinjn_in dc = 0
+op
+let gain_inject = (op2.out_positive - v(out)) / (2 * dc1.reference / 45)
+let readback_mv = 1000 * (op1.out_short - dc1.reference) / gain_inject
+let readback_error_mv = readback_mv - dc1.vos_mv
+let vos_mv = dc1.vos_mv
 print vos_mv
 print readback_error_mv
 .endc

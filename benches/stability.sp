@@ -1,53 +1,18 @@
 loop gain of every feedback loop at every 0.1 V of common mode
 
 .include spice/input_stage.spice
+.include benches/harness.spice
 
-* supply, reference and bench common mode
-vsupply vdd 0 {vdd}
-vreference vref_source 0 {vref}
-rreference vref_source vref 10
-vcommon vcm_source 0 {vref}
-rcommon vcm_source vcm 1k
-
-* shunt through its source impedance, inn mirrors inp about the common mode
-vshunt common 0 dc 0.9
-vdiff inp_source common dc 0
-einn inn_source common inp_source common -1
-rinp inp_source inp 50
-rinn inn_source inn 50
-
-* normal mode, set by kit inverters
-vpd_in pd_in 0 {vdd}
-vnormal_in normal_in 0 0
-vshort_in short_in 0 {vdd}
-vinjp_in injp_in 0 {vdd}
-vinjn_in injn_in 0 {vdd}
-vatbp_in atbp_in 0 {vdd}
-vatbn_in atbn_in 0 {vdd}
-xdrvpd pd_in 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
-xdrvnormal normal_in 0 0 vdd vdd en_normal sky130_fd_sc_hd__inv_1
-xdrvshort short_in 0 0 vdd vdd en_short sky130_fd_sc_hd__inv_1
-xdrvinjp injp_in 0 0 vdd vdd en_inj_pos sky130_fd_sc_hd__inv_1
-xdrvinjn injn_in 0 0 vdd vdd en_inj_neg sky130_fd_sc_hd__inv_1
-xdrvatbp atbp_in 0 0 vdd vdd en_atb_p sky130_fd_sc_hd__inv_1
-xdrvatbn atbn_in 0 0 vdd vdd en_atb_n sky130_fd_sc_hd__inv_1
+* shunt
+vshunt common 0 dc 0.9 ac 0
+vdiff inp_source common dc 0 ac 0
 
 xbias vdd 0 pd nb pb bgood pdb bias
-xmatrix vdd 0 inp inn vcm vref yp yn drivep driven atb out bgood en_normal en_short en_inj_pos en_inj_neg en_atb_p en_atb_n test_matrix
+xmatrix vdd 0 inp inn vcm vref yp yn xp xn atb out bgood en_normal en_short en_inj_pos en_inj_neg en_atb_p en_atb_n test_matrix
+xinput vdd 0 yp yn zp zn xp xn vref nb pb pd pdb input_stage
 
-* each loop is opened at its sense gate by a series source and a shunt current
-* source. the two injections are combined so that the gate load on the driving
-* node stays in the loop. the conveyors are opened together, in phase for the
-* common-mode loop and in antiphase for the differential one.
-
-* conveyors with the resistor network of the input stage
-xconveyorp vdd 0 yp drivep sensep zp nb pb pd pdb conveyor
-xconveyorn vdd 0 yn driven sensen zn nb pb pd pdb conveyor
-vbreakp sensep drivep dc 0 ac 0
-iinjectp 0 sensep dc 0 ac 0
-vbreakn sensen driven dc 0 ac 0
-iinjectn 0 sensen dc 0 ac 0
-xnetwork 0 zp zn drivep driven vref input_network
+* the ddcc and output loops are opened at their sense gates by a series source
+* and a shunt current source, combined so that the gate load stays in the loop
 
 * ddcc and r3
 xddcc vdd 0 zn zp vref drived sensed driveo nb pb pd pdb ddcc
@@ -85,11 +50,6 @@ xr418 r418 r419 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr419 r419 driveo 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xc4 out driveo sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
-* adc sampling load and tester bus
-cout out 0 2p
-catb atb 0 10p
-ratb atb 0 1meg
-
 .control
 op
 let supply = v(vdd)
@@ -101,59 +61,42 @@ while k le steps
   let cm = 0.2 + 0.1 * k
   alter vshunt dc = cm
 
-  alter vbreakp acmag = 1
-  alter vbreakp acphase = 0
-  alter vbreakn acmag = 1
-  alter vbreakn acphase = 180
+* conveyor loops, closed
+* each conveyor follows y at x with unity gain, so its closed-loop response
+* h = v(x)/v(y) gives the loop gain t = h/(1 - h), read at |t| = 1. vshunt
+* drives both y in phase (common-mode loop) and vdiff in antiphase
+* (differential loop), through the normal switches. the phase at the crossover
+* is taken between -360 and 0 deg, because where h is slightly above 1 at low
+* frequency t starts at 180 deg and the unwrapped phase is 360 deg off. on the
+* schematic this estimate reads 0.5 to 3.2 deg above the double injection of
+* the design bench ccii_loop.
+  alter vshunt acmag = 1
   ac dec 40 1k 2g
-  let voltage_ratio = -v(drivep) / v(sensep)
-  set voltage_plot = "$curplot"
-  alter vbreakp acmag = 0
-  alter vbreakn acmag = 0
-  alter iinjectp acmag = 1
-  alter iinjectp acphase = 0
-  alter iinjectn acmag = 1
-  alter iinjectn acphase = 180
-  ac dec 40 1k 2g
-  let current_ratio = i(vbreakp) / (1 - i(vbreakp))
-  let tv = {$voltage_plot}.voltage_ratio
-  let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
+  let follower = v(xp) / v(yp)
+  let loop_gain = follower / (1 - follower)
   let loop_magnitude = mag(loop_gain)
   let loop_phase = 180 / pi * cph(loop_gain)
   meas ac crossover when loop_magnitude = 1 fall = 1
-  meas ac phase find loop_phase at = crossover
+  meas ac unwrapped find loop_phase at = crossover
+  let phase = unwrapped - 360 * (floor(unwrapped / 360) + 1)
   let ccii_pm_deg = 180 + phase
   print ccii_pm_deg
-  alter iinjectp acmag = 0
-  alter iinjectn acmag = 0
+  alter vshunt acmag = 0
   destroy all
   setplot const
 
-  alter vbreakp acmag = 1
-  alter vbreakp acphase = 0
-  alter vbreakn acmag = 1
-  alter vbreakn acphase = 0
+  alter vdiff acmag = 1
   ac dec 40 1k 2g
-  let voltage_ratio = -v(drivep) / v(sensep)
-  set voltage_plot = "$curplot"
-  alter vbreakp acmag = 0
-  alter vbreakn acmag = 0
-  alter iinjectp acmag = 1
-  alter iinjectp acphase = 0
-  alter iinjectn acmag = 1
-  alter iinjectn acphase = 0
-  ac dec 40 1k 2g
-  let current_ratio = i(vbreakp) / (1 - i(vbreakp))
-  let tv = {$voltage_plot}.voltage_ratio
-  let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
+  let follower = v(xp) / v(yp)
+  let loop_gain = follower / (1 - follower)
   let loop_magnitude = mag(loop_gain)
   let loop_phase = 180 / pi * cph(loop_gain)
   meas ac crossover when loop_magnitude = 1 fall = 1
-  meas ac phase find loop_phase at = crossover
+  meas ac unwrapped find loop_phase at = crossover
+  let phase = unwrapped - 360 * (floor(unwrapped / 360) + 1)
   let ccii_pm_deg = 180 + phase
   print ccii_pm_deg
-  alter iinjectp acmag = 0
-  alter iinjectn acmag = 0
+  alter vdiff acmag = 0
   destroy all
   setplot const
 
@@ -201,64 +144,37 @@ while k le steps
   destroy all
   setplot const
 
-* analog test bus on
+* conveyor loops with the test bus on x_p
   alter vatbp_in dc = 0
-  alter vbreakp acmag = 1
-  alter vbreakp acphase = 0
-  alter vbreakn acmag = 1
-  alter vbreakn acphase = 180
+  alter vshunt acmag = 1
   ac dec 40 1k 2g
-  let voltage_ratio = -v(drivep) / v(sensep)
-  set voltage_plot = "$curplot"
-  alter vbreakp acmag = 0
-  alter vbreakn acmag = 0
-  alter iinjectp acmag = 1
-  alter iinjectp acphase = 0
-  alter iinjectn acmag = 1
-  alter iinjectn acphase = 180
-  ac dec 40 1k 2g
-  let current_ratio = i(vbreakp) / (1 - i(vbreakp))
-  let tv = {$voltage_plot}.voltage_ratio
-  let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
+  let follower = v(xp) / v(yp)
+  let loop_gain = follower / (1 - follower)
   let loop_magnitude = mag(loop_gain)
   let loop_phase = 180 / pi * cph(loop_gain)
   meas ac crossover when loop_magnitude = 1 fall = 1
-  meas ac phase find loop_phase at = crossover
+  meas ac unwrapped find loop_phase at = crossover
+  let phase = unwrapped - 360 * (floor(unwrapped / 360) + 1)
   let ccii_pm_deg = 180 + phase
   print ccii_pm_deg
-  alter iinjectp acmag = 0
-  alter iinjectn acmag = 0
+  alter vshunt acmag = 0
   destroy all
   setplot const
 
-  alter vbreakp acmag = 1
-  alter vbreakp acphase = 0
-  alter vbreakn acmag = 1
-  alter vbreakn acphase = 0
+  alter vdiff acmag = 1
   ac dec 40 1k 2g
-  let voltage_ratio = -v(drivep) / v(sensep)
-  set voltage_plot = "$curplot"
-  alter vbreakp acmag = 0
-  alter vbreakn acmag = 0
-  alter iinjectp acmag = 1
-  alter iinjectp acphase = 0
-  alter iinjectn acmag = 1
-  alter iinjectn acphase = 0
-  ac dec 40 1k 2g
-  let current_ratio = i(vbreakp) / (1 - i(vbreakp))
-  let tv = {$voltage_plot}.voltage_ratio
-  let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
+  let follower = v(xp) / v(yp)
+  let loop_gain = follower / (1 - follower)
   let loop_magnitude = mag(loop_gain)
   let loop_phase = 180 / pi * cph(loop_gain)
   meas ac crossover when loop_magnitude = 1 fall = 1
-  meas ac phase find loop_phase at = crossover
+  meas ac unwrapped find loop_phase at = crossover
+  let phase = unwrapped - 360 * (floor(unwrapped / 360) + 1)
   let ccii_pm_deg = 180 + phase
   print ccii_pm_deg
-  alter iinjectp acmag = 0
-  alter iinjectn acmag = 0
+  alter vdiff acmag = 0
   destroy all
   setplot const
-
   alter vatbp_in dc = $supply_value
 
   let k = k + 1

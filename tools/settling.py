@@ -1,7 +1,8 @@
-"""Settling time of OUT after each input step of the top bench.
+"""Settling time and overshoot of OUT after each input step of the top bench.
 
 Reads top_out.txt (wrdata of v(out) and the differential input) from the run
-folder and prints settle_ns for every step, in the order of the steps.
+folder and prints settle_ns and overshoot_pct for every step, in the order of
+the steps.
 """
 
 import os
@@ -26,11 +27,12 @@ def step_edges(time, differential):
     return edges
 
 
-def settling_times(time, output, differential):
+def step_windows(time, output, differential):
+    """Edge, end of record, initial and final level of every step."""
     edges = step_edges(time, differential)
     if not edges:
         raise WaveformError("no input step in the record")
-    results = []
+    windows = []
     for number, edge in enumerate(edges):
         stop = edges[number + 1] if number + 1 < len(edges) else time[-1]
         if stop - edge < 4 * FINAL_WINDOW:
@@ -38,22 +40,46 @@ def settling_times(time, output, differential):
         initial = window_mean(time, output, edge - MARGIN - FINAL_WINDOW, edge - MARGIN)
         end = stop - MARGIN
         final = window_mean(time, output, end - FINAL_WINDOW, end)
-        band = TOLERANCE * abs(final - initial)
-        if band == 0:
+        if final == initial:
             raise WaveformError(f"output does not move at the step at {edge:.3e} s")
+        windows.append((edge, end, initial, final))
+    return windows
+
+
+def settling_times(time, output, differential):
+    results = []
+    for edge, end, initial, final in step_windows(time, output, differential):
+        band = TOLERANCE * abs(final - initial)
         settled = last_time_outside(time, output, edge, end - FINAL_WINDOW, final, band)
         results.append(settled - edge)
+    return results
+
+
+def overshoots(time, output, differential):
+    """Peak excursion beyond the final level, in percent of the step.
+
+    A response that never passes its final level gives 0.
+    """
+    results = []
+    for edge, end, initial, final in step_windows(time, output, differential):
+        direction = 1.0 if final > initial else -1.0
+        peak = max(direction * value for moment, value in zip(time, output) if edge <= moment <= end)
+        beyond = max(0.0, peak - direction * final)
+        results.append(100.0 * beyond / abs(final - initial))
     return results
 
 
 def main():
     try:
         time, (output, differential) = read_columns(os.path.join(run_dir(), "top_out.txt"), 2)
-        results = settling_times(time, output, differential)
+        settling = settling_times(time, output, differential)
+        overshoot = overshoots(time, output, differential)
     except WaveformError as error:
         fail(str(error))
-    for value in results:
+    for value in settling:
         print(f"settle_ns = {value * 1e9:.2f}")
+    for value in overshoot:
+        print(f"overshoot_pct = {value:.2f}")
 
 
 if __name__ == "__main__":

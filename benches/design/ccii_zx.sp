@@ -12,7 +12,8 @@ xdp pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.6 ps
 vsweep sweep 0 0
 by y 0 v = 0.18 + v(sweep)*(v(vdd)-0.36)
 
-xdut vdd 0 y x x z nb pb 0 vdd conveyor
+vref vref 0 {vref}
+xdut vdd 0 y x x 0 z vref nb pb 0 vdd conveyor
 
 * x load returns 35 mV below then above y
 vstep step 0 -35m
