@@ -65,7 +65,7 @@ xmrr rb vdd gn vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58
 xcq sum gn sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF, couples 0.7 of drive onto 1.3 pF of gates
 
 * cascoded z copy
-xmzp zpc drive vdd vdd sky130_fd_pr__pfet_01v8 w=241.8 l=2 nf=12 ad=37.98 as=40.9 pd=265.3 ps=292.4 $ copy of mop, 0.75% wider to centre the gain over the range
+xmzp zpc drive vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=12 ad=37.7 as=40.6 pd=263.48 ps=290.56 $ copy of mop
 xmzpc z vzp zpc vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ 10 um fingers like its replica
 xmzn znc gn vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8 $ copy of mon
 xmznc z vzn znc vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ 10 um fingers like its replica

@@ -54,10 +54,10 @@ xmnx nx nt vss vss sky130_fd_pr__nfet_01v8 w=96 l=4 nf=12 ad=13.92 as=16.24 pd=9
 cwxf xf vss 10f $ wire load
 
 * z copy
-xmpz pz go vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ copy of xmpx
-xmpcz z vcp pz vdd sky130_fd_pr__pfet_01v8 w=120 l=1.5 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ copy of xmpcx
-xmncz z vcn nz vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ copy of xmncx
-xmnz nz nt vss vss sky130_fd_pr__nfet_01v8 w=96 l=4 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 $ copy of xmnx
+xmpz pz go vdd vdd sky130_fd_pr__pfet_01v8 w=40.3 l=2 nf=4 ad=5.84 as=8.77 pd=41.46 ps=62.19 $ copy of xmpx, 0.75% large to centre the gain over the range
+xmpcz z vcp pz vdd sky130_fd_pr__pfet_01v8 w=120.9 l=1.5 nf=12 ad=17.53 as=20.45 pd=124.4 ps=145.1 $ copy of xmpcx, same ratio
+xmncz z vcn nz vss sky130_fd_pr__nfet_01v8 w=32.24 l=2 nf=4 ad=4.67 as=7.01 pd=33.4 ps=50.1 $ copy of xmncx, same ratio
+xmnz nz nt vss vss sky130_fd_pr__nfet_01v8 w=96.72 l=4 nf=12 ad=14.02 as=16.36 pd=100.2 ps=116.9 $ copy of xmnx, same ratio keeps the quiescent z current at zero
 cwz z vss 10f $ wire load
 
 * miller compensation
