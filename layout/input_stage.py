@@ -183,6 +183,8 @@ def mos_row(drawing, kind, x, y, width, length, fingers, columns, sides):
 
 def drop(drawing, x, y, top, bottom="met1"):
     """a single-cut via stack centred on (x, y) from met1 or met2 up to top"""
+    # an off-grid centre would round the cut's two edges apart and widen it
+    x, y = snap(x), snap(y)
     levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
     for lower, upper in zip(levels, levels[1:]):
         cut = CUT_ABOVE[lower]
@@ -236,6 +238,11 @@ def resistors(*units):
     return [("res", units)]
 
 
+def beside(rows):
+    """mos rows of one size drawn side by side rather than stacked"""
+    return [("beside", rows)]
+
+
 def draw_mos(drawing, x, y, spec):
     """a mos_row with its straps inside the fingers"""
     _, kind, width, length, names, columns, gates = spec
@@ -254,6 +261,20 @@ def draw_mos(drawing, x, y, spec):
         straps.append((net, centre, strap))
     bars = [(net, row.bars[device]) for device, (_, net) in gates.items()]
     return row.top + GATE_GAP + BAR, row.right, straps, bars
+
+
+def draw_beside(drawing, x, y, spec):
+    """rows side by side with a tap column between each two, which keeps wide rows of tall fingers
+    within 15 um of a tap (LU.2 and LU.3)"""
+    straps, bars = [], []
+    for n, part in enumerate(spec[1]):
+        if n:
+            tap_column(drawing, right + 1.0, y - 1.0, top + 1.0, "n" if part[1] == "pfet" else "p")
+            x = right + 2.41
+        top, right, part_straps, part_bars = draw_mos(drawing, x, y, part)
+        straps += [strap for strap in part_straps if strap not in straps]
+        bars += part_bars
+    return top, right, straps, bars
 
 
 def draw_small(drawing, x, y, spec):
@@ -307,7 +328,7 @@ def group(layout, name, ring, body, rows):
     """rows stacked upwards inside a guard ring, every net on a met3 riser at an even x of the cell;
     returns the cell, the risers and the size"""
     drawing = Drawing(layout, name)
-    draw = {"mos": draw_mos, "small": draw_small, "res": draw_res}
+    draw = {"mos": draw_mos, "beside": draw_beside, "small": draw_small, "res": draw_res}
     y, right, tops, straps, bars = 1.41, 0, [], [], []
     for spec in rows:
         top, end, row_straps, row_bars = draw[spec[0]](drawing, 1.41, y, spec)
@@ -398,6 +419,14 @@ def tap_ring(drawing, x1, y1, x2, y2, kind, width=0.41):
     return outer
 
 
+def tap_column(drawing, x, y1, y2, kind, width=0.41):
+    """a contacted tap strip from y1 to y2, with li but no met1, so gate wires can cross it"""
+    drawing.box("tap", x, y1, x + width, y2)
+    drawing.box("nsdm" if kind == "n" else "psdm", x - 0.125, y1, x + width + 0.125, y2)
+    licon_column(drawing, x + width / 2, y1 + 0.2, y2 - 0.2)
+    drawing.box("li", x + width / 2 - 0.085, y1, x + width / 2 + 0.085, y2)
+
+
 # resistors
 
 def resistor(drawing, x, y):
@@ -435,8 +464,8 @@ NETWORK = ["dummy", "n", "a", "b", "p", "p", "n", "p", "a", "b", "b", "a", "n", 
 # wires between heads as (net, side, level, units), with levels counted outwards from the row.
 # a unit of -1 or len(NETWORK) runs the wire on to the ring on that side
 NETWORK_WIRES = [
-    ("r1n4", "top", 0, [1, 6]), ("r2a2", "top", 0, [8, 11]), ("r1n2", "top", 0, [12, 14]),
-    ("r1p2", "top", 1, [5, 7]), ("r2b2", "top", 1, [9, 10]), ("r1p4", "top", 1, [13, 18]),
+    ("r1n4", "top", 0, [1, 6]), ("xm", "top", 0, [8, 9, 10, 11]), ("r1n2", "top", 0, [12, 14]),
+    ("r1p2", "top", 1, [5, 7]), ("r1p4", "top", 1, [13, 18]),
     ("xp", "top", 2, [-1, 2, 3]), ("xn", "top", 2, [16, 17, 20]),
     ("zp", "top", 3, [-1, 4]), ("zn", "top", 3, [15, 20]),
     ("r1p1", "bottom", 0, [4, 5]), ("r1n3", "bottom", 0, [6, 12]), ("r1n1", "bottom", 0, [14, 15]),
@@ -489,14 +518,14 @@ CONVEYOR_GROUPS = {
     "input_pmos": ("n", "tp", mos("pfet", 28, 0.25, centroid_rows(("ABBA",), "tp", {"A": "fb1", "B": "fb2"}, 40),
                                   {"A": ("top", "xs"), "B": ("bottom", "y")})),
     "tail_switch": ("n", "tp", mos("pfet", 25, 0.25, single_row("M", 8, "tp", "sw"), {"M": ("top", "vsw")})),
-    "load": ("n", "vdd", mos("pfet", 40, 2, centroid_rows(("ABBA",), "vdd", {"A": "ft1", "B": "ft2"}, 8),
-                             {"A": ("top", "pb"), "B": ("bottom", "pb")})),
+    "load": ("n", "vdd", beside(mos("pfet", 35, 2, centroid_rows(("ABBA", "ABBA"), "vdd", {"A": "ft1", "B": "ft2"}, 8),
+                                    {"A": ("top", "pb"), "B": ("bottom", "pb")}))),
     "output_pmos": ("n", "vdd", mos("pfet", 20, 2, centroid_rows(("AB", "BA"), "vdd", {"A": "xf", "B": "zpc"}, 12),
                                     {"A": ("top", "drive"), "B": ("bottom", "drive")})),
     "cascode_pmos": ("n", "vdd", mos("pfet", 10, 0.5, single_row("M", 16, "zpc", "z"), {"M": ("top", "vzp")})
                      + mos("pfet", 10, 0.5, single_row("M", 6, "ft1", "dl"), {"M": ("top", "vcp")})
                      + mos("pfet", 10, 0.5, single_row("M", 6, "ft2", "sum"), {"M": ("top", "vcp")})),
-    "bias_pmos": ("n", "vdd", mos("pfet", 15, 1, single_row("M", 4, "vdd", "tp"), {"M": ("top", "pb")})
+    "bias_pmos": ("n", "vdd", mos("pfet", 13, 1, single_row("M", 8, "vdd", "tp"), {"M": ("top", "pb")})
                   + mos("pfet", 10, 1, [(["dummy", "A", "B", "dummy"], ["vsw", "vsw", "vdd", "vcn", "vcn"])],
                         {"A": ("top", "pb"), "B": ("bottom", "pb")})),
     "small_pmos": ("n", "vdd", small("pfet", (20, 1, "rb", "pb", "vdd"), (0.6, 1, "vzn", "pb", "vdd"), (2, 1, "vcp", "vcp", "vdd"),
@@ -504,15 +533,15 @@ CONVEYOR_GROUPS = {
     "output_nmos": ("p", "vss", mos("nfet", 8, 2, centroid_rows(("AB", "BA"), "vss", {"A": "xf", "B": "znc"}, 8),
                                     {"A": ("top", "gn"), "B": ("bottom", "gn")})
                     + mos("nfet", 10, 0.5, single_row("M", 8, "znc", "z"), {"M": ("top", "vzn")})),
-    "sink": ("p", "vss", mos("nfet", 6, 2, centroid_rows(("ABBA",), "vss", {"A": "fb1", "B": "fb2"}, 8),
+    "sink": ("p", "vss", mos("nfet", 7, 2, centroid_rows(("ABBA",), "vss", {"A": "fb1", "B": "fb2"}, 8),
                              {"A": ("top", "dl"), "B": ("bottom", "dl")})
              + mos("nfet", 10, 0.5, single_row("M", 3, "fb1", "dl"), {"M": ("top", "vcn")})
              + mos("nfet", 10, 0.5, single_row("M", 3, "fb2", "sum"), {"M": ("top", "vcn")})
-             + mos("nfet_lvt", 10, 0.5, single_row("M", 12, "drive", "vdd"), {"M": ("top", "sum")})),
-    "bias_nmos": ("p", "vss", mos("nfet", 8, 2, single_row("M", 4, "vss", "drive"), {"M": ("top", "nb")})
+             + mos("nfet_lvt", 10, 0.5, single_row("M", 24, "drive", "vdd"), {"M": ("top", "sum")})),
+    "bias_nmos": ("p", "vss", mos("nfet", 7, 2, single_row("M", 4, "vss", "drive"), {"M": ("top", "nb")})
                   + mos("nfet", 12.8, 2, single_row("M", 2, "vss", "rb"), {"M": ("top", "rb")})
-                  + mos("nfet", 4, 2, [(["dummy", "A", "A", "B", "B", "dummy"], ["vss", "vss", "sw", "vss", "tn", "vss", "vss"])],
-                        {"A": ("top", "sw"), "B": ("bottom", "sw")})),
+                  + mos("nfet", 7, 2, single_row("M", 2, "vss", "sw"), {"M": ("top", "sw")})
+                  + mos("nfet", 4.55, 2, single_row("M", 2, "vss", "tn"), {"M": ("top", "sw")})),
     "small_nmos": ("p", "vss", small("nfet", (1, 20, "rb", "vdd", "gn"), (1.2, 0.5, "vzn", "vzn", "xs"), (1, 0.15, "sum", "pd", "vss"),
                                      (1, 0.15, "gn", "pd", "vss"), (4, 1, "vsw", "vsw", "vss"))
                    + small("nfet", (0.42, 2, "tn", "nb", "vss"), (2, 2, "vcp", "nb", "vss"), (0.6, 2, "vcn", "vcn", "vss"),
@@ -520,26 +549,27 @@ CONVEYOR_GROUPS = {
                            (0.84, 2, "zl", "nb", "vss"))),
     "compensation": ("p", "vss", resistors(("vss", "vss"), ("sum", "cz"), ("sum", "cx"), ("vss", "vss"))),
 }
-CAPACITORS = {"miller": (40, 40, "cz", "xf"), "cross_miller": (48, 48, "cx", "xo"), "coupling": (32, 32, "sum", "gn")}
+CAPACITORS = {"miller": (41, 41, "cz", "vss"), "cross_miller": (48, 48, "cx", "xm"), "coupling": (55, 55, "sum", "gn")}
 
 # each row from the middle outwards; the network stands in the middle of the lower row
-LOWER = ["output_pmos", "output_nmos", "sink", "cross_miller", "bias_pmos", "input_nmos", "cascode_pmos"]
-UPPER = ["compensation", "coupling", "miller", "load", "input_pmos", "small_pmos", "bias_nmos", "small_nmos", "tail_switch"]
+LOWER = ["output_pmos", "output_nmos", "sink", "cross_miller", "bias_pmos", "input_nmos", "cascode_pmos", "small_pmos"]
+UPPER = ["compensation", "coupling", "miller", "load", "input_pmos", "bias_nmos", "small_nmos", "tail_switch"]
 GAP = 2.0
 
 # risers of the two conveyors land on the network's wires at these places, counted in units from the left.
 # each sense riser lands between the heads of the two r2 strings and its force riser beside them, so the two
 # meet only at r2's own terminal
-LANDINGS = [("p:xs", "xp", 2.5), ("p:xf", "xp", 1.0), ("n:xo", "xp", 0.0), ("p:z", "zp", 3.5),
-            ("n:xs", "xn", 16.5), ("n:xf", "xn", 18.0), ("p:xo", "xn", 19.0), ("n:z", "zn", 15.5),
-            ("vref", "vref", 9.5), ("vss", "vss", 10.5)]
+LANDINGS = [("p:xs", "xp", 2.5), ("p:xf", "xp", 1.0), ("p:z", "zp", 3.5),
+            ("n:xs", "xn", 16.5), ("n:xf", "xn", 18.0), ("n:z", "zn", 15.5),
+            ("xm", "xm", 8.5), ("vref", "vref", 9.5), ("vss", "vss", 10.5)]
 
 # the channel between the rows, two tracks to a slot (met2 and met4), from the bottom.
-# the n side's xo has its own track, because it crosses the p side's on the way to the other x
-SHARED = ["vdd", "vss", "vref", "nb", "pb", "pd", "pdb"]
-TRACKS = ["vss", "vdd", "xf", "xs", "xo", "n:xo", "z", "y", "vref", "nb", "pb", "pd", "pdb", "tn", "ft1", "ft2", "tp",
+# xm is the r2 midpoint, which both conveyors share and which is no port
+COMMON = ["vdd", "vss", "vref", "nb", "pb", "pd", "pdb"]
+SHARED = COMMON + ["xm"]
+TRACKS = ["vss", "vdd", "xf", "xs", "xm", "z", "y", "vref", "nb", "pb", "pd", "pdb", "tn", "ft1", "ft2", "tp",
           "fb1", "fb2", "sw", "vsw", "dl", "sum", "vcp", "vcn", "cz", "cx", "drive", "gn", "rb", "zpc", "vzp", "vzn", "zl"]
-PORTS = {"p:y": "yp", "n:y": "yn", "p:z": "zp", "n:z": "zn", "p:xf": "xp", "n:xf": "xn"} | {net: net for net in SHARED}
+PORTS = {"p:y": "yp", "n:y": "yn", "p:z": "zp", "n:z": "zn", "p:xf": "xp", "n:xf": "xn"} | {net: net for net in COMMON}
 
 
 def key(side, net):
