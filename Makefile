@@ -24,9 +24,9 @@ top: netlists
 test: netlists gds
 	bash tools/check.sh
 
-design:
-	for corner in ss_cold ff_hot; do $(SIGNOFF) sim signoff/indrailsense.toml ccii_zx --corner $$corner || exit 1; done
-	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/indrailsense.toml ddcc_zx --corner $$corner || exit 1; done
+design: netlists
+	$(SIGNOFF) sim benches/design.toml ccii_zx ddcc_zx ccii_loop cmrr_frequency bias_release test_matrix_step --samples 0 --out build/signoff/design
+	$(SIGNOFF) sim benches/design.toml cmrr_breakdown --corner tt --samples 30 --out build/signoff/design_samples
 
 crossings: netlists
 	$(PYTHON) tools/crossings.py 4

@@ -2,6 +2,7 @@ input stage gain g1 at 0.9 V common mode
 
 .include spice/bias.spice
 .include spice/ddcc.spice
+.include spice/input_stage.spice
 
 vsupply vdd 0 {vdd}
 vreference vref_source 0 {vref}

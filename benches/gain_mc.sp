@@ -3,21 +3,43 @@ dc gain at every 0.1 V of common mode, full scale, for the mismatch run
 .include spice/indrailsense_core.spice
 .include benches/harness.spice
 
-* shunt
-vshunt common 0 dc 0.9
-vdiff inp_source common dc 0.0175
+* common mode ramps at 25 mV/us from 0.2 V to vdd - 0.2 V after 5 us at the bottom
+* a dc sweep restarts every point from gmin stepping, so the ramp is about ten
+* times faster. at 25 mV/us the loops lag by microvolts, so every sample is static.
+vshunt common 0 pwl(0 0.2 5u 0.2 {5u + (vdd - 0.4) * 40u} {vdd - 0.2})
+vdiff inp_source common dc -0.0175
 
 xdut vdd 0 inp inn vref vcm out atb pd en_normal en_short en_inj_pos en_inj_neg en_atb_p en_atb_n indrailsense_core
 
 .control
 op
-let top = v(vdd) - 0.2 + 0.001
-dc vshunt 0.2 $&top 0.1 vdiff -0.0175 0.0175 0.035
-let output = v(out)
-let points = length(output) / 2
+let supply = v(vdd)
+let ramp_end = 5e-6 + (supply - 0.4) * 40e-6 + 1e-6
+let points = floor((supply - 0.4) / 0.1 + 0.5) + 1
+setplot const
+let low = vector(op1.points)
+let high = vector(op1.points)
+tran 0.5u $&op1.ramp_end 0 0.5u
 let k = 0
-while k lt points
-  let gain = (output[k + points] - output[k]) / 0.07
+while k lt op1.points
+  let moment = 5e-6 + k * 4e-6
+  meas tran level find v(out) at = $&moment
+  let const.low[k] = level
+  let k = k + 1
+end
+alter vdiff dc = 0.0175
+tran 0.5u $&op1.ramp_end 0 0.5u
+let k = 0
+while k lt op1.points
+  let moment = 5e-6 + k * 4e-6
+  meas tran level find v(out) at = $&moment
+  let const.high[k] = level
+  let k = k + 1
+end
+setplot const
+let k = 0
+while k lt op1.points
+  let gain = (high[k] - low[k]) / 0.07
   print gain
   let k = k + 1
 end

@@ -67,11 +67,12 @@ while k le steps
 * drives both y in phase (common-mode loop) and vdiff in antiphase
 * (differential loop), through the normal switches. the phase at the crossover
 * is taken between -360 and 0 deg, because where h is slightly above 1 at low
-* frequency t starts at 180 deg and the unwrapped phase is 360 deg off. on the
-* schematic this estimate reads 0.5 to 3.2 deg above the double injection of
-* the design bench ccii_loop.
+* frequency t starts at 180 deg and the unwrapped phase is 360 deg off. the
+* input pairs also couple y to x directly at high frequency, so on the
+* schematic this estimate reads 1 to 27 deg above the double injection of the
+* design bench ccii_loop, most in common mode at ff_hot.
   alter vshunt acmag = 1
-  ac dec 40 1k 2g
+  ac dec 30 10k 2g
   let follower = v(xp) / v(yp)
   let loop_gain = follower / (1 - follower)
   let loop_magnitude = mag(loop_gain)
@@ -86,7 +87,7 @@ while k le steps
   setplot const
 
   alter vdiff acmag = 1
-  ac dec 40 1k 2g
+  ac dec 30 10k 2g
   let follower = v(xp) / v(yp)
   let loop_gain = follower / (1 - follower)
   let loop_magnitude = mag(loop_gain)
@@ -100,82 +101,92 @@ while k le steps
   destroy all
   setplot const
 
-  alter vbreakd acmag = 1
-  alter vbreakd acphase = 0
-  ac dec 40 1k 2g
-  let voltage_ratio = -v(drived) / v(sensed)
-  set voltage_plot = "$curplot"
-  alter vbreakd acmag = 0
-  alter iinjectd acmag = 1
-  alter iinjectd acphase = 0
-  ac dec 40 1k 2g
-  let current_ratio = i(vbreakd) / (1 - i(vbreakd))
-  let tv = {$voltage_plot}.voltage_ratio
-  let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
-  let loop_magnitude = mag(loop_gain)
-  let loop_phase = 180 / pi * cph(loop_gain)
-  meas ac crossover when loop_magnitude = 1 fall = 1
-  meas ac phase find loop_phase at = crossover
-  let ddcc_pm_deg = 180 + phase
-  print ddcc_pm_deg
-  alter iinjectd acmag = 0
-  destroy all
-  setplot const
+* ddcc and output amplifier loops
+* their inputs sit near vref whatever the input common mode, so they are read
+* at both ends of the range and in the middle
+  if (k eq 0) | (k eq 7) | (k eq steps)
+    alter vbreakd acmag = 1
+    alter vbreakd acphase = 0
+    ac dec 30 10k 2g
+    let voltage_ratio = -v(drived) / v(sensed)
+    set voltage_plot = "$curplot"
+    alter vbreakd acmag = 0
+    alter iinjectd acmag = 1
+    alter iinjectd acphase = 0
+    ac dec 30 10k 2g
+    let current_ratio = i(vbreakd) / (1 - i(vbreakd))
+    let tv = {$voltage_plot}.voltage_ratio
+    let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
+    let loop_magnitude = mag(loop_gain)
+    let loop_phase = 180 / pi * cph(loop_gain)
+    meas ac crossover when loop_magnitude = 1 fall = 1
+    meas ac phase find loop_phase at = crossover
+    let ddcc_pm_deg = 180 + phase
+    print ddcc_pm_deg
+    alter iinjectd acmag = 0
+    destroy all
+    setplot const
 
-  alter vbreako acmag = 1
-  alter vbreako acphase = 0
-  ac dec 40 1k 2g
-  let voltage_ratio = -v(driveo) / v(senseo)
-  set voltage_plot = "$curplot"
-  alter vbreako acmag = 0
-  alter iinjecto acmag = 1
-  alter iinjecto acphase = 0
-  ac dec 40 1k 2g
-  let current_ratio = i(vbreako) / (1 - i(vbreako))
-  let tv = {$voltage_plot}.voltage_ratio
-  let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
-  let loop_magnitude = mag(loop_gain)
-  let loop_phase = 180 / pi * cph(loop_gain)
-  meas ac crossover when loop_magnitude = 1 fall = 1
-  meas ac phase find loop_phase at = crossover
-  let opamp_pm_deg = 180 + phase
-  print opamp_pm_deg
-  alter iinjecto acmag = 0
-  destroy all
-  setplot const
+    alter vbreako acmag = 1
+    alter vbreako acphase = 0
+    ac dec 30 10k 2g
+    let voltage_ratio = -v(driveo) / v(senseo)
+    set voltage_plot = "$curplot"
+    alter vbreako acmag = 0
+    alter iinjecto acmag = 1
+    alter iinjecto acphase = 0
+    ac dec 30 10k 2g
+    let current_ratio = i(vbreako) / (1 - i(vbreako))
+    let tv = {$voltage_plot}.voltage_ratio
+    let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
+    let loop_magnitude = mag(loop_gain)
+    let loop_phase = 180 / pi * cph(loop_gain)
+    meas ac crossover when loop_magnitude = 1 fall = 1
+    meas ac phase find loop_phase at = crossover
+    let opamp_pm_deg = 180 + phase
+    print opamp_pm_deg
+    alter iinjecto acmag = 0
+    destroy all
+    setplot const
+
+  end
 
 * conveyor loops with the test bus on x_p
-  alter vatbp_in dc = 0
-  alter vshunt acmag = 1
-  ac dec 40 1k 2g
-  let follower = v(xp) / v(yp)
-  let loop_gain = follower / (1 - follower)
-  let loop_magnitude = mag(loop_gain)
-  let loop_phase = 180 / pi * cph(loop_gain)
-  meas ac crossover when loop_magnitude = 1 fall = 1
-  meas ac unwrapped find loop_phase at = crossover
-  let phase = unwrapped - 360 * (floor(unwrapped / 360) + 1)
-  let ccii_pm_deg = 180 + phase
-  print ccii_pm_deg
-  alter vshunt acmag = 0
-  destroy all
-  setplot const
+* read at both ends of the range and in the middle
+  if (k eq 0) | (k eq 7) | (k eq steps)
+    alter vatbp_in dc = 0
+    alter vshunt acmag = 1
+    ac dec 30 10k 2g
+    let follower = v(xp) / v(yp)
+    let loop_gain = follower / (1 - follower)
+    let loop_magnitude = mag(loop_gain)
+    let loop_phase = 180 / pi * cph(loop_gain)
+    meas ac crossover when loop_magnitude = 1 fall = 1
+    meas ac unwrapped find loop_phase at = crossover
+    let phase = unwrapped - 360 * (floor(unwrapped / 360) + 1)
+    let ccii_pm_deg = 180 + phase
+    print ccii_pm_deg
+    alter vshunt acmag = 0
+    destroy all
+    setplot const
 
-  alter vdiff acmag = 1
-  ac dec 40 1k 2g
-  let follower = v(xp) / v(yp)
-  let loop_gain = follower / (1 - follower)
-  let loop_magnitude = mag(loop_gain)
-  let loop_phase = 180 / pi * cph(loop_gain)
-  meas ac crossover when loop_magnitude = 1 fall = 1
-  meas ac unwrapped find loop_phase at = crossover
-  let phase = unwrapped - 360 * (floor(unwrapped / 360) + 1)
-  let ccii_pm_deg = 180 + phase
-  print ccii_pm_deg
-  alter vdiff acmag = 0
-  destroy all
-  setplot const
-  alter vatbp_in dc = $supply_value
+    alter vdiff acmag = 1
+    ac dec 30 10k 2g
+    let follower = v(xp) / v(yp)
+    let loop_gain = follower / (1 - follower)
+    let loop_magnitude = mag(loop_gain)
+    let loop_phase = 180 / pi * cph(loop_gain)
+    meas ac crossover when loop_magnitude = 1 fall = 1
+    meas ac unwrapped find loop_phase at = crossover
+    let phase = unwrapped - 360 * (floor(unwrapped / 360) + 1)
+    let ccii_pm_deg = 180 + phase
+    print ccii_pm_deg
+    alter vdiff acmag = 0
+    destroy all
+    setplot const
+    alter vatbp_in dc = $supply_value
+
+  end
 
   let k = k + 1
 end

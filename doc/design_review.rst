@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any circuit was sized, by working concrete cases through it by hand. Each finding below is kept with its failing case, its severity, the fix taken into the design, and the bench, row or design bench that covers it. Rows are those of the sign-off configuration ``signoff/indrailsense.toml``. A cover that names a part not built yet is listed in ``signoff/pending`` until that part exists.
+The plan was reviewed before any circuit was sized, by working concrete cases through it by hand, and the first cut was reviewed again by reading its netlists and the waveforms of its CI run (rows R1 to R6 and m1 to m4). A reading of the later work items against that circuit gave rows P1 to P5. Each finding below is kept with its failing case, its severity, the fix taken into the design, and the bench, row or design bench that covers it. Rows are those of the sign-off configuration ``signoff/indrailsense.toml``. A cover that names a part not built yet is listed in ``signoff/pending`` until that part exists.
 
 .. list-table::
    :header-rows: 1
@@ -90,5 +90,80 @@ The plan was reviewed before any circuit was sized, by working concrete cases th
    * - M9
      - A two-pole model built from block poles gives 12.9 MHz against the 7.7 MHz of five poles.
      - minor
-     - The two model poles are fitted to the core's own AC response at each corner.
+     - Superseded by P3: the two model poles come from block runs, never from the core's own response.
      - model_bandwidth row (pending)
+   * - R1
+     - After the power-down write at tt, OUT sat at 0.73 V and VDD drew about 270 uA, because the output amplifier's gate o1 floated low and its 200 um PMOS fought the OUT clamp.
+     - serious
+     - Every output gate is pulled to its off rail and every bias node to a rail in power-down (conveyor, DDCC, output amplifier, bias, switch drivers). The output amplifier is held off together with the clamp until a delayed bias-good.
+     - powerdown bench: powerdown_current (tt), powerdown_current_corners (stretch, every corner), powerdown_output; VREF current printed as iref_pd_ua
+   * - R2
+     - The X loop had a grounded 1.8 pF at drive and 60 pF at the R2 midpoints, and X sank at most about 15 uA. A 100 mV common-mode step in 10 ns at 0.9 V cost 0.69 V of output error at tt for 0.5 us.
+     - serious
+     - A follower drives the matched output gates, MON has a quasi-floating gate (DC from a diode replica through a long triode device, signal from the summing node through 6 pF), and the Miller capacitor returns to the R2 midpoint, so the common-mode loop is Miller-compensated while no differential Miller current reaches the Z copy. The midpoint carries 4.6 pF to each summing node and no capacitor to ground.
+     - cmstep bench: cm_step_error, cm_step_recovery; stability bench, ccii_pm_deg for the common-mode and differential loops; design benches ccii_loop and cmrr_frequency
+   * - R3
+     - gain_mismatch missed in 64 of 450 values (19.37 V/V) and the gain row missed at ff_hot (20.44 V/V). The copies ran near weak inversion at 10 uA with drains at fixed levels.
+     - serious
+     - MOP and MZP 240/2 (480 um2 each) at 25 uA, MON and MZN 64/2. Each copy drain tracks X through a diode replica of its cascode where its output device nears the edge of saturation, and sits 0.3 V to 0.4 V inside Z elsewhere.
+     - gain row at every corner, gain_mismatch row, design bench ccii_zx
+   * - R4
+     - Bandwidth at ss_cold was 4.33 MHz at the common-mode ends, with the PMOS pair alone.
+     - serious
+     - The PMOS pair runs at 52 uA and the lvt pair at 34 uA, and the differential X loop has no Miller peaking to trade against.
+     - bandwidth row over every 0.1 V of common mode
+   * - R5
+     - One CMRR sample of 30 missed at 49.90 dB and nothing said why.
+     - serious
+     - The design bench cmrr_breakdown prints each conveyor's Y-to-X offset and Z current at both ends and at the handover, sample by sample. The breakdown is recorded in the design notes.
+     - cmrr row over 30 samples, design bench cmrr_breakdown
+   * - R6
+     - The top bench's 0.4 V steps overshot 28% and 38% at ff_hot, with three loops at 46 to 52 degrees in series.
+     - serious
+     - Each loop reaches 55 degrees or more at tt, and the conveyor's Z path no longer peaks.
+     - overshoot row (at most 20% at every corner), three stability rows
+   * - m1
+     - The 0.42/20 pull-ups of the bias block fall in a model bin with a negative Pclm at ss, so plain ngspice stops.
+     - minor
+     - Two 0.42/10 devices in series.
+     - plain ngspice runs of the benches at every corner
+   * - m2
+     - After bias-good released the clamp, OUT went to VDD for about 0.4 us at power-up and 0.2 us after power-down.
+     - minor
+     - Bias-good reaches the clamp through a delay of 1.6 us to 3.4 us, longer than the loops take to settle, and the wake-up time is stated.
+     - top bench waveform, design bench bias_release
+   * - m3
+     - The step divider (45 units of 2.85 x 174 um) and the midpoint capacitors were most of the macro's area.
+     - minor
+     - Four 10 kohm units in parallel above the tap and eleven below it give exactly VREF/45 with 15 units. The midpoint capacitors to ground are gone. The area of each block is tabled.
+     - inject_gain row, design bench test_matrix_step
+   * - m4
+     - The offset readback divided by the bench's normal-mode gain, where the tester divides by the gain read from the injected step.
+     - minor
+     - The offset bench reads gain from the injected step, as the tester does.
+     - offset_readback row over 30 samples
+   * - P1
+     - Force and sense are joined at R2 inside the drawn input stage, so the conveyor loop can no longer be opened by double injection there.
+     - serious
+     - ccii_pm_deg comes from the closed-loop response H = V(X)/V(Y) to common-mode and differential Y drive, with loop gain H/(1 - H). The double-injection deck stays as a design bench on the schematic conveyor and agreed within 0.5 to 3.2 degrees, the closed-loop figure reading high, on the schematic of the cross-coupled version.
+     - ccii_stability row, design bench ccii_loop
+   * - P2
+     - A 0.2% copy sigma needs about 3,600 um2 per device, which would put 20 to 40 pF on drive.
+     - serious
+     - About 0.45% sigma per copy from 480 um2 at moderate gm/ID, drive held by a follower, its pole above the loop crossover at every corner.
+     - gain_mismatch row, stability rows
+   * - P3
+     - A model fitted to the core's own -3 dB frequency can't fail model_bandwidth.
+     - serious
+     - The two poles come from block runs and are compared with the whole core.
+     - model_bandwidth row (pending)
+   * - P4
+     - The register breaks only the input enables, so an ATB change and a reset swap enables on one edge and rely on the drivers.
+     - serious
+     - A transistor bench of the test matrix with the synthesised register prints the least break-before-make time as a project row.
+     - pending
+   * - P5
+     - A model with DC-only common-mode gain turns a 100 mV droop into about 6 mV at OUT, where the transistors give far more.
+     - serious
+     - The model's common-mode gain has one zero fitted to CMRR against frequency.
+     - pending

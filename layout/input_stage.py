@@ -541,7 +541,7 @@ CONVEYOR_GROUPS = {
     "bias_nmos": ("p", "vss", mos("nfet", 7, 2, single_row("M", 4, "vss", "drive"), {"M": ("top", "nb")})
                   + mos("nfet", 12.8, 2, single_row("M", 2, "vss", "rb"), {"M": ("top", "rb")})
                   + mos("nfet", 7, 2, single_row("M", 2, "vss", "sw"), {"M": ("top", "sw")})
-                  + mos("nfet", 4.55, 2, single_row("M", 2, "vss", "tn"), {"M": ("top", "sw")})),
+                  + mos("nfet", 5.05, 2, single_row("M", 2, "vss", "tn"), {"M": ("top", "sw")})),
     "small_nmos": ("p", "vss", small("nfet", (1, 20, "rb", "vdd", "gn"), (1.2, 0.5, "vzn", "vzn", "xs"), (1, 0.15, "sum", "pd", "vss"),
                                      (1, 0.15, "gn", "pd", "vss"), (4, 1, "vsw", "vsw", "vss"))
                    + small("nfet", (0.42, 2, "tn", "nb", "vss"), (2, 2, "vcp", "nb", "vss"), (0.6, 2, "vcn", "vcn", "vss"),

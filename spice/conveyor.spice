@@ -17,7 +17,7 @@ xmpt tp pb vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=1 nf=8 ad=30.16 as=30.16 pd=2
 * weak-inversion gm and the loop crossover stay flat over the input range
 xmsw sw vsw tp tp sky130_fd_pr__pfet_01v8 w=200 l=0.25 nf=8 ad=58 as=58 pd=404.64 ps=404.64 $ as wide as the pair for a sharp handover
 xmsd sw sw vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ takes the steered tail
-xmsm tn sw vss vss sky130_fd_pr__nfet_01v8 w=9.1 l=2 nf=2 ad=2.64 as=2.64 pd=19.98 ps=19.98 $ 0.65 of it, 34 uA, lvt pair gm near the pmos pair gm
+xmsm tn sw vss vss sky130_fd_pr__nfet_01v8 w=10.1 l=2 nf=2 ad=2.93 as=2.93 pd=21.98 ps=21.98 $ 0.72 of it, 38 uA, lvt pair gm near the pmos pair gm
 xmvs vsw vsw vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ handover tracks the nmos threshold
 xmvb vsw pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA
 
