@@ -1,12 +1,12 @@
 Design notes
 ============
 
-These notes record how each block of IndRailSense was sized, the figures of the design benches that set the sizes, and every design failure met on the way with its cause and fix. All figures come from the schematic (SPICE netlists with junction areas and estimated wire loads), because no block is drawn yet. A figure that names a sign-off bench, a design bench or a CI run can be made again from the repository. A figure marked as from a scratch deck, and every figure in the failure lists that names no bench, comes from block-level scratch decks run while sizing, which are not kept in the repository.
+These notes record how each block of IndRailSense was sized, the design benches that set the sizes, and every design failure met on the way with its cause and fix. The input stage (both conveyors with R1 and R2) is drawn, and every sign-off row simulates its extracted netlist (capacitance only); the other blocks are simulated from their schematics with junction areas and estimated wire loads. A figure that names a sign-off bench, a design bench of ``make design`` or a run can be made again from the repository. A figure marked scratch comes from a block-level deck run while sizing that is not kept, and is said to be so.
 
 Bias reference
 --------------
 
-The reference is a beta multiplier with a ratio of 5 between its two NMOS devices and a source resistor of five signal units (about 10 kohm). Its two diode devices are the distributed references of every block: ``nb`` is the gate of an nfet_01v8 4/2 carrying the unit current and ``pb`` the gate of a pfet_01v8 20/1 carrying the same current. A weak PMOS pulls a start-up node high while ``nb`` is low and kicks ``pb`` down, and it is overridden once ``nb`` rises. Power-down pulls ``nb`` to VSS and ``pb`` to VDD and grounds the start-up node. Bias-good compares one unit current against a sub-microamp pull-up and is buffered by one inverter.
+The reference is a beta multiplier with a ratio of 5 between its two NMOS devices and a source resistor of five signal units (about 10 kohm). Its two diode devices are the distributed references of every block: ``nb`` is the gate of an nfet_01v8 4/2 carrying the unit current and ``pb`` the gate of a pfet_01v8 20/1 carrying the same current. A weak PMOS pulls a start-up node high while ``nb`` is low and kicks ``pb`` down, and it is overridden once ``nb`` rises. Power-down pulls ``nb`` to VSS and ``pb`` to VDD and grounds the start-up node. Bias-good compares one unit current against a sub-microamp pull-up.
 
 .. list-table:: Unit current (operating point of the bias with mirror loads, scratch deck, schematic)
    :header-rows: 1
@@ -25,91 +25,89 @@ The reference is a beta multiplier with a ratio of 5 between its two NMOS device
 Failures
 ~~~~~~~~
 
+* The 0.42/20 pull-ups fall in a bin with a negative Pclm at ss, so a plain ngspice run stopped there. Each is now two 0.42/10 devices in series.
+* After power-down, OUT sat at 0.73 V and VDD drew about 270 uA at tt, because the output amplifier's gate o1 floated low and its 200 um PMOS beat the clamp. Every gate and bias node now has a power-down pull.
+* Bias-good released the clamp 0.1 us after power-down release, while ``nb`` overshot and the DDCC's X swung between 0.29 V and 1.03 V, so OUT went to VDD for 0.2 us to 0.4 us. The release delay and the held output amplifier fixed it. A first 0.2 pF delay capacitor was too short (0.57 us).
+* l=0.15 PMOS devices in the switch drivers and inverters leaked 2 uA at ff_hot in power-down. Devices that are off there are now 0.5 um long (9 nA).
 * The first bias-good threshold device, an nfet_01v8 0.42/20 with its gate at VDD, has no valid model bin at the slow corner (BSIM4 stops with a negative Pclm), so the operating point failed at ss_cold and ss_hot. The comparator was turned round: a one-unit NMOS mirror now pulls the sense node down against a pfet_01v8 0.42/20, which has a valid bin.
 * The start-up bench read a 20 us start time at ff_hot because trapezoidal integration rang on the supply current of the bias, alternating by 12 uA at every time step. The start-up and top benches now use Gear integration.
+
+Power-down and wake-up
+~~~~~~~~~~~~~~~~~~~~~~
+
+In power-down every bias node goes to a rail and every output gate to its off rail: the conveyor's ``drive`` to VDD and its MON gate to VSS, the DDCC's and the output amplifier's gates and cascode biases to their rails, and the switch drivers open every switch. The output amplifier is held off together with the OUT clamp until bias-good, so it never fights the clamp. Devices that are off in power-down and would leak at ff_hot are 0.5 um long. The powerdown bench reads 2 nA from VDD at tt and 6.8 nA at ff_hot, and OUT within 1 uV of VSS (sign-off run of commit 026f54b, extracted input stage). The current from VREF in power-down is printed as ``iref_pd_ua``.
+
+Bias-good reaches the clamp through a delay: a small copy of the unit current charges 0.8 pF to an inverter threshold, with a snap device for hysteresis. The clamp opens 2.4 us after the supply ramp ends at tt (1.6 us at ff_hot, 3.3 us at ss_cold), which is longer than the loops take to settle after a start (the DDCC X node is within 1.5 mV after 0.7 to 0.8 us). OUT is within 1% of its final value 2.6 us after the ramp or the power-down release at tt, 1.7 us to 3.6 us over the corners (design bench ``bias_release``). The delay is proportional to the area of ``xcdelay``.
 
 Conveyor
 --------
 
-Each conveyor is a CCII+ with an nfet_01v8_lvt pair (120/1, 120 um²) beside a pfet_01v8 pair (560/0.25, 140 um²) that sits in its own well tied to its sources. The two pairs share one 30 uA tail. A tail switch steers the PMOS tail into the lvt tail above about 0.75 V, so the summed weak-inversion gm, and with it the loop crossover, stays nearly flat over the input range. A folded cascode sums the two pairs into the node ``drive``, which drives the gate of MOP directly. A half-size replica of MOP, subtracted from 30 uA, feeds the diode that sets the gate of MON, so both output devices keep a quiescent current of about 10 uA when either pair is cut off. The loop senses at ``xs`` and drives at ``xf``, and the two are joined at the R2 terminal. Cascoded copies of MOP and MON, with their drains held by replica stacks near 1.2 V and 0.6 V, deliver the Z current.
+Each conveyor is a rail-to-rail CCII+. An nfet_01v8_lvt pair (120/1) and a pfet_01v8 pair (560/0.25, in its own well tied to its sources) feed a folded-cascode summing node ``sum``. The PMOS pair runs on a 52 uA tail, and above about 0.75 V a tail switch steers that tail into the lvt pair through a 0.65 mirror (34 uA), so the summed gm stays near flat over the input range. An lvt source follower (240/0.5 at 70 uA) copies ``sum`` onto ``drive``, the gates of MOP and its Z copy MZP (pfet_01v8 240/2 each, about 2 pF each). MON and MZN (nfet_01v8 64/2) share a quasi-floating gate ``gn``: its DC level comes from a diode replica at 0.4 of MON's size through a 1/20 device in triode (about 200 kohm), and its signal from ``sum`` through 6 pF, so MON holds 25 uA at DC and pushes or pulls with MOP on every fast edge. The X loop senses at ``xs`` and drives at ``xf``, which meet only at R2's terminal.
 
-The plan asked for a Miller-compensated X loop. Three Miller arrangements were tried and all oscillated in common mode (see below), so the dominant pole is a 1.8 pF MIM capacitor from ``drive`` to VSS beside about 1 pF of gates. Each conveyor draws 191 uA to 199 uA over the corners (block scratch bench).
+The loop is compensated at ``sum``. A 4.6 pF MIM returns to the R2 midpoint, which carries the X common mode and no differential signal, so for common mode it is a Miller capacitor and for differential mode a grounded one. A 3.4 pF MIM to VSS keeps the common-mode loop gain under 0 dB above the Miller range, where the midpoint capacitor only sees R2/2. Each capacitor has 2 kohm in series. No differential compensation current flows out of X, so none reaches the Z copy.
+
+The Z copy is cascoded. Where the output device is near the edge of saturation (MOP at high X, MON at low X), the copy drain must sit exactly at X, because there the output device's current depends steeply on its drain voltage. Each cascode gate is therefore set by a diode replica of that cascode hung from X at the cascode's current density (0.3 uA), so the copy drain follows X. Elsewhere a weak follower from VREF takes over and holds the MZP drain about 0.3 V above Z and the MZN drain about 0.35 V below it, so both cascodes stay saturated. The replica currents leave X, and they are kept small because they change as the follower takes over.
 
 Z/X current gain
 ~~~~~~~~~~~~~~~~
 
-The design bench ``ccii_zx`` sweeps Y, and with it X, from 0.18 V to VDD - 0.18 V with Z held at 0.9 V, and loads X with 4 kohm to Y ± 35 mV. It prints the current gain at each of 21 points and its worst deviation from 1.
-
-.. list-table:: Worst Z/X error over the X range (ccii_zx, schematic)
-   :header-rows: 1
-
-   * - Sizing pass
-     - ss_cold
-     - ff_hot
-     - Run
-   * - first cut, MOP l=1 and MON l=4, Iq 20 uA
-     - 1.38%
-     - 3.25%
-     - ccii_zx on the first cut
-   * - third pass, MOP l=1 and MON l=2, Iq 10 uA
-     - 0.90%
-     - 1.41%
-     - ``make design`` on the committed netlist
-
-Between Y = 0.3 V and 1.4 V the first cut held the gain within 0.9967 to 1.0071 at every corner. The error at the ends comes from the output device that keeps only 0.18 V across it and leaves saturation, and it is the cause of the gain row's miss at ff_hot.
+The design bench ``ccii_zx`` sweeps Y, and with it X, from 0.18 V to VDD - 0.18 V with Z held at 0.9 V, and loads X with 4 kohm to Y ± 35 mV. On the present netlist it gives 0.9885 to 1.0051 at tt (``make design``, schematic). The low end is set by MOP's channel-length modulation: at X = 0.2 V MOP has 1.6 V across it and MZP about 0.55 V, which costs about 1%. The common offset of the whole gain is centred by the DDCC's Z copy, which is 0.75% larger than its X stage (both halves, so the quiescent Z current stays zero).
 
 Sizing passes
 ~~~~~~~~~~~~~
 
-.. list-table:: Whole-amplifier figures of each pass (sign-off benches at tt, schematic; the third pass from the CI run of commit 270ea3c)
+The first three passes are those of the first cut, recorded in the design notes of commit 77385b1. The two passes of this work are below. Figures marked scratch come from decks that were not kept; the others name their bench.
+
+.. list-table:: Conveyor passes (schematic)
    :header-rows: 1
 
    * - Pass
-     - Bandwidth, tt (ac)
-     - Gain, tt (dcgain)
-     - Offset sigma, tt (offset)
-     - Worst X-loop margin, tt
-   * - first cut
-     - 1.96 to 4.92 MHz
-     - 20.01 to 20.42
-     - 4.1 mV
-     - 37 deg with the test bus on
-   * - second pass (common-mode caps only)
-     - 1.96 to 4.92 MHz
-     - unchanged
-     - not run
-     - 43 deg with the test bus on
-   * - third pass, with the 10 kohm ATB resistor
-     - 6.91 to 21.1 MHz
-     - 19.79 to 20.13
-     - 1.7 mV (worst -3.1 mV)
-     - 48.9 deg
-
-The third pass still misses the gain row at ff_hot (20.44), the bandwidth row at ss_cold (4.33 MHz at the common-mode ends, where only the PMOS pair is on) and, by one sample, the CMRR row (49.90 dB). These stay open in ``signoff/pending``.
+     - Change
+     - Result
+   * - 4 (commit 67fa28b)
+     - follower-driven output, quasi-floating MON gate, Miller capacitors from the own X and cross-coupled from the other X, X-tracking copy drains, Iq 25 uA
+     - all loops 52 deg or more and no midpoint capacitor, but the differential Miller current reached the Z copy: top bench overshoot 42% to 66% and settling up to 699 ns, cmstep error 46 mV to 120 mV (signoff sim on commit 9ca29ca)
+   * - 5 (commit 026f54b)
+     - Miller capacitor returned to the R2 midpoint with a grounded share at ``sum``, PMOS pair 52 uA, 6 pF coupling to the MON gate
+     - no Z peaking, overshoot 11.5% worst, settling 109 ns worst, bandwidth 5.31 MHz at ss_cold (sign-off run on the schematic of commit 026f54b); cmstep error still up to 97 mV
 
 Failures
 ~~~~~~~~
 
-* The plan's floating class-AB control between the MOP and MON gates does not fit at ss_cold and 1.7 V, where VSG(MOP) + VGS(MON) is about 1.79 V. Each output gate is held by its own replica instead.
-* The first Z copy cascode bias left 0.19 V across each copy, and the Z/X gain fell to 0.958 at tt. Replica stacks now hold the copy drains near 1.2 V and 0.6 V, and the copies are made slightly wider to centre the gain.
-* Matching gds/ID at short lengths (pfet l=0.5 with nfet l=2) still left a 3.5% to 4.8% Z/X error at every corner. Long nfets never fall below about 0.033/V even at l=8, so MOP l=1 with MON l=4 was taken in the first cut and MON l=2 in the third.
-* A Miller capacitor from ``xf`` into the summing node, with and without a nulling resistor, and into the cascode source oscillated at tt (0.2 V peak to peak). The common-mode crossover that it sets lies above the gate poles of the output devices near 20 MHz to 33 MHz.
-* For common mode each X node saw only capacitance, because R2 carries no common-mode current, so both X loops had two integrators and oscillated together at about 5 MHz after a 10 mV common-mode step. Capacitors from the R2 midpoints to VSS now give each X node 2 kohm to AC ground for common mode. The second pass needed 160 pF; the flatter crossover of the third pass brought this down to 60 pF (two MIM capacitors 122 um square).
-* A faster weak-inversion output stage (MON 100/1, MOP 200/0.5) raised the crossover to 10 MHz to 18 MHz, but cut the differential margin to 23 to 47 deg and left a 4.3% Z/X error from channel-length modulation of the copies. It was not kept.
-* A long folded-cascode mirror (24/6) for offset put a pole at 16 MHz and cut the margin from 51 to 37 deg, and an NMOS output at l=3 put 3.5 pF on its gate. Both went back to shorter devices.
-* A 1 kohm to 2 kohm resistor in series with each midpoint capacitor raised the common-mode loop gain and cut its margin to 26 deg, and a resistor from X to Y formed a positive loop through the Y source. Neither was kept.
-* The first tail switch, with a 1/2 handover diode, could not carry the tail above 1.0 V at ss_cold and the crossover fell to 2.4 MHz. A 4/1 diode moves the handover to about 0.75 V.
-* With the tester's 10 pF on one X node through the ATB switch alone, the X-loop margin fell to 34.7 deg at tt. A 10 kohm res_high_po in series with the ATB pin isolates it (48.9 deg worst at tt). The ATB reading becomes V_X · 1 Mohm / (1 Mohm + R_on + 10 kohm).
+* With the matched output devices (about 4 pF of gates) on the Miller node, the non-dominant pole gm2/(C1 + C2) fell near 20 MHz, so the crossover would have had to sit under 8 MHz. An lvt follower now drives the output gates.
+* With the follower inside the Miller loop, the common-mode loop rang at 80 MHz to 100 MHz and a 10 mV common-mode step set off a 45 MHz oscillation of 255 mV (scratch). Four times the follower current left 92% overshoot, and a gate resistor did not help. Coupling the MON gate from ``sum`` rather than from ``drive`` and a larger common-mode Miller capacitance made it stable.
+* With the output device's gate at 0.93 V at ff_hot, ``sum`` sat at 1.56 V and left the PMOS cascode of the folded cascode with no headroom, while the bottom mirror (8/2) ran in triode. The X transfer fell to 0.93 to 0.97 at ff_hot. Wider cascodes, a 28/2 bottom mirror and a wider, weaker follower fixed it.
+* Copy drains held at fixed levels put the cascodes in triode near the middle of the range, so R1 saw the copies' own output resistance and G1 lost 1.8%. Drains referred to Z moved with the signal and cost another 1.7%. The levels now come from VREF.
+* Source followers from X set the copy drains 30 mV to 90 mV away from X. Near the knee of the output device that gave +2.5% at X = 0.2 V and -7.5% at X = 1.6 V. Diode replicas of the cascodes at their own density replaced them.
+* A 5 uA replica steered between X and the VREF follower drew an X-dependent current from X, which the copy then copied: a 5.5% bump of G1 at 1.4 V. The replicas now run at 0.3 uA and the follower is weak, so the handover spreads over about 0.3 V.
+* MOP 120/3 at 40 uA was in triode with 0.2 V across it (its current changed by 100% to 140% per volt there). MOP is now 240/2 and the quiescent current 25 uA.
+* The scratch decks ran without signoff's HSPICE compatibility setting and read 20% more bandwidth than the sign-off runs, and their DC sweeps converged without gmin stepping. Scratch decks now use the same settings.
+* Miller capacitors from X, cross-coupled from the other conveyor's X, sent their differential current into the Z copy: the Z response peaked 2.4 dB near 10 MHz and the top bench overshot 42% to 66%. The Miller capacitor now returns to the R2 midpoint.
+* With only the midpoint capacitor, the common-mode loop gain flattened at gm1·R2/2 above 13 MHz and crossed again at 50 MHz to 70 MHz. A 3.4 pF grounded share at ``sum`` holds it down.
+* The bandwidth at ss_cold then fell to 4.3 MHz. The PMOS pair went to 52 uA, the lvt pair to 34 uA and the MON coupling capacitor to 6 pF.
+* A common-mode step of 100 mV in 10 ns moves both X nodes, and the current of the midpoint Miller capacitors and of the X node capacitance is copied into both Z nodes, which rise by about 0.25 V for a few tens of ns. The DDCC passes part of that to OUT (about 119 mV peak for the rising step at tt, scratch, schematic). Moving capacitance from the midpoint capacitor to the grounded one cut it by 10% and cost common-mode margin, so it was not kept. The row stays open.
 
-Input stage
------------
+Input stage and layout
+----------------------
 
-The input stage contains both conveyors and a resistor network of identical res_high_po units 2.85 um wide and 16.3 um long. Each R1 is five units in series from Z to VREF, and R2 is two parallel strings of four units, so G1 = 2·R1/R2 = 5 is a ratio of unit counts. The network is its own subcircuit so that the stability bench can open the conveyors at their sense ports and keep the same load.
+The input stage contains both conveyors and a resistor network of identical res_high_po units 2.85 um wide and 16.3 um long. Each R1 is five units in series from Z to VREF, and R2 is two parallel strings of four units, so G1 = 2·R1/R2 = 5 is a ratio of unit counts. The midpoints of the two R2 strings are joined and carry the conveyors' Miller capacitors.
+
+``layout/input_stage.py`` draws the stage with klayout.db at build time (``make gds``); the GDS is never committed. One conveyor is drawn and the other placed as its mirror, with the network between them. The lvt input pairs are ABBA over BAAB, the PMOS pairs one ABBA row, MOP/MZP and MON/MZN AB over BA, and the fold sources and bottom mirrors ABBA, all with dummies. The network is one interdigitated row of 18 units and 2 dummies, its heads strapped on met1. Each conveyor's X force (output drains and capacitor) and sense (feedback gates and copy-drain replicas) run as two wires that meet only on R2's own wire. Every group has its own guard ring. The cell is 554 um x 127 um (70,182 um2); ``doc/input_stage.png`` is its picture. ``signoff/input_stage.toml`` signs it off alone: zero DRC errors in KLayout's deck and Magic's rules, an LVS match of 118 devices, and G1 of 4.97 to 4.99 over the corners on the extracted netlist. The wire resistance outside the Kelvin sense is about 1 ohm at each end of R2 by hand count (-0.05% of G1), which capacitance-only extraction does not show.
+
+Failures
+~~~~~~~~
+
+* Vias at strap ends had 0.055 um of enclosure on every side, against 0.085 um on two adjacent sides. Straps now run 0.16 um past their last via.
+* P diffusion 33 um wide was more than 15 um from an n-tap (latch-up rule). Tap strips now run between rows, and the 35 um fingers of the fold sources sit in two strips with a tap column between them.
+* A riser slot count rounded down put the vdd and pd risers on one x, which DRC passed and LVS caught as a short.
+* Gate bars that covered only their own device's fingers left gates open, and five fingers per letter put drains on the wrong columns. Bars span all fingers, and every letter has an even count.
+* Dummy devices are dropped by LVS only with every terminal on one net, so resistor dummies tie both heads to VSS and transistor dummies tie to a neighbouring net.
+* Swapping units between the two R2 strings is invisible to LVS, so the planted layout fault crosses from R1 into the network's midpoint instead.
 
 DDCC
 ----
 
-Pair A (Y1, Y2) and pair B (Y3, X) are nfet_01v8_lvt devices of 96 um², each pair on one 20 uA tail with 10 kohm of degeneration in each source leg, folded into one load. The X stage and the Z copy are identical cascoded stages at 30 uA that share their cascode biases. Each lvt input device has its body tied to its own source, because pair B follows X while pair A stays at VREF and a grounded body gave a square-law X error near 1%. A drawn DDCC must therefore place each of these devices in its own isolated p-well. The DDCC draws 157 uA at tt (block scratch bench).
+Pair A (Y1, Y2) and pair B (Y3, X) are nfet_01v8_lvt devices of 96 um², each pair on one 20 uA tail with 10 kohm of degeneration in each source leg, folded into one load. The X stage and the Z copy are identical cascoded stages at 30 uA that share their cascode biases. Each lvt input device has its body tied to its own source, because pair B follows X while pair A stays at VREF and a grounded body gave a square-law X error near 1%. A drawn DDCC must therefore place each of these devices in its own isolated p-well. The DDCC draws 157 uA at tt (block scratch bench). Its Z copy is 0.75% larger than its X stage, in both halves so the quiescent Z current stays zero, which centres the whole macro's gain over the common-mode range. The X transfer error of ddcc_zx is a bow even in the input (-0.6 mV at ±0.18 V), set by the output conductance of pair B's tail, whose common mode follows X; it cancels in a full-scale gain, leaving 0.02% to 0.04% of gain error. A cascoded tail does not fit the headroom, and l=8 tails cut the bow by only 27%.
 
 .. list-table:: DDCC Z/X current gain, X from 0.72 V to 1.08 V (ddcc_zx, ``make design``, schematic)
    :header-rows: 1
@@ -135,31 +133,34 @@ Failures
 * A fold mirror that shared its cascode bias with the X sinks could not pull its output below about 0.46 V at ss_cold. The fold mirror has its own, lower cascode bias.
 * Output cascodes at l=1 gave a Z/X error of 0.11% to 0.12%. Longer cascodes (NMOS 32/2, PMOS 120/1.5) brought it under 0.1%.
 * The first cut split each pair's tail into two 5 uA sources, and fold PMOS devices of 2% mismatch at 15 uA were referred through the small gm of the degenerated pair. Its X-loop offset sigma was 10.8 mV over 30 samples, 2 mV at the amplifier input. One tail per pair with split degeneration, long fold sources and larger input devices cut it to 1.86 mV (0.37 mV at the input). The Z copy mismatch is 0.32 uA sigma.
+* Miller compensation of 0.29 pF with 20 kohm gave 52 to 59 deg. 0.39 pF with 25 kohm gives 62 to 70 deg over the corners; 10 x 10 um gave 44 deg, and a larger resistor alone lost margin.
 * 128 um² input devices with heavy degeneration and a large mirror moved the crossover onto the X stage poles and the margin fell to 4 deg. 96 um² devices, a 4/3 mirror and 0.29 pF with 20 kohm in series restored 52 deg to 59 deg over the corners in the stability bench (CI run of commit 270ea3c).
 
 Output amplifier
 ----------------
 
-The output amplifier has a folded-cascode first stage with an nfet_01v8_lvt pair (16/0.5, 40 uA tail) and a pfet_01v8 output device (200/0.5) that runs in weak inversion at 100 uA, so it keeps its gain with 0.1 V across it at OUT = 1.6 V and VDD = 1.7 V. Open-loop gain is 95 dB to 103 dB at the output extremes at tt, and it draws 186 uA there (block scratch benches). Miller compensation is 1.35 pF with a 1.7 kohm nulling resistor.
+The output amplifier has a folded-cascode first stage with an nfet_01v8_lvt pair (6/0.5, 40 uA tail) and a pfet_01v8 output device (200/0.5) that runs in weak inversion, so it keeps its gain with 0.1 V across it at OUT = 1.6 V and VDD = 1.7 V. A 150 uA sink sets the falling slew into 2 pF. Miller compensation is 0.97 pF with a 3.3 kohm nulling resistor, which gives 66 to 74 deg over the corners. Open-loop gain was 95 dB to 103 dB at the output extremes at tt with the first pair (block scratch benches).
 
 Failures
 ~~~~~~~~
 
 * Plain Miller compensation with a 100 um wide output device put the second pole near 35 MHz and oscillated in the R4 ∥ C4 loop. A larger first-stage gm, a 200 um output device at 100 uA and a nulling resistor fixed it.
 * A cascode (Ahuja) compensation reached 63 deg in small signal but settled into a 60 MHz oscillation after large steps. It was dropped.
+* At ff_hot a falling step moved ``sum`` by 87 mV, beyond the linear range of a 16/0.5 pair, and the step overshot 38%. A 6/0.5 pair, 3.3 kohm, 0.97 pF and a 150 uA sink bring the top bench's overshoot to 11% or less with the conveyor's midpoint compensation.
+* A 60 uA tail starved the fold and gave 26 deg; it was reverted. C4 at 0.24 pF cut the overshoot further but cost 12% of bandwidth at ss_cold and was not taken.
 * A block bench with an assumed 0.3 pF on the inverting input read 61 deg, and later a bench with a real DDCC read 73 deg at the first 0 dB crossing, which lay in a notch of the loop gain. The stability bench, which opens the loop by double injection in the whole signal path, read 33 deg at tt. The real feedback factor is about 1 at high frequency because the DDCC Z output is a current source. A 4/1 mirror in the folded cascode (its pole was near 50 MHz) and 1.35 pF of Miller capacitance give 50 deg to 58 deg over the corners (CI run of commit 270ea3c).
 
 Test matrix
 -----------
 
-The input, short, inject and ATB switches are nfet_01v8_lvt devices beside short pfet_01v8 devices. The normal switch (lvt 21/0.35 beside pfet 28/0.15) is 1.58 kohm at its worst common mode at ss_cold (1.01 V). Each switch has a driver that builds its gate phases from nand(enable, delayed enable), so a gate opens at once and closes only after a delay chain. The worst break between modes is 2.65 ns at ff_hot. The inject divider is 45 units of res_high_po 2.85/174 from VREF to VSS with a 0.2 kohm foot switch, on only in the two inject modes (about 1 uA from VREF). Its step is within 0.025% of VREF/45 at every corner. The OUT clamp is an NMOS that conducts while bias-good is low. These figures come from block scratch decks at the four corners.
+The input, short, inject and ATB switches are nfet_01v8_lvt devices beside short pfet_01v8 devices. The normal switch (lvt 21/0.35 beside pfet 28/0.15) is 1.58 kohm at its worst common mode at ss_cold (1.01 V). Each switch has a driver that builds its gate phases from nand(enable, delayed enable), so a gate opens at once and closes only after a delay chain. The worst break between modes is 3.8 ns at ff_hot, since the devices that are off in power-down were lengthened. The inject divider is four 10 kohm units in parallel above the tap and eleven below it, with a 24/0.25 foot switch (47 ohm), on only in the two inject modes (7.9 uA from VREF). Its step is VREF/45 by unit count, and inject_gain reads -0.04% to -0.06% over the corners. The OUT clamp is an NMOS that conducts while bias-good is low. These figures come from block scratch decks at the four corners.
 
 Failures
 ~~~~~~~~
 
 * The first normal switch (lvt 6/0.15 beside pfet 12/0.15) measured 5.5 kohm at 0.98 V at ss_cold, because neither device conducts well there and the short lvt device has a higher threshold. A length sweep showed l=0.35 conducts best at the handover.
 * A skewed two-inverter driver gave no break (-0.01 ns at tt), because a weak edge still crossed 10% within the other switch's turn-off. The nand driver with a delay chain replaced it.
-* A 4/0.5 divider foot left 0.51 mV across it (-0.057%). A 6/0.25 foot brings it to 0.02%.
+* A 4/0.5 divider foot left 0.51 mV across it (-0.057%). A 6/0.25 foot brought it to 0.02%, but on the new 112.5 kohm string it would add 0.18%, so the foot is 24/0.25.
 
 Test register
 -------------
@@ -168,9 +169,50 @@ The register is synthesised by Yosys into 32 sky130_fd_sc_hd cells (6 dfrtp_1, 6
 
 * Mapped cells had no pin directions, so Yosys reported every output as undriven. The synthesis script reads the Liberty file with ``read_liberty -lib`` first.
 * Part selects inside ``always_comb`` drew warnings from Icarus, so the decode is written as continuous assignments.
+* In the top bench at ff_hot the synthesised register takes none of the writes. With SCLK from one kit inverter on all twelve flip-flops, the second shift stage captures the first stage's new value on the same edge. The netlist has no clock buffer before a flow builds its tree. This stays open.
+
+CMRR breakdown
+--------------
+
+The design bench ``cmrr_breakdown`` prints, for every sample, each conveyor's Y-to-X offset and each Z current at 0.2 V, at the handover near 0.7 V and at VDD - 0.2 V. On commit 9ca29ca the worst CMRR sample (50.56 dB, sample 22) had a difference of the two conveyors' offsets that fell from 5.63 mV at 0.2 V to 4.43 mV at 0.7 V and 1.93 mV at 1.6 V. The drift is spread over the whole range, not only the handover, and it accounts for most of the 83 mV spread of OUT. Both Z currents move together, from about -2 uA to +4 uA, in every sample, so the copies add little. The conveyors' Y-to-X offsets dominate, which the input pairs' area sets. On the extracted input stage of commit 026f54b the worst sample gives 55.2 dB.
+
+Area
+----
+
+.. list-table:: Area of each block (input stage from its layout, the rest estimated from device footprints with overhead)
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+   * - input stage, drawn (both conveyors, R1, R2, Miller capacitors)
+     - 70,182
+   * - DDCC
+     - 14,500
+   * - inject divider
+     - 7,600
+   * - R3, R4, C4 and the hold inverter
+     - 2,800
+   * - output amplifier
+     - 2,700
+   * - bias, with the 0.8 pF delay capacitor
+     - 1,600
+   * - switches, drivers, clamp and ATB resistor
+     - 1,400
+   * - test register, 478 um2 of cells at 70% density
+     - 680
+
+The estimates take a MOSFET as nf·(L + 0.58)·(W/nf + 0.36) um2 times 2.5, a res_high_po unit as (w + 1.4)·(l + 3) times 1.3 and a MIM as (w + 1)·(l + 1) times 1.2 (scratch script). The step divider went from 45 units of 2.85 x 174 um (about 44,000 um2) to four 10 kohm units in parallel above the tap and eleven below it, which keep VREF/45 exact by unit count with a 0.07% sigma (200 samples, scratch) and 7.9 uA from VREF in the inject modes.
 
 Benches
 -------
 
 * The first stability bench opened both conveyors with an L-C break and injected into one at a time. The other conveyor's X was then open-loop, so each side saw R2 into a high-impedance node and read -89 deg to -4 deg. The loops are now opened by a series voltage source and a shunt current source at each sense gate, the two injections are combined, and the two conveyors are opened together, in phase for the common-mode loop and in antiphase for the differential loop.
 * Whole-amplifier DC sweeps that stepped the differential input inside the common-mode sweep needed about 1,100 Newton iterations a point. Sweeping the common mode inside the differential step halves that.
+* A DC sweep under signoff's settings restarts every point from gmin stepping, so the 71-point gain sweep took up to 330 s and the CMRR sweep 145 s a sample. dcgain, gain_mc and cmrr now ramp the common mode at 10 mV/us (25 mV/us for gain_mc) in a transient and read OUT at each common mode. The ramp gives the gain of the DC sweep within 0.03% at tt and 0.06% at ss_cold.
+* The conveyor loop of the drawn stage can no longer be opened, so the stability bench reads the closed-loop response H = V(X)/V(Y) and takes the loop gain as H/(1 - H). The double-injection deck stays as the design bench ``ccii_loop`` on the schematic conveyor. On the present conveyor the closed-loop figure reads 1 to 27 degrees high against it, most in common mode at ff_hot, because the input pairs couple Y to X directly at high frequency.
+* The DDCC and output-amplifier loops, whose inputs sit near VREF whatever the input common mode, and the conveyor with the test bus on, are read at both ends of the range and in the middle rather than at every 0.1 V.
+* Under the shared harness the noise figure halved, because vdiff is half the differential input. The bench prints twice the input noise.
+* The powerdown bench now drops the normal enable with power-down, as the register does.
+
+
+.. include:: crossings.rst

@@ -2,7 +2,7 @@
 
 IndRailSense is a current-mode instrumentation amplifier hard macro for per-rail current telemetry, built with SKY130 1.8 V devices. It is specified to amplify the drop across a core-rail shunt by +20 V/V with at least 5 MHz of bandwidth into the 2 pF sampling capacitor of the following ADC, over any input common mode from 0.2 V to VDD - 0.2 V. The results below show which of these rows the present design meets. A serial test register lets the production tester short the inputs, inject a known step, route an X node to the analog test bus or power the macro down.
 
-Two rail-to-rail CCII+ conveyors copy INP and INN onto their X nodes, so the differential input flows through R2 as a current. Class-AB mirrors copy it to the Z nodes, where R1 returns it to VREF. A DDCC forces the difference of the Z voltages across R3 and delivers the same current into the virtual ground of a two-stage Miller amplifier, whose feedback resistor R4 sets the output. The gain is the ratio of resistor unit counts, 2·R1/R2 · R4/R3 = 5 · 4.
+Two rail-to-rail CCII+ conveyors copy INP and INN onto their X nodes, so the differential input flows through R2 as a current. Each conveyor drives X from a class-AB pair, MOP from a follower and MON through a quasi-floating gate, inside a Miller loop whose capacitor returns to the R2 midpoint. Class-AB mirrors copy the X current to the Z nodes, where R1 returns it to VREF. The input stage (both conveyors, R1 and R2) is drawn, and every row simulates its extracted netlist. A DDCC forces the difference of the Z voltages across R3 and delivers the same current into the virtual ground of a two-stage Miller amplifier, whose feedback resistor R4 sets the output. The gain is the ratio of resistor unit counts, 2·R1/R2 · R4/R3 = 5 · 4.
 
 ```
             test_matrix                     input_stage
@@ -75,17 +75,19 @@ The tester reads gain as (V_OUT(+) - V_OUT(-))/(2·VREF/45) and offset as (V_OUT
 
 ## Tools
 
-The project needs these tools on PATH: `signoff` (the sign-off command, which judges every figure against the specification's rows), ngspice, Yosys with read_slang, GNU make and Python 3 with the packages in `requirements.txt`. The SKY130 kit is read from `$PDK_ROOT`. Only a final line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs these tools on PATH: `signoff` (the sign-off command, which judges every figure against the specification's rows), ngspice, Yosys with read_slang, Magic and Netgen (which signoff runs for the drawn input stage), GNU make and Python 3 with the packages in `requirements.txt` (the klayout module draws the layout). The SKY130 kit is read from `$PDK_ROOT`. Only a final line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 ## Use
 
-`make` synthesises the test register into sky130_fd_sc_hd cells, writes it out as a SPICE subcircuit, and runs the top bench (the whole macro on transistors with its register) at the typical corner. `make test` runs the CI check: `signoff run` on each configuration in `signoff/`, the tests of the measurement scripts and of the netlist writer, and a listing of the open items in `signoff/pending`. `.ci/run` installs what the check needs and then calls `make test`.
+`make` synthesises the test register into sky130_fd_sc_hd cells, writes it out as a SPICE subcircuit, and runs the top bench (the whole macro on transistors with its register) at the typical corner. `make gds` draws the input stage into build/gds with `layout/input_stage.py`. `make test` runs the CI check: it builds both, then `signoff run` on each configuration in `signoff/`, the tests of the measurement scripts and of the netlist writer, and a listing of the open items in `signoff/pending`. `.ci/run` installs what the check needs and then calls `make test`. `make design` runs the design benches of `benches/design.toml` at the four corners, and `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges and rewrites `doc/crossings.rst`; neither is part of CI.
 
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, the core and the top |
+| layout/ | the klayout.db script that draws the input stage |
 | rtl/ | the test register and its synthesis script |
-| benches/ | ngspice benches of the sign-off rows, and design benches in benches/design |
+| benches/ | ngspice benches of the sign-off rows with their shared harness, design benches in benches/design, and the configurations of `make design` and `make crossings` |
 | tools/ | the measurement scripts of the benches and the writer of the register netlist |
-| signoff/ | the sign-off configuration, the copy of the locked rows, and the open items |
-| doc/ | design notes and the design review table |
+| signoff/ | the models configuration, the input stage's analog configuration, the copy of the locked rows, and the open items |
+| tests/ | tests of the scripts, and the planted faults in tests/faults |
+| doc/ | design notes, the design review table, the crossing runs and the layout picture |
