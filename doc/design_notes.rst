@@ -35,14 +35,14 @@ Failures
 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
 
-In power-down every bias node goes to a rail and every output gate to its off rail: the conveyor's ``drive`` to VDD and its MON gate to VSS, the DDCC's and the output amplifier's gates and cascode biases to their rails, and the switch drivers open every switch. The output amplifier is held off together with the OUT clamp until bias-good, so it never fights the clamp. Devices that are off in power-down and would leak at ff_hot are 0.5 um long. The powerdown bench reads 2 nA from VDD at tt and 6.8 nA at ff_hot, and OUT within 1 uV of VSS (sign-off run of commit 026f54b, extracted input stage). The current from VREF in power-down is printed as ``iref_pd_ua``.
+In power-down every bias node goes to a rail and every output gate to its off rail: the conveyor's ``drive`` to VDD and its MON gate to VSS, the DDCC's and the output amplifier's gates and cascode biases to their rails, and the switch drivers open every switch. The output amplifier is held off together with the OUT clamp until bias-good, so it never fights the clamp. Devices that are off in power-down and would leak at ff_hot are 0.5 um long. The powerdown bench reads 2.1 nA from VDD at tt and 6.8 nA at ff_hot, OUT within 1 uV of VSS, and under 1 nA drawn from VREF (CI run of commit 9ea4782, extracted input stage). The current from VREF in power-down is printed as ``iref_pd_ua``.
 
 Bias-good reaches the clamp through a delay: a small copy of the unit current charges 0.8 pF to an inverter threshold, with a snap device for hysteresis. The clamp opens 2.4 us after the supply ramp ends at tt (1.6 us at ff_hot, 3.3 us at ss_cold), which is longer than the loops take to settle after a start (the DDCC X node is within 1.5 mV after 0.7 to 0.8 us). OUT is within 1% of its final value 2.6 us after the ramp or the power-down release at tt, 1.7 us to 3.6 us over the corners (design bench ``bias_release``). The delay is proportional to the area of ``xcdelay``.
 
 Conveyor
 --------
 
-Each conveyor is a rail-to-rail CCII+. An nfet_01v8_lvt pair (120/1) and a pfet_01v8 pair (560/0.25, in its own well tied to its sources) feed a folded-cascode summing node ``sum``. The PMOS pair runs on a 52 uA tail, and above about 0.75 V a tail switch steers that tail into the lvt pair through a 0.65 mirror (34 uA), so the summed gm stays near flat over the input range. An lvt source follower (240/0.5 at 70 uA) copies ``sum`` onto ``drive``, the gates of MOP and its Z copy MZP (pfet_01v8 240/2 each, about 2 pF each). MON and MZN (nfet_01v8 64/2) share a quasi-floating gate ``gn``: its DC level comes from a diode replica at 0.4 of MON's size through a 1/20 device in triode (about 200 kohm), and its signal from ``sum`` through 6 pF, so MON holds 25 uA at DC and pushes or pulls with MOP on every fast edge. The X loop senses at ``xs`` and drives at ``xf``, which meet only at R2's terminal.
+Each conveyor is a rail-to-rail CCII+. An nfet_01v8_lvt pair (120/1) and a pfet_01v8 pair (560/0.25, in its own well tied to its sources) feed a folded-cascode summing node ``sum``. The PMOS pair runs on a 52 uA tail, and above about 0.75 V a tail switch steers that tail into the lvt pair through a 0.72 mirror (38 uA), so the summed gm stays near flat over the input range. An lvt source follower (240/0.5 at 70 uA) copies ``sum`` onto ``drive``, the gates of MOP and its Z copy MZP (pfet_01v8 240/2 each, about 2 pF each). MON and MZN (nfet_01v8 64/2) share a quasi-floating gate ``gn``: its DC level comes from a diode replica at 0.4 of MON's size through a 1/20 device in triode (about 200 kohm), and its signal from ``sum`` through 6 pF, so MON holds 25 uA at DC and pushes or pulls with MOP on every fast edge. The X loop senses at ``xs`` and drives at ``xf``, which meet only at R2's terminal.
 
 The loop is compensated at ``sum``. A 4.6 pF MIM returns to the R2 midpoint, which carries the X common mode and no differential signal, so for common mode it is a Miller capacitor and for differential mode a grounded one. A 3.4 pF MIM to VSS keeps the common-mode loop gain under 0 dB above the Miller range, where the midpoint capacitor only sees R2/2. Each capacitor has 2 kohm in series. No differential compensation current flows out of X, so none reaches the Z copy.
 
@@ -67,9 +67,9 @@ The first three passes are those of the first cut, recorded in the design notes 
    * - 4 (commit 67fa28b)
      - follower-driven output, quasi-floating MON gate, Miller capacitors from the own X and cross-coupled from the other X, X-tracking copy drains, Iq 25 uA
      - all loops 52 deg or more and no midpoint capacitor, but the differential Miller current reached the Z copy: top bench overshoot 42% to 66% and settling up to 699 ns, cmstep error 46 mV to 120 mV (signoff sim on commit 9ca29ca)
-   * - 5 (commit 026f54b)
-     - Miller capacitor returned to the R2 midpoint with a grounded share at ``sum``, PMOS pair 52 uA, 6 pF coupling to the MON gate
-     - no Z peaking, overshoot 11.5% worst, settling 109 ns worst, bandwidth 5.31 MHz at ss_cold (sign-off run on the schematic of commit 026f54b); cmstep error still up to 97 mV
+   * - 5 (commits 026f54b and 05b3de9)
+     - Miller capacitor returned to the R2 midpoint with a grounded share at ``sum``, PMOS pair 52 uA, lvt pair 38 uA, 6 pF coupling to the MON gate
+     - no Z peaking, overshoot 13.3% worst, settling 104 ns worst, bandwidth 5.30 MHz at ss_cold, gain 19.75 to 20.25 (CI run of commit 9ea4782, extracted input stage); cmstep error still up to 118 mV
 
 Failures
 ~~~~~~~~
@@ -84,8 +84,8 @@ Failures
 * The scratch decks ran without signoff's HSPICE compatibility setting and read 20% more bandwidth than the sign-off runs, and their DC sweeps converged without gmin stepping. Scratch decks now use the same settings.
 * Miller capacitors from X, cross-coupled from the other conveyor's X, sent their differential current into the Z copy: the Z response peaked 2.4 dB near 10 MHz and the top bench overshot 42% to 66%. The Miller capacitor now returns to the R2 midpoint.
 * With only the midpoint capacitor, the common-mode loop gain flattened at gm1·R2/2 above 13 MHz and crossed again at 50 MHz to 70 MHz. A 3.4 pF grounded share at ``sum`` holds it down.
-* The bandwidth at ss_cold then fell to 4.3 MHz. The PMOS pair went to 52 uA, the lvt pair to 34 uA and the MON coupling capacitor to 6 pF.
-* A common-mode step of 100 mV in 10 ns moves both X nodes, and the current of the midpoint Miller capacitors and of the X node capacitance is copied into both Z nodes, which rise by about 0.25 V for a few tens of ns. The DDCC passes part of that to OUT (about 119 mV peak for the rising step at tt, scratch, schematic). Moving capacitance from the midpoint capacitor to the grounded one cut it by 10% and cost common-mode margin, so it was not kept. The row stays open.
+* The bandwidth at ss_cold then fell to 4.3 MHz. The PMOS pair went to 52 uA, the lvt pair to 34 uA and the MON coupling capacitor to 6 pF. The extracted stage then read 4.98 MHz at ss_cold near 1.1 V, where the lvt pair alone is on, so the lvt pair went to 38 uA (5.30 MHz), which costs common-mode margin at ff_hot (45 deg by double injection on the schematic, scratch).
+* A common-mode step of 100 mV in 10 ns moves both X nodes, and the current of the midpoint Miller capacitors and of the X node capacitance is copied into both Z nodes, which rise by about 0.25 V for a few tens of ns. The DDCC passes part of that to OUT (about 119 mV peak for the rising step at tt in a scratch run on the schematic, 118 mV at ss_cold in the CI run of commit 9ea4782). Moving capacitance from the midpoint capacitor to the grounded one cut it by 10% and cost common-mode margin, so it was not kept. The row stays open.
 
 Input stage and layout
 ----------------------
@@ -174,7 +174,7 @@ The register is synthesised by Yosys into 32 sky130_fd_sc_hd cells (6 dfrtp_1, 6
 CMRR breakdown
 --------------
 
-The design bench ``cmrr_breakdown`` prints, for every sample, each conveyor's Y-to-X offset and each Z current at 0.2 V, at the handover near 0.7 V and at VDD - 0.2 V. On commit 9ca29ca the worst CMRR sample (50.56 dB, sample 22) had a difference of the two conveyors' offsets that fell from 5.63 mV at 0.2 V to 4.43 mV at 0.7 V and 1.93 mV at 1.6 V. The drift is spread over the whole range, not only the handover, and it accounts for most of the 83 mV spread of OUT. Both Z currents move together, from about -2 uA to +4 uA, in every sample, so the copies add little. The conveyors' Y-to-X offsets dominate, which the input pairs' area sets. On the extracted input stage of commit 026f54b the worst sample gives 55.2 dB.
+The design bench ``cmrr_breakdown`` prints, for every sample, each conveyor's Y-to-X offset and each Z current at 0.2 V, at the handover near 0.7 V and at VDD - 0.2 V. On commit 9ca29ca the worst CMRR sample (50.56 dB, sample 22) had a difference of the two conveyors' offsets that fell from 5.63 mV at 0.2 V to 4.43 mV at 0.7 V and 1.93 mV at 1.6 V. The drift is spread over the whole range, not only the handover, and it accounts for most of the 83 mV spread of OUT. Both Z currents move together, from about -2 uA to +4 uA, in every sample, so the copies add little. The conveyors' Y-to-X offsets dominate, which the input pairs' area sets. With the extracted input stage the worst of 30 samples gives 54.4 dB (CI run of commit 9ea4782). The same design bench run on commit 9ea4782 (``make design``, tt, 30 samples, schematic conveyors) gives Y-to-X offset sigmas of 1.0 to 1.5 mV for each conveyor at each of the three points, Z current sigmas near 0.5 uA with both currents again moving together (about -2.3 to -0.2 uA at 0.2 V, +1.2 to +3.9 uA at VDD - 0.2 V), and an OUT sigma of 40 to 44 mV at each point, so the offsets still dominate.
 
 Area
 ----
