@@ -1,6 +1,7 @@
 import math
 
 import numpy
+from stepping import toggled
 
 STEP = 1e-9
 NATURAL = 2 * math.pi * 10e6
@@ -18,19 +19,10 @@ def second_order(elapsed, damping):
 
 
 def response(edges, dampings, amplitude=0.2, stop=4e-6):
-    """Output and a +-10 mV input that toggles at each edge."""
-    time = numpy.arange(0, stop, STEP)
-    differential = numpy.full_like(time, -0.01)
-    output = numpy.full_like(time, 0.9 - amplitude)
-    level = 0.9 - amplitude
-    for number, (edge, damping) in enumerate(zip(edges, dampings)):
-        sign = 1 if number % 2 == 0 else -1
-        target = 0.9 + sign * amplitude
-        after = time >= edge
-        differential[after] = 0.01 * sign
-        output[after] = level + (target - level) * second_order(time[after] - edge, damping)
-        level = target
-    return time, output, differential
+    """Second-order output and a +-10 mV input that toggles at each edge."""
+    def settle(elapsed, level, target, number):
+        return level + (target - level) * second_order(elapsed, dampings[number])
+    return toggled(edges, settle, amplitude, stop, STEP)
 
 
 def test_known_answer(tmp_path, helpers):

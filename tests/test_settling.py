@@ -1,24 +1,16 @@
 import math
 
 import numpy
+from stepping import toggled
 
 STEP = 1e-9
 
 
 def response(edges, taus, amplitude=0.2, stop=4e-6):
     """First-order output and a +-10 mV input that toggles at each edge."""
-    time = numpy.arange(0, stop, STEP)
-    differential = numpy.full_like(time, -0.01)
-    output = numpy.full_like(time, 0.9 - amplitude)
-    level = 0.9 - amplitude
-    for number, (edge, tau) in enumerate(zip(edges, taus)):
-        sign = 1 if number % 2 == 0 else -1
-        target = 0.9 + sign * amplitude
-        after = time >= edge
-        differential[after] = 0.01 * sign
-        output[after] = target + (level - target) * numpy.exp(-(time[after] - edge) / tau)
-        level = target
-    return time, output, differential
+    def settle(elapsed, level, target, number):
+        return target + (level - target) * numpy.exp(-elapsed / taus[number])
+    return toggled(edges, settle, amplitude, stop, STEP)
 
 
 def test_first_order_known_answer(tmp_path, helpers):
