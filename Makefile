@@ -25,7 +25,7 @@ test: netlists gds
 	bash tools/check.sh
 
 design: netlists
-	$(SIGNOFF) sim benches/design.toml ccii_zx ddcc_zx ccii_loop cmrr_frequency bias_release test_matrix_step --samples 0 --out build/signoff/design
+	$(SIGNOFF) sim benches/design.toml ccii_zx ddcc_zx ccii_loop cmrr_frequency bias_release test_matrix_step modes --samples 0 --out build/signoff/design
 	$(SIGNOFF) sim benches/design.toml cmrr_breakdown --corner tt --samples 30 --out build/signoff/design_samples
 
 crossings: netlists
