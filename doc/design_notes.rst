@@ -29,7 +29,8 @@ Failures
 * After power-down, OUT sat at 0.73 V and VDD drew about 270 uA at tt, because the output amplifier's gate o1 floated low and its 200 um PMOS beat the clamp. Every gate and bias node now has a power-down pull.
 * Bias-good released the clamp 0.1 us after power-down release, while ``nb`` overshot and the DDCC's X swung between 0.29 V and 1.03 V, so OUT went to VDD for 0.2 us to 0.4 us. The release delay and the held output amplifier fixed it. A first 0.2 pF delay capacitor was too short (0.57 us).
 * l=0.15 PMOS devices in the switch drivers and inverters leaked 2 uA at ff_hot in power-down. Devices that are off there are now 0.5 um long (9 nA).
-* The first bias-good threshold device, an nfet_01v8 0.42/20 with its gate at VDD, has no valid model bin at the slow corner (BSIM4 stops with a negative Pclm), so the operating point failed at ss_cold and ss_hot. The comparator was turned round: a one-unit NMOS mirror now pulls the sense node down against a pfet_01v8 0.42/20, which has a valid bin.
+* The first bias-good threshold device, an nfet_01v8 0.42/20 with its gate at VDD, has no valid model bin at the slow corner (BSIM4 stops with a negative Pclm), so the operating point failed at ss_cold and ss_hot. The comparator was turned round: a one-unit NMOS mirror now pulls the sense node down against a pfet_01v8 0.42/20. That size then proved to stop plain ngspice at ss as well (the first item above), and it is now two 0.42/10 devices in series.
+* After a large differential step, OUT drifts for microseconds (design bench ``modes``, commit 9d296b3). MON's quasi-floating gate first moves with ``sum`` through 6 pF, then relaxes to its replica level through the 1/20 triode device with a time constant of about 3 us at tt, so MOP alone must carry the new X current, ``sum`` moves about 10 mV further, and the conveyor's DC gain from its input to ``sum`` turns that into a Y-to-X error of up to 0.3 mV. A 1/5 triode device in a scratch run moved the corner up but made the tail larger in the first microsecond (7.5% of a 0.4 V step at 100 ns, against 3.6%), so the 1/20 device stays. The fix is more DC gain at ``sum``, which needs a conveyor pass and a new layout. It is listed in signoff/pending.
 * The start-up bench read a 20 us start time at ff_hot because trapezoidal integration rang on the supply current of the bias, alternating by 12 uA at every time step. The start-up and top benches now use Gear integration.
 
 Power-down and wake-up
@@ -39,10 +40,20 @@ In power-down every bias node goes to a rail and every output gate to its off ra
 
 Bias-good reaches the clamp through a delay: a small copy of the unit current charges 0.8 pF to an inverter threshold, with a snap device for hysteresis. The clamp opens 2.4 us after the supply ramp ends at tt (1.6 us at ff_hot, 3.3 us at ss_cold), which is longer than the loops take to settle after a start (the DDCC X node is within 1.5 mV after 0.7 to 0.8 us). OUT is within 1% of its final value 2.6 us after the ramp or the power-down release at tt, 1.7 us to 3.6 us over the corners (design bench ``bias_release``). The delay is proportional to the area of ``xcdelay``.
 
+Every mode in turn
+~~~~~~~~~~~~~~~~~~
+
+The design bench ``modes`` steps the core through normal, shorted, inject +, inject -, X_P and X_N on ATB (with the normal switch on), 8 us of power-down and a wake-up, 4 us each, through the kit inverters of the bench harness, at 0.9 V and 17.5 mV of differential input. Its run at tt on commit 9d296b3 (schematic conveyors, the design configuration) read OUT as 1.2525 V in normal mode, 0.9034 V shorted, 1.3002 V and 0.5053 V injected (a gain of 19.87 from the steps), 1.2852 V and 1.2169 V with X_P and X_N on ATB, ATB at 0.8993 V and 0.8821 V, 1.3 uV in power-down and 1.2510 V after the wake-up. The core drew 0.956 mA to 0.969 mA in every mode that is powered up, and 3.9 nA in power-down. What the waveforms show beside those figures:
+
+* Switching X_P onto ATB pulls X_P towards the discharged 10 pF of the tester bus through 10 kohm, and OUT sits at VDD for about 0.4 us until the bus has charged. OUT is not specified with ATB on.
+* At the power-down edge OUT rises to 1.51 V for about 50 ns before the clamp takes it to VSS.
+* At the wake-up the clamp holds OUT at VSS for 2.57 us, then OUT overshoots to 1.53 V for about 20 ns. The core current peaks at 3.5 mA when power-down is released and is still 1.08 mA, 13% above its normal figure, 3 us after bias-good, because MON's quasi-floating gate recovers from VSS slowly (next item).
+* After each large step OUT keeps drifting for microseconds. Against OUT 4 us after the change, the 0.4 V step from shorted to inject + is 1.23% short at 250 ns, 0.83% at 1 us and 0.18% at 3 us, and the 0.8 V step from inject + to inject - is 1.41%, 0.95% and 0.21% off. The top bench's 0.4 V steps in normal mode drift by about 0.3% over 1.5 us (CI run of commit 9ea4782, tt, extracted input stage), inside the settling row. The tester has to wait about 5 us after a mode change for a reading within 0.2%.
+
 Conveyor
 --------
 
-Each conveyor is a rail-to-rail CCII+. An nfet_01v8_lvt pair (120/1) and a pfet_01v8 pair (560/0.25, in its own well tied to its sources) feed a folded-cascode summing node ``sum``. The PMOS pair runs on a 52 uA tail, and above about 0.75 V a tail switch steers that tail into the lvt pair through a 0.72 mirror (38 uA), so the summed gm stays near flat over the input range. An lvt source follower (240/0.5 at 70 uA) copies ``sum`` onto ``drive``, the gates of MOP and its Z copy MZP (pfet_01v8 240/2 each, about 2 pF each). MON and MZN (nfet_01v8 64/2) share a quasi-floating gate ``gn``: its DC level comes from a diode replica at 0.4 of MON's size through a 1/20 device in triode (about 200 kohm), and its signal from ``sum`` through 6 pF, so MON holds 25 uA at DC and pushes or pulls with MOP on every fast edge. The X loop senses at ``xs`` and drives at ``xf``, which meet only at R2's terminal.
+Each conveyor is a rail-to-rail CCII+. An nfet_01v8_lvt pair (120/1) and a pfet_01v8 pair (560/0.25, in its own well tied to its sources) feed a folded-cascode summing node ``sum``. The PMOS pair runs on a 52 uA tail, and above about 0.75 V a tail switch steers that tail into the lvt pair through a 0.72 mirror (38 uA), so the summed gm stays near flat over the input range. An lvt source follower (240/0.5 at 70 uA) copies ``sum`` onto ``drive``, the gates of MOP and its Z copy MZP (pfet_01v8 240/2 each, about 2 pF each). MON and MZN (nfet_01v8 64/2) share a quasi-floating gate ``gn``: its DC level comes from a diode replica at 0.4 of MON's size through a 1/20 device in triode, and its signal from ``sum`` through 6 pF, so MON holds 25 uA at DC and pushes or pulls with MOP on every fast edge. The gate relaxes to its DC level with a time constant of about 3 us at tt (design bench ``modes``). The X loop senses at ``xs`` and drives at ``xf``, which meet only at R2's terminal.
 
 The loop is compensated at ``sum``. A 4.6 pF MIM returns to the R2 midpoint, which carries the X common mode and no differential signal, so for common mode it is a Miller capacitor and for differential mode a grounded one. A 3.4 pF MIM to VSS keeps the common-mode loop gain under 0 dB above the Miller range, where the midpoint capacitor only sees R2/2. Each capacitor has 2 kohm in series. No differential compensation current flows out of X, so none reaches the Z copy.
 
@@ -51,7 +62,7 @@ The Z copy is cascoded. Where the output device is near the edge of saturation (
 Z/X current gain
 ~~~~~~~~~~~~~~~~
 
-The design bench ``ccii_zx`` sweeps Y, and with it X, from 0.18 V to VDD - 0.18 V with Z held at 0.9 V, and loads X with 4 kohm to Y ± 35 mV. On the present netlist it gives 0.9885 to 1.0051 at tt (``make design``, schematic). The low end is set by MOP's channel-length modulation: at X = 0.2 V MOP has 1.6 V across it and MZP about 0.55 V, which costs about 1%. The common offset of the whole gain is centred by the DDCC's Z copy, which is 0.75% larger than its X stage (both halves, so the quiescent Z current stays zero).
+The design bench ``ccii_zx`` sweeps Y, and with it X, from 0.18 V to VDD - 0.18 V with Z held at 0.9 V, and loads X with 4 kohm to Y ± 35 mV. At tt it gives 0.9817 to 0.9979 (``signoff sim benches/design.toml ccii_zx --corner tt`` on commit 9d296b3, schematic). The low end is set by MOP's channel-length modulation: at X = 0.2 V MOP has 1.6 V across it and MZP about 0.55 V, which costs about 1%. The common offset of the whole gain is centred by the DDCC's Z copy, which is 0.75% larger than its X stage (both halves, so the quiescent Z current stays zero).
 
 Sizing passes
 ~~~~~~~~~~~~~
@@ -109,21 +120,21 @@ DDCC
 
 Pair A (Y1, Y2) and pair B (Y3, X) are nfet_01v8_lvt devices of 96 um², each pair on one 20 uA tail with 10 kohm of degeneration in each source leg, folded into one load. The X stage and the Z copy are identical cascoded stages at 30 uA that share their cascode biases. Each lvt input device has its body tied to its own source, because pair B follows X while pair A stays at VREF and a grounded body gave a square-law X error near 1%. A drawn DDCC must therefore place each of these devices in its own isolated p-well. The DDCC draws 157 uA at tt (block scratch bench). Its Z copy is 0.75% larger than its X stage, in both halves so the quiescent Z current stays zero, which centres the whole macro's gain over the common-mode range. The X transfer error of ddcc_zx is a bow even in the input (-0.6 mV at ±0.18 V), set by the output conductance of pair B's tail, whose common mode follows X; it cancels in a full-scale gain, leaving 0.02% to 0.04% of gain error. A cascoded tail does not fit the headroom, and l=8 tails cut the bow by only 27%.
 
-.. list-table:: DDCC Z/X current gain, X from 0.72 V to 1.08 V (ddcc_zx, ``make design``, schematic)
+.. list-table:: DDCC Z/X current gain, X from 0.72 V to 1.08 V (``signoff sim benches/design.toml ddcc_zx`` at each corner on commit 9d296b3, schematic)
    :header-rows: 1
 
    * - Corner
      - tt
      - ss_cold
      - ff_hot
-   * - Worst Z/X error
-     - 0.047%
-     - 0.055%
-     - 0.048%
+   * - Z/X current gain (the copy is 0.75% larger by design)
+     - 1.0074 to 1.0078
+     - 1.0074 to 1.0079
+     - 1.0073 to 1.0078
    * - X transfer error
      - 0.36%
      - 0.41%
-     - 0.32%
+     - 0.36%
 
 Failures
 ~~~~~~~~
@@ -139,7 +150,7 @@ Failures
 Output amplifier
 ----------------
 
-The output amplifier has a folded-cascode first stage with an nfet_01v8_lvt pair (6/0.5, 40 uA tail) and a pfet_01v8 output device (200/0.5) that runs in weak inversion, so it keeps its gain with 0.1 V across it at OUT = 1.6 V and VDD = 1.7 V. A 150 uA sink sets the falling slew into 2 pF. Miller compensation is 0.97 pF with a 3.3 kohm nulling resistor, which gives 66 to 74 deg over the corners. Open-loop gain was 95 dB to 103 dB at the output extremes at tt with the first pair (block scratch benches).
+The output amplifier has a folded-cascode first stage with an nfet_01v8_lvt pair (6/0.5, 40 uA tail) and a pfet_01v8 output device (200/0.5) that runs in weak inversion, so it keeps its gain with 0.1 V across it at OUT = 1.6 V and VDD = 1.7 V. A 150 uA sink sets the falling slew into 2 pF. Miller compensation is 0.97 pF with a 3.3 kohm nulling resistor, which gives 65.7 to 74.2 deg over the corners in the stability bench (CI run of commit 9ea4782, extracted input stage). Open-loop gain was 95 dB to 103 dB at the output extremes at tt with the first pair (block scratch benches).
 
 Failures
 ~~~~~~~~
@@ -153,7 +164,7 @@ Failures
 Test matrix
 -----------
 
-The input, short, inject and ATB switches are nfet_01v8_lvt devices beside short pfet_01v8 devices. The normal switch (lvt 21/0.35 beside pfet 28/0.15) is 1.58 kohm at its worst common mode at ss_cold (1.01 V). Each switch has a driver that builds its gate phases from nand(enable, delayed enable), so a gate opens at once and closes only after a delay chain. The worst break between modes is 3.8 ns at ff_hot, since the devices that are off in power-down were lengthened. The inject divider is four 10 kohm units in parallel above the tap and eleven below it, with a 24/0.25 foot switch (47 ohm), on only in the two inject modes (7.9 uA from VREF). Its step is VREF/45 by unit count, and inject_gain reads -0.04% to -0.06% over the corners. The OUT clamp is an NMOS that conducts while bias-good is low. These figures come from block scratch decks at the four corners.
+The input, short, inject and ATB switches are nfet_01v8_lvt devices beside short pfet_01v8 devices. The normal switch (lvt 21/0.35 beside pfet 28/0.15) is 1.58 kohm at its worst common mode at ss_cold (1.01 V). Each switch has a driver that builds its gate phases from nand(enable, delayed enable), so a gate opens at once and closes only after a delay chain. The worst break between modes is 3.8 ns at ff_hot, since the devices that are off in power-down were lengthened. The inject divider is four 10 kohm units in parallel above the tap and eleven below it, with a 24/0.25 foot switch (47 ohm), on only in the two inject modes (7.9 uA from VREF). Its step is VREF/45 by unit count, and inject_gain reads -0.04% to -0.06% over the corners (CI run of commit 9ea4782). The OUT clamp is an NMOS that conducts while bias-good is low. The other figures of this paragraph come from block scratch decks at the four corners.
 
 Failures
 ~~~~~~~~

@@ -126,7 +126,7 @@ The plan was reviewed before any circuit was sized, by working concrete cases th
      - The 0.42/20 pull-ups of the bias block fall in a model bin with a negative Pclm at ss, so plain ngspice stops.
      - minor
      - Two 0.42/10 devices in series.
-     - plain ngspice runs of the benches at every corner
+     - a scratch deck holding each of the 84 MOSFET sizes of spice/, run by plain ngspice (kit model check on) at tt, ss, ff, sf and fs: every run completed, and the old pfet 0.42/20 added to it stops the ss run. The benches themselves were run only under signoff.
    * - m2
      - After bias-good released the clamp, OUT went to VDD for about 0.4 us at power-up and 0.2 us after power-down.
      - minor
@@ -145,7 +145,7 @@ The plan was reviewed before any circuit was sized, by working concrete cases th
    * - P1
      - Force and sense are joined at R2 inside the drawn input stage, so the conveyor loop can no longer be opened by double injection there.
      - serious
-     - ccii_pm_deg comes from the closed-loop response H = V(X)/V(Y) to common-mode and differential Y drive, with loop gain H/(1 - H). The double-injection deck stays as a design bench on the schematic conveyor and agreed within 0.5 to 3.2 degrees, the closed-loop figure reading high, on the schematic of the cross-coupled version.
+     - ccii_pm_deg comes from the closed-loop response H = V(X)/V(Y) to common-mode and differential Y drive, with loop gain H/(1 - H). The double-injection deck stays as a design bench on the schematic conveyor and agreed within 0.5 to 3.2 degrees, the closed-loop figure reading high, on the schematic of the cross-coupled version. On the final conveyor the closed-loop figure reads 1 to 27 degrees above double injection, most in common mode at ff_hot, which stays listed in signoff/pending.
      - ccii_stability row, design bench ccii_loop
    * - P2
      - A 0.2% copy sigma needs about 3,600 um2 per device, which would put 20 to 40 pF on drive.

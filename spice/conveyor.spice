@@ -58,11 +58,12 @@ xmon xf gn vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=68.6
 
 * quasi-floating mon gate
 * the dc level comes from a diode replica through a long triode device, the
-* signal from drive through cq, so mon sinks on fast edges
+* signal from the summing node, which drive follows, through cq, so mon sinks
+* on fast edges
 xmrd rb rb vss vss sky130_fd_pr__nfet_01v8 w=25.6 l=2 nf=2 ad=3.71 as=7.42 pd=27.02 ps=54.04 $ 0.4 of mon, iq = 25 uA keeps mop below its knee at 0.18 V
 xmrb rb pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA
-xmrr rb vdd gn vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 200 kohm, corner near 200 khz
-xcq sum gn sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF, couples 0.7 of drive onto 1.3 pF of gates
+xmrr rb vdd gn vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long triode, gn relaxes in about 3 us at tt; a 1/5 made the step tail larger
+xcq sum gn sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF, couples about 0.7 of the sum signal onto 1.3 pF of gates
 
 * cascoded z copy
 xmzp zpc drive vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=12 ad=37.7 as=40.6 pd=263.48 ps=290.56 $ copy of mop
