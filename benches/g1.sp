@@ -5,20 +5,16 @@ input stage gain g1 at 0.9 V common mode
 .include spice/input_stage.spice
 
 vsupply vdd 0 {vdd}
-vreference vref_source 0 {vref}
-rreference vref_source vref 10
+.include benches/sources.spice
 
 * bias, powered up through a kit inverter
 vpd_in pd_in 0 {vdd}
 xdrvpd pd_in 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
 xbias vdd 0 pd nb pb bgood pdb bias
 
-* shunt, 50 ohm each side, then the normal switch at its worst on resistance
+* shunt, 50 ohm each side from the sources, then the normal switch at its worst on resistance
 vshunt common 0 dc 0.9
 vdiff inp_source common dc 0
-einn inn_source common inp_source common -1
-rinp inp_source inp 50
-rinn inn_source inn 50
 rswitchp inp yp 1.6k
 rswitchn inn yn 1.6k
 

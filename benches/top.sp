@@ -4,17 +4,11 @@ whole macro with its register: power-up, three writes, a 20 mV step at 0.9 V
 
 * supply ramps while reset is held
 vsupply vdd 0 pwl(0 0 1u {vdd})
-vreference vref_source 0 {vref}
-rreference vref_source vref 10
-vcommon vcm_source 0 {vref}
-rcommon vcm_source vcm 1k
+.include benches/sources.spice
 
 * shunt at 0.9 V, -10 mV then +10 mV then -10 mV
 vshunt common 0 {vref}
 vdiff inp_source common pwl(0 -5m 11u -5m 11.001u 5m 13u 5m 13.001u -5m)
-einn inn_source common inp_source common -1
-rinp inp_source inp 50
-rinn inn_source inn 50
 
 * tester pins through two kit inverters each
 vreset_in reset_in 0 pwl(0 0 2u 0 2.001u {vdd})

@@ -2,19 +2,13 @@ bias-good release of the output clamp after power-up and after power-down
 
 .include spice/indrailsense_core.spice
 
-* supply ramp, reference and bench common mode
+* supply ramp, then the reference, the bench common mode and the shunt's source impedance
 vsupply vdd 0 pwl(0 0 1u {vdd})
-vreference vref_source 0 {vref}
-rreference vref_source vref 10
-vcommon vcm_source 0 {vref}
-rcommon vcm_source vcm 1k
+.include benches/sources.spice
 
-* shunt at -10 mV and 0.9 V through its source impedance
+* shunt at -10 mV and 0.9 V
 vshunt common 0 {vref}
 vdiff inp_source common -5m
-einn inn_source common inp_source common -1
-rinp inp_source inp 50
-rinn inn_source inn 50
 
 * power-down from 8 us to 14 us, normal switch open meanwhile
 vpd_in pd_in 0 pwl(0 0 8u 0 8.001u {vdd} 14u {vdd} 14.001u 0)
