@@ -18,7 +18,7 @@ Two rail-to-rail CCII+ conveyors copy INP and INN onto their X nodes, so the dif
 
 ## Results
 
-The table is spec/table.md of the CI run (`.ci/run` on a clean clone of commit 9ea4782, 2026-12-25, 25 minutes), with the source of each figure added to its status. Every row simulates the drawn input stage from its extracted netlist (capacitance only) and the other blocks from their schematics. The input stage's own configuration, `signoff/input_stage.toml`, ended SIGNOFF PASS in the same run: no DRC error, an LVS match, and G1 of 4.97 to 4.99 on the extracted netlist. Rows that are missed or not measured stand in `signoff/pending` with their reasons, so the verdict of the models configuration is SIGNOFF OPEN.
+The table is spec/table.md of the CI run (`.ci/run` on a clean clone of commit d887e48 with an empty HOME, 2026-12-25, 17 minutes), with the source of each figure added to its status. The CI run of commit 9ea4782 gave the same table. Every row simulates the drawn input stage from its extracted netlist (capacitance only) and the other blocks from their schematics. The input stage's own configuration, `signoff/input_stage.toml`, ended SIGNOFF PASS in the same run: no DRC error, an LVS match, and G1 of 4.97 to 4.99 on the extracted netlist. Rows that are missed or not measured stand in `signoff/pending` with their reasons, so the verdict of the models configuration is SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
