@@ -160,8 +160,8 @@ The plan was reviewed before any circuit was sized, by working concrete cases th
    * - P4
      - The register breaks only the input enables, so an ATB change and a reset swap enables on one edge and rely on the drivers.
      - serious
-     - A transistor bench of the test matrix with the synthesised register prints the least break-before-make time as a project row.
-     - pending
+     - A transistor bench of the test matrix with the synthesised register prints the break-before-make time of every write, ATB change and reset as a project row.
+     - matrix bench, break_before_make row
    * - P5
      - A model with DC-only common-mode gain turns a 100 mV droop into about 6 mV at OUT, where the transistors give far more.
      - serious
