@@ -3,13 +3,13 @@ SIGNOFF ?= signoff
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists top test design crossings clean
+.PHONY: all netlists routed top test design crossings clean
 
 all: top
 
-netlists: build/spice/test_control.spice
+netlists: build/spice/test_control.spice build/synth/test_control.v
 
-build/synth/test_control.json: rtl/test_control.sv rtl/synth.tcl
+build/synth/test_control.json build/synth/test_control.v &: rtl/test_control.sv rtl/synth.tcl
 	mkdir -p build/synth
 	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -c rtl/synth.tcl
 
@@ -21,7 +21,7 @@ build/spice/test_control.spice: build/synth/test_control.json tools/yosys_to_spi
 top: netlists
 	$(SIGNOFF) sim signoff/indrailsense.toml top --corner tt
 
-test: netlists gds
+test: netlists gds flow routed
 	bash tools/check.sh
 
 design: netlists
@@ -44,3 +44,24 @@ gds: $(GDS_CELLS:%=build/gds/%.gds)
 build/gds/%.gds: layout/input_stage.py
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/input_stage.py $* $@
+
+FLOW_RESULTS := build/flow/results/sky130hd/test_control/base
+
+.PHONY: flow
+
+flow: $(FLOW_RESULTS)/6_final.odb
+
+$(FLOW_RESULTS)/6_final.odb: rtl/test_control.sv flow/config.mk flow/test_control.sdc flow/sta.tcl flow/run.sh
+	bash flow/run.sh build/flow
+
+# routed register with its clock tree and hold buffers, ports in the synthesised order
+routed: build/spice/test_control_routed.spice
+
+build/synth/test_control_routed.json: $(FLOW_RESULTS)/6_final.odb
+	mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -p "read_liberty -lib $(LIBERTY); read_verilog $(FLOW_RESULTS)/6_final.v; hierarchy -check -top test_control; check -assert -mapped; write_json $@"
+
+build/spice/test_control_routed.spice: build/synth/test_control_routed.json build/synth/test_control.json tools/yosys_to_spice.py
+	mkdir -p build/spice
+	$(PYTHON) tools/yosys_to_spice.py --origin "routed netlist" --like build/synth/test_control.json $< $(CELL_SPICE) > $@.tmp
+	mv $@.tmp $@

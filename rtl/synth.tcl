@@ -26,4 +26,5 @@ check -assert -mapped -noinit
 stat -liberty $liberty
 
 file mkdir [file join $root build synth]
+write_verilog -noattr [file join $root build synth test_control.v]
 write_json [file join $root build synth test_control.json]

@@ -1,0 +1,2 @@
+module test_control (
+    input logic sclk
