@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists top test design crossings clean
+.PHONY: all netlists top test design crossings plots clean
 
 all: top
 
@@ -30,6 +30,16 @@ design: netlists
 
 crossings: netlists
 	$(PYTHON) tools/crossings.py 4
+
+# the figures of doc/datasheet.rst, from the runs that feed them
+plots: netlists gds
+	rm -rf build/plots
+	$(SIGNOFF) sim signoff/indrailsense.toml ac --out build/plots/ac -j 2
+	$(SIGNOFF) sim signoff/indrailsense.toml dcgain top --corner tt --out build/plots/tt -j 2
+	$(SIGNOFF) sim benches/design.toml cmrr_frequency --corner tt --out build/plots/design -j 2
+	$(SIGNOFF) sim benches/design.toml cmrr_frequency --corner tt --samples 30 --out build/plots/design_samples -j 2
+	$(KLAYOUT_PYTHON) layout/input_stage.py input_stage build/plots/input_stage.gds doc/input_stage.png
+	$(PYTHON) tools/plots.py build/plots doc
 
 clean:
 	rm -rf build

@@ -20,6 +20,7 @@ while k le steps
   alter vshunt dc = cm
   ac dec 40 10k 1g
   let response = mag(v(out))
+  wrdata ac_response_{$&k}.txt response
   let target = response[0] / sqrt(2)
   meas ac bandwidth when response = $&target fall = 1
   let bw_mhz = bandwidth / 1e6

@@ -20,6 +20,7 @@ setplot const
 let low = vector(op1.points)
 let high = vector(op1.points)
 tran 0.5u $&op1.ramp_end 0 0.5u
+wrdata dcgain_low.txt v(out) v(common)
 let k = 0
 while k lt op1.points
   let moment = 5e-6 + k * 2e-6
@@ -29,6 +30,7 @@ while k lt op1.points
 end
 alter vdiff dc = 0.0175
 tran 0.5u $&op1.ramp_end 0 0.5u
+wrdata dcgain_high.txt v(out) v(common)
 let k = 0
 while k lt op1.points
   let moment = 5e-6 + k * 2e-6

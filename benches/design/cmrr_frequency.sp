@@ -18,6 +18,7 @@ alter vdiff acmag = 0.5
 ac dec 20 1k 10meg
 let cm_gain = db(ac1.common_gain)
 let rejection = db(v(out) / ac1.common_gain)
+wrdata cmrr_frequency.txt cm_gain rejection
 
 foreach frequency 1e3 2e3 5e3 1e4 2e4 5e4 1e5 2e5 5e5 1e6 2e6 5e6
   meas ac cm_point find cm_gain at = $frequency
