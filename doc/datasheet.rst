@@ -1,0 +1,691 @@
+IndRailSense datasheet
+======================
+
+IndRailSense is a current-mode instrumentation amplifier hard macro for per-rail current telemetry, built with SKY130 1.8 V devices. It amplifies the drop across a core-rail shunt by +20 V/V into the 2 pF sampling capacitor of the following ADC, with at least 5 MHz of bandwidth, over an input common mode from 0.2 V to VDD - 0.2 V. Two rail-to-rail CCII+ conveyors copy INP and INN onto their X nodes, so the differential input flows through R2 as a current. Class-AB mirrors copy that current to the Z nodes, where R1 returns it to VREF. A DDCC forces the difference of the two Z voltages across R3 and delivers the same current into the virtual ground of a two-stage Miller amplifier, whose feedback resistor R4 sets OUT. The gain is a ratio of res_high_po unit counts, 2·R1/R2 · R4/R3 = 5 · 4, and OUT rises when INP is above INN. A serial test register lets the production tester short the inputs, inject a known step, route an X node to the analog test bus (ATB) or power the macro down.
+
+Every figure below names the run that made it and says whether it comes from the extracted layout, the schematic or the model. In the sign-off configuration (``signoff/indrailsense.toml``) the input stage (both conveyors, R1 and R2) is simulated from its extracted netlist (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. The design benches (``benches/design.toml``) simulate every block from its schematic.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.7 V to 1.9 V, junction temperature 0 C to 100 C
+   * - INP, INN
+     - in
+     - shunt sense, common mode 0.2 V to VDD - 0.2 V, full scale ±35 mV differential
+   * - VREF
+     - in
+     - 0.9 V reference from a source of 10 ohm or less, carries the R1 and R3 return currents (at most 30 uA)
+   * - VCM
+     - in
+     - common mode applied to both conveyor inputs in the shorted-input mode
+   * - OUT
+     - out
+     - 0.2 V to 1.6 V into 2 pF, VREF + 20·(V_INP - V_INN)
+   * - ATB
+     - inout
+     - analog test bus, for a tester load of 10 pF and 1 Mohm
+   * - SCLK, SDI, LOAD, RESET_N
+     - in
+     - test clock (20 MHz at most), serial data, update strobe, asynchronous reset (active low)
+   * - SDO
+     - out
+     - last stage of the shift register, for a chain check
+
+Normal operation
+----------------
+
+RESET_N must be held low while VDD ramps. Reset leaves the register in normal mode, powered up, with ATB off, so no register write is needed before use. The bias starts on its own once the supply is up, and an internal bias-good signal holds OUT clamped to VSS until every loop has settled. OUT is then VREF + 20·(V_INP - V_INN) and may be sampled.
+
+The macro draws about 1 mA from VDD at 1.8 V and tt (1.0023 mA in the top bench, CI run of commit d887e48, extracted input stage). The return currents of R1 and R3 flow in VREF, so the reference must hold its level against up to 30 uA. There is no DC servo and no trim. The tester can read the untrimmed offset and the gain through the shorted and injected modes below.
+
+Wake-up
+~~~~~~~
+
+.. list-table:: Wake-up times
+   :header-rows: 1
+   :widths: 44 16 20 20
+
+   * - Event
+     - Figure
+     - Where
+     - Run
+   * - Bias current within 5% after the supply ramp ends, or after power-down is released (startup bench, ramps of 1 us and 1 ms)
+     - 3.557 us worst, limit 10 us
+     - ss_cold, 1 us ramp
+     - CI run of commit d887e48, input stage extracted
+   * - Clamp release (bias-good) after the supply ramp and after power-down
+     - 1.60 us to 3.16 us after the ramp, 1.77 us to 3.32 us after power-down (2.36 us and 2.52 us at tt)
+     - ss_cold worst, ff_hot least
+     - design bench bias_release, commit 1e4aea5, schematic
+   * - OUT within 1% of its final value after the supply ramp and after power-down
+     - 1.68 us to 3.32 us after the ramp, 1.85 us to 3.49 us after power-down (2.49 us and 2.65 us at tt)
+     - ss_cold worst, ff_hot least
+     - design bench bias_release, commit 1e4aea5, schematic
+
+Until bias-good rises, OUT is held at VSS. When the clamp opens, OUT overshoots for about 20 ns, to 1.53 V at tt and up to 1.79 V at ff_hot (design bench ``modes`` at every corner on commit 1e4aea5, schematic, with OUT settling to 1.25 V). The ADC must not take a reading before the OUT wake-up time above has passed.
+
+Test register and modes
+-----------------------
+
+The 5-bit word is shifted in on rising SCLK edges with LOAD low, most significant bit first, and SDO follows the last stage. A rising SCLK edge with LOAD high shifts nothing and opens every input switch, and the falling edge of the same pulse applies the word, so one strobe pulse completes a write with half a clock period of break. Every change of switches breaks before it makes, including one forced by RESET_N.
+
+Note that the register netlist has no clock buffer until the OpenROAD flow builds its tree. In the top bench at ff_hot the synthesised register takes none of the three writes, because the second shift stage captures the first stage's new value on the same SCLK edge. This is an open item (register_hold_race in ``signoff/pending``), and the register's own bench and flow are not yet run.
+
+.. list-table:: Register word
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Bits
+     - Value
+     - Mode
+   * - 1:0
+     - 00
+     - normal: INP and INN drive the conveyors
+   * - 1:0
+     - 01
+     - shorted: both conveyor inputs are tied to VCM
+   * - 1:0
+     - 10, 11
+     - injected step: the conveyor inputs are fed from VREF and a divider tap, a differential step of +VREF/45 or -VREF/45
+   * - 3:2
+     - 01, 10
+     - X_P or X_N on ATB (00 and 11 leave ATB off)
+   * - 4
+     - 1
+     - power-down: bias off, input switches open, OUT clamped to VSS
+
+Shorted and injected modes
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tester reads the gain as (V_OUT(+) - V_OUT(-))/(2·VREF/45) and the offset as (V_OUT(short) - VREF)/gain, both with ATB off. The divider is a string of equal res_high_po units with an exact ratio of 1/45 by unit count, and it draws 7.9 uA from VREF only in the two injected modes. The gain read from the step differs from the normal-mode gain by -0.062% to -0.044% over the corners, and the shorted readback differs from the offset by 0.009 mV at most (rows below).
+
+The conveyors recover slowly from a large differential step. MON's quasi-floating gate relaxes with a time constant of about 3 us, so OUT drifts for microseconds after each mode change. In the record of the design bench ``modes`` at tt on commit 9d296b3 (schematic conveyors, read in the design notes, section Every mode in turn), OUT was, against its value 4 us after the change, 1.23% short of a 0.4 V step at 250 ns, 0.83% at 1 us and 0.18% at 3 us, and the 0.8 V step between the two injected modes 1.41%, 0.95% and 0.21% off. The netlists have changed only in comments since that commit, and the run of the same bench at tt on commit 1e4aea5 reads the same mode levels. The tester must therefore wait 5 us after a mode change before a reading that must be within 0.2%. This drift is an open item (conveyor_slow_tail in ``signoff/pending``) and waits for a conveyor with more DC gain at its summing node.
+
+The same design bench, run at every corner on commit 1e4aea5 (schematic), holds each mode for 4 us at 0.9 V common mode and 17.5 mV of differential input, and reads OUT over the last microsecond of each mode. The gain from the two injected modes below is (V_OUT(+) - V_OUT(-))/(2·VREF/45), read 4 us after each change, so it includes the drift above.
+
+.. list-table:: OUT in each mode (V), design bench modes
+   :header-rows: 1
+   :widths: 14 12 12 12 12 14 12 12
+
+   * - Corner
+     - normal
+     - shorted
+     - inject +
+     - inject -
+     - gain from the steps (V/V)
+     - VDD powered (mA)
+     - VDD in power-down, 7 us after the edge (nA)
+   * - tt
+     - 1.2525
+     - 0.9034
+     - 1.3002
+     - 0.5053
+     - 19.87
+     - 0.956 to 0.969
+     - 3.9
+   * - ss_cold
+     - 1.2522
+     - 0.9053
+     - 1.2990
+     - 0.5093
+     - 19.74
+     - 0.731 to 0.766
+     - 4.9
+   * - ss_hot
+     - 1.2529
+     - 0.9048
+     - 1.3002
+     - 0.5073
+     - 19.82
+     - 0.965 to 1.032
+     - 6.7
+   * - ff_hot
+     - 1.2537
+     - 0.9032
+     - 1.3021
+     - 0.5037
+     - 19.96
+     - 1.472 to 1.485
+     - 7.3
+
+The supply current of this bench is averaged over the last microsecond of each mode, 4 us after the change. At ss_cold and ss_hot the highest figure is the one after the wake-up (4.8% and 6.9% above normal mode), because MON's quasi-floating gate recovers from VSS slowly.
+
+Analog test bus
+~~~~~~~~~~~~~~~
+
+With bits 3:2 at 01 or 10, X_P or X_N is connected to ATB through a transmission gate (lvt NMOS 7/0.35 beside a PMOS 10/0.15) and a 10 kohm res_high_po series resistor, which keeps the tester's capacitance off the X loop. The tester's 1 Mohm then draws current from X, so OUT is not specified with ATB on, and ATB reads
+
+    V_ATB = V_X · 1 Mohm / (1 Mohm + R_on + R_S)
+
+where R_on is the switch and R_S the series resistor. Both were measured by the design bench ``atb`` (``signoff sim benches/design.toml atb`` at every corner on commit 1e4aea5, schematic), with X at 0.2 V, 0.9 V and VDD - 0.2 V and zero differential input.
+
+.. list-table:: ATB reading
+   :header-rows: 1
+   :widths: 16 20 20 22 22
+
+   * - Corner
+     - R_on (kohm)
+     - R_on + R_S (kohm)
+     - V_ATB/V_X - 1 (%)
+     - X range (V)
+   * - tt
+     - 0.22 to 0.74
+     - 10.34 to 10.86
+     - -1.02 to -1.07
+     - 0.20 to 1.60
+   * - ss_cold
+     - 0.22 to 1.79
+     - 11.56 to 13.12
+     - -1.14 to -1.30
+     - 0.20 to 1.50
+   * - ss_hot
+     - 0.33 to 1.25
+     - 12.30 to 13.22
+     - -1.21 to -1.30
+     - 0.20 to 1.50
+   * - ff_hot
+     - 0.26 to 0.46
+     - 9.29 to 9.50
+     - -0.92 to -0.94
+     - 0.20 to 1.70
+
+R_on is largest near 0.9 V, where neither device of the gate is far above threshold. The reading is about 1% low at every corner, mostly because of R_S, whose value follows the resistor corner.
+
+Power-down
+~~~~~~~~~~
+
+In power-down every bias node and output gate is pulled to its off rail, every input switch opens and OUT is clamped to VSS. The currents below are the averages from 23 us to 28 us after the power-down edge, from the powerdown bench (``signoff sim signoff/indrailsense.toml powerdown`` at every corner on commit 1e4aea5, input stage extracted). VREF current flows into the macro.
+
+.. list-table:: Power-down
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - VDD (nA)
+     - VREF (nA)
+     - OUT (uV)
+     - VDD before power-down (mA)
+   * - tt
+     - 2.08
+     - 0.12
+     - -0.23
+     - 0.951
+   * - ss_cold
+     - 2.87
+     - 0.04
+     - -0.22
+     - 0.724
+   * - ss_hot
+     - 6.00
+     - 0.32
+     - -0.20
+     - 0.959
+   * - ff_hot
+     - 6.83
+     - 0.75
+     - 0.20
+     - 1.468
+
+The VDD figures match the CI run of commit d887e48 (rows powerdown_current and powerdown_current_corners). The VREF current is printed by the bench as ``iref_pd_ua`` and has no row.
+
+Input switch leakage
+~~~~~~~~~~~~~~~~~~~~
+
+In the shorted, injected and power-down modes the normal input switch is open, and its off leakage is the only current into INP and INN. The design bench ``switch_leakage`` (``signoff sim benches/design.toml switch_leakage`` at every corner on commit 1e4aea5, schematic) reads the INP current with INP at 0.2 V, 0.9 V and VDD - 0.2 V.
+
+.. list-table:: INP current with the normal switch open, ff_hot
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Mode
+     - INP at 0.2 V
+     - INP at 0.9 V
+     - INP at 1.7 V
+   * - shorted (conveyor input at VCM = 0.9 V)
+     - -4.9 pA
+     - 1.7 pA
+     - 3.18 nA
+   * - power-down (conveyor input floating)
+     - 4.2 pA
+     - 9.2 pA
+     - 0.16 nA
+
+Positive currents flow into the pin. The worst case is the shorted mode at the top of the range, where the lvt NMOS of the switch holds 0.8 V at 100 C. At tt, ss_cold and ss_hot every figure is under 22 pA.
+
+Electrical characteristics
+--------------------------
+
+The rows below are the specification's, with the project's own rows, from the CI run of commit d887e48 (``signoff run signoff/indrailsense.toml``, 2026-12-25), which simulated the extracted input stage and the other blocks from their schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 100 C) and ff_hot (1.9 V, 100 C), with resistors and capacitors high at the slow corners and low at the fast one. Mismatch rows use 30 samples with fixed seeds at tt. Rows that are missed or not run stand in ``signoff/pending`` with their reasons.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 13 13 10 16
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Bench
+     - Status
+   * - Gain, full scale, untrimmed, every 20 mV of common mode from 0.2 V to VDD - 0.2 V
+     - 19.7 to 20.3 V/V
+     - 19.746 V/V (19.746 to 20.251)
+     - ss_cold
+     - dcgain
+     - met
+   * - -3 dB bandwidth into 2 pF, every 0.1 V of common mode
+     - at least 5 MHz
+     - 5.30 MHz (5.30 to 30.6)
+     - ss_cold
+     - ac
+     - met
+   * - Settling to 1% after a 20 mV input step at 0.9 V, whole circuit
+     - at most 250 ns
+     - 104.3 ns (64.7 to 104.3)
+     - ss_cold
+     - top
+     - met
+   * - Overshoot of OUT after each 20 mV step, percent of the step
+     - at most 20%
+     - 13.31% (4.51 to 13.31)
+     - tt
+     - top
+     - met
+   * - DC CMRR over 0.2 V to VDD - 0.2 V, worst of 30 samples
+     - at least 50 dB
+     - 54.4 dB (54.4 to 79.6)
+     - tt sample 6
+     - cmrr
+     - met
+   * - DC CMRR over the full range, worst of 30 samples (stretch)
+     - at least 60 dB
+     - 54.4 dB
+     - tt sample 6
+     - cmrr
+     - missed
+   * - Input offset at 0.9 V, untrimmed, worst of 30 samples
+     - ±6 mV
+     - 5.05 mV (-2.31 to 5.05)
+     - tt sample 29
+     - offset
+     - met
+   * - Shorted-input readback minus the offset, worst of 30 samples
+     - ±0.3 mV
+     - 0.0090 mV
+     - tt sample 29
+     - offset
+     - met
+   * - Gain from the injected step against the normal-mode gain
+     - ±0.5%
+     - -0.062% (-0.062 to -0.044)
+     - ff_hot
+     - inject
+     - met
+   * - Gain over 30 samples at every common mode, resistor ratios included
+     - 19.7 to 20.3 V/V
+     - 20.508 V/V (19.526 to 20.508)
+     - tt sample 5
+     - gain_mc
+     - missed
+   * - Supply current in normal mode, from a transient
+     - at most 1.6 mA
+     - 1.0023 mA
+     - tt
+     - top
+     - met
+   * - Gain of the whole circuit after power-up and a register write
+     - 19.7 to 20.3 V/V
+     - 19.891 V/V
+     - tt
+     - top
+     - met
+   * - The same at every corner
+     - 19.7 to 20.3 V/V
+     - 19.891 V/V (19.891 to 20.015)
+     - tt
+     - top
+     - met
+   * - Phase margin of each conveyor's X loop
+     - at least 45 deg
+     - 58.8 deg (58.8 to 95.4)
+     - ff_hot
+     - stability
+     - met
+   * - Phase margin of the DDCC X loop
+     - at least 45 deg
+     - 62.4 deg (62.4 to 69.6)
+     - ff_hot
+     - stability
+     - met
+   * - Phase margin of the output amplifier loop with its feedback and 2 pF
+     - at least 45 deg
+     - 65.7 deg (65.7 to 74.2)
+     - ff_hot
+     - stability
+     - met
+   * - Bias settling within 5% after the supply ramp and after power-down
+     - at most 10 us
+     - 3.557 us (0 to 3.557)
+     - ss_cold, 1 us ramp
+     - startup
+     - met
+   * - Input-referred noise, 1 kHz to 5 MHz, rms, estimated from .noise (stretch)
+     - at most 100 uV
+     - 119.3 uV (96.6 to 119.3)
+     - ss_hot
+     - noise
+     - missed
+   * - Core supply current in power-down, tt
+     - at most 1 uA
+     - 0.0021 uA
+     - tt
+     - powerdown
+     - met
+   * - Core supply current in power-down, every corner (stretch)
+     - at most 1 uA
+     - 0.0068 uA
+     - ff_hot
+     - powerdown
+     - met
+   * - OUT in power-down, from full scale
+     - ±50 mV
+     - -0.00023 mV
+     - tt
+     - powerdown
+     - met
+   * - Peak OUT error after 100 mV common-mode steps in 10 ns and after a droop with a load step
+     - at most 70 mV
+     - 118.3 mV (38.5 to 118.3)
+     - ss_cold
+     - cmstep
+     - missed
+   * - Time for OUT to return within 1% after the common-mode steps and the droop
+     - at most 250 ns
+     - 194.8 ns (89.3 to 194.8)
+     - ss_cold
+     - cmstep
+     - met
+   * - Model bandwidth against the transistors' at the same corner
+     - ±10%
+     - not yet run
+     -
+     - model
+     - open
+   * - Failures of the self-checking register bench
+     - 0
+     - not yet run
+     -
+     - logic
+     - open
+   * - Outputs unknown after reset in Icarus
+     - 0
+     - not yet run
+     -
+     - logic
+     - open
+   * - Routing violations after the OpenROAD flow
+     - 0
+     - not yet run
+     -
+     - flow
+     - open
+   * - Worst setup slack at the slow corner with a 5% derate
+     - at least 0 ns
+     - not yet run
+     -
+     - flow
+     - open
+   * - Worst hold slack at the fast corner with a 5% derate
+     - at least 0 ns
+     - not yet run
+     -
+     - flow
+     - open
+
+Every figure of this table comes from the extracted input stage with the other blocks on their schematics. None comes from the model. The mismatch gain row and the common-mode step error are missed binding rows, and their reasons are kept in ``signoff/pending``. The runs of ``make plots`` on commit 1e4aea5 repeated the dcgain, ac and top figures at the corners they ran (dcgain at tt 19.811 to 20.249 V/V, bandwidth 5.3006 MHz at ss_cold, top gain 19.891 V/V, settling 90 ns, overshoot 13.31% and 1.0023 mA at tt).
+
+Noise
+~~~~~
+
+ngspice has no periodic noise analysis, so these figures are estimates from .noise at the operating point. The density was read by the design bench ``noise_density`` at 0.9 V common mode (``signoff sim benches/design.toml noise_density`` at every corner on commit 1e4aea5, schematic), input-referred to the differential input.
+
+.. list-table:: Input-referred noise density (nV/√Hz), estimated from .noise
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - 1 kHz
+     - 10 kHz
+     - 100 kHz
+     - 1 MHz
+     - 1 kHz to 5 MHz (uV rms)
+   * - tt
+     - 318
+     - 125
+     - 59.5
+     - 42.7
+     - 96.6
+   * - ss_cold
+     - 349
+     - 137
+     - 64.7
+     - 46.0
+     - 105.2
+   * - ss_hot
+     - 350
+     - 139
+     - 69.2
+     - 52.3
+     - 118.9
+   * - ff_hot
+     - 318
+     - 125
+     - 60.1
+     - 43.7
+     - 98.0
+
+The integrated figures on the schematic agree with those of the noise row on the extracted input stage (96.6 uV to 119.3 uV) within 0.3%. Flicker noise dominates below about 100 kHz, and the density falls to 43 nV/√Hz to 52 nV/√Hz at 1 MHz.
+
+Common-mode rejection against frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The DC CMRR row compares the gain with the spread of OUT over the whole common-mode range, as 20·log10(G·(VDD - 0.4 V)/ΔV_OUT). The small-signal CMRR at one common mode follows the local slope of the offset instead, which can be steeper. The design bench ``cmrr_frequency`` reads the common-mode gain and the CMRR at 0.9 V from 1 kHz to 10 MHz (``signoff sim benches/design.toml cmrr_frequency --corner tt`` with no mismatch and with 30 samples, commit 1e4aea5, schematic).
+
+.. list-table:: CMRR at 0.9 V, tt
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run
+     - 1 kHz
+     - 1 MHz
+     - 5 MHz
+   * - nominal, no mismatch
+     - 112.0 dB
+     - 80.1 dB
+     - 68.3 dB
+   * - worst of 30 samples (sample 30)
+     - 41.1 dB
+     - 40.5 dB
+     - 35.6 dB
+   * - samples under 50 dB at 1 kHz
+     - 7 of 30
+     -
+     -
+
+Note that 7 of these 30 samples are under 50 dB at 0.9 V in small signal, while the DC row (extracted input stage, its own 30 samples) is met with 54.4 dB at worst. The two runs simulate different netlists of the conveyors, so their samples are not the same draws. A core-rail droop near 0.9 V reaches OUT through the small-signal figure.
+
+Headroom at 1.7 V
+-----------------
+
+The design bench ``headroom`` takes the operating point of the core at 0.2 V, 0.9 V and VDD - 0.2 V of common mode, each at -35 mV and +35 mV (so OUT at 0.2 V and 1.6 V), and prints VDS - VDSAT of every device that must stay saturated with the least margin of each block. It was run as ``signoff sim benches/design.toml headroom --corner ss_cold --schematic`` and with ``--corner ss_hot``, on commit 1e4aea5 (schematic). VDSAT is BSIM4's. A device in weak inversion is saturated once VDS exceeds a few thermal voltages (about 0.1 V), so it can show a small or negative margin and still be saturated.
+
+.. list-table:: Least VDS - VDSAT of each block, ss_cold and 1.7 V
+   :header-rows: 1
+   :widths: 14 26 24 9 9 9 9
+
+   * - Block
+     - Device
+     - Point
+     - VDS (V)
+     - VDSAT (V)
+     - Margin (mV)
+     - ss_hot (mV)
+   * - conveyor
+     - MOP (X output PMOS)
+     - X at 1.518 V
+     - 0.182
+     - 0.084
+     - 98
+     - 73
+   * - conveyor
+     - MZP (its Z copy)
+     - X at 1.518 V
+     - 0.147
+     - 0.084
+     - 63
+     - 59
+   * - conveyor
+     - MON (X output NMOS)
+     - X at 0.183 V
+     - 0.183
+     - 0.069
+     - 114
+     - 81
+   * - conveyor
+     - fold PMOS sources (xmp3, xmp4)
+     - common mode 0.2 V
+     - 0.108
+     - 0.088
+     - 20
+     - 29
+   * - conveyor
+     - fold NMOS sinks (xmn3, xmn4)
+     - common mode 0.2 V
+     - 0.202
+     - 0.151
+     - 51
+     - 46
+   * - conveyor
+     - PMOS pair tail (xmpt)
+     - common mode 1.5 V
+     - 0.103
+     - 0.101
+     - 2
+     - 192
+   * - DDCC
+     - X stage PMOS and its Z copy (xmpx, xmpz)
+     - DDCC X at 1.073 V
+     - 0.219
+     - 0.201
+     - 18
+     - 65
+   * - DDCC
+     - fold sources (xmfa, xmfb)
+     - any
+     - 0.300
+     - 0.242
+     - 58
+     - 95
+   * - output amplifier
+     - output PMOS (xmo), weak inversion
+     - OUT at 1.605 V
+     - 0.094
+     - 0.114
+     - -19
+     - -58
+   * - output amplifier
+     - NMOS mirror (xmmd, xmmo)
+     - any
+     - 0.134
+     - 0.103
+     - 31
+     - 17
+   * - output amplifier
+     - output sink (xmsink)
+     - OUT at 0.203 V
+     - 0.203
+     - 0.152
+     - 51
+     - -22
+   * - bias
+     - degenerated NMOS (xmn2)
+     - any
+     - 0.475
+     - 0.078
+     - 397
+     - 468
+
+Node voltages at ss_cold against their limits: the conveyors' summing node stays at 1.157 V or more (at least 0.4 V above VSS is required), the X nodes reach 0.183 V to 1.518 V (the full range is 0.1825 V to 1.5175 V), the DDCC X node stays within 0.725 V to 1.073 V (0.72 V to 1.08 V allowed) and OUT reaches 0.203 V to 1.605 V.
+
+The lvt pair tails of the conveyors (xmsm, xmnt) read negative margins at 0.2 V only because that pair is cut off there by design. The PMOS pair tail has 2 mV at 1.5 V, where its current is steered into the lvt pair through the tail switch, and 7 mV at 0.9 V. The output PMOS of the amplifier runs in weak inversion with 94 mV across it at 1.6 V, as planned, and the cascoded first stage keeps the loop gain (the gain row is met at every corner). At ss_hot and OUT = 0.2 V the output sink is 22 mV short of its VDSAT at 137 uA, so the falling slew is then set by a device at the edge of saturation.
+
+Area
+----
+
+.. list-table:: Area of each block
+   :header-rows: 1
+   :widths: 40 18 42
+
+   * - Block
+     - Area (um2)
+     - Source
+   * - input stage (both conveyors, R1, R2, Miller capacitors)
+     - 70,182
+     - drawn layout, 554 um x 127 um (``layout/input_stage.py``, DRC clean and LVS matched in ``signoff/input_stage.toml``, CI run of commit d887e48)
+   * - DDCC
+     - 14,500
+     - estimate
+   * - inject divider
+     - 7,600
+     - estimate
+   * - R3, R4, C4 and the hold inverter
+     - 2,800
+     - estimate
+   * - output amplifier
+     - 2,700
+     - estimate
+   * - bias, with the 0.8 pF delay capacitor
+     - 1,600
+     - estimate
+   * - switches, drivers, clamp and ATB resistor
+     - 1,400
+     - estimate
+   * - test register
+     - not yet run
+     - OpenROAD flow, not yet run. The synthesised cells occupy 478 um2 (Yosys ``stat`` in ``rtl/synth.tcl``, commit 1e4aea5), about 680 um2 at 70% density.
+
+The estimates are those of the design notes (section Area), made by a script that was not kept. It takes a MOSFET as nf·(L + 0.58)·(W/nf + 0.36) um2 times 2.5, a res_high_po unit as (w + 1.4)·(l + 3) um2 times 1.3 and a MIM capacitor as (w + 1)·(l + 1) um2 times 1.2, from the schematic sizes. The estimates include no routing between blocks, and the macro's total waits for the register's flow and a floorplan. The wire resistance outside the Kelvin sense of R2 is about 1 ohm at each end by hand count (-0.05% of G1), which capacitance-only extraction does not show.
+
+.. image:: input_stage.png
+   :alt: layout of the input stage
+
+Typical curves
+--------------
+
+The curves are drawn by ``tools/plots.py`` from the wrdata records of the runs that ``make plots`` makes on commit 1e4aea5: dcgain and top at tt and ac at every corner from the sign-off configuration (input stage extracted), and cmrr_frequency at tt from the design configuration (schematic).
+
+.. image:: dcgain.png
+   :alt: full-scale gain against common mode at tt
+
+.. image:: ac.png
+   :alt: OUT/Vd against frequency at every corner and every 0.1 V of common mode
+
+.. image:: step.png
+   :alt: OUT after the rising and falling 20 mV steps of the top bench at tt
+
+.. image:: cmrr_frequency.png
+   :alt: CMRR against frequency at 0.9 V, nominal and 30 mismatch samples
+
+Behavioural model
+-----------------
+
+The Verilog-A model (gain, two poles, common-mode gain with one zero, offset, noise density and clipping, with parameters from block runs at the same corner) is not yet part of this release. Its agreement with the transistors (row model_bandwidth) is not yet run, and no figure of this datasheet comes from it. What the model leaves out is an open entry here and will be described in `the model description <model.rst>`_.
