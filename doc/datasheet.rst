@@ -71,7 +71,7 @@ Wake-up
      - ss_cold worst, ff_hot least
      - design bench bias_release, commit 1e4aea5, schematic
 
-Until bias-good rises, OUT is held at VSS. When the clamp opens, OUT overshoots for about 20 ns, to 1.53 V at tt and up to 1.79 V at ff_hot (design bench ``modes`` at every corner on commit 1e4aea5, schematic, with OUT settling to 1.25 V). The ADC must not take a reading before the OUT wake-up time above has passed.
+Until bias-good rises, OUT is held at VSS. When the clamp opens after power-down, OUT overshoots to 1.53 V at tt and up to 1.79 V at ff_hot, and stays above 1.3 V for 21 ns to 37 ns before it settles to 1.25 V (design bench ``modes`` at every corner on commit 1e4aea5, schematic, peaks printed as ``out_wake_peak`` and durations read from its ``modes.txt`` record). The ADC must not take a reading before the OUT wake-up time above has passed.
 
 Test register and modes
 -----------------------
@@ -106,7 +106,7 @@ Note that the register netlist has no clock buffer until the OpenROAD flow build
 Shorted and injected modes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The tester reads the gain as (V_OUT(+) - V_OUT(-))/(2·VREF/45) and the offset as (V_OUT(short) - VREF)/gain, both with ATB off. The divider is a string of equal res_high_po units with an exact ratio of 1/45 by unit count, and it draws 7.9 uA from VREF only in the two injected modes. The gain read from the step differs from the normal-mode gain by -0.062% to -0.044% over the corners, and the shorted readback differs from the offset by 0.009 mV at most (rows below).
+The tester reads the gain as (V_OUT(+) - V_OUT(-))/(2·VREF/45) and the offset as (V_OUT(short) - VREF)/gain, both with ATB off. The divider is a string of equal res_high_po units with an exact ratio of 1/45 by unit count. It draws current from VREF only in the two injected modes, 7.90 uA at tt and 6.68 uA to 8.85 uA over the corners, and its tap is within -0.037% to -0.054% of VREF/45 (design bench ``test_matrix_step`` at every corner on commit c792bb6, schematic). The gain read from the step differs from the normal-mode gain by -0.062% to -0.044% over the corners, and the shorted readback differs from the offset by 0.009 mV at most (rows below).
 
 The conveyors recover slowly from a large differential step. MON's quasi-floating gate relaxes with a time constant of about 3 us, so OUT drifts for microseconds after each mode change. In the record of the design bench ``modes`` at tt on commit 9d296b3 (schematic conveyors, read in the design notes, section Every mode in turn), OUT was, against its value 4 us after the change, 1.23% short of a 0.4 V step at 250 ns, 0.83% at 1 us and 0.18% at 3 us, and the 0.8 V step between the two injected modes 1.41%, 0.95% and 0.21% off. The netlists have changed only in comments since that commit, and the run of the same bench at tt on commit 1e4aea5 reads the same mode levels. The tester must therefore wait 5 us after a mode change before a reading that must be within 0.2%. This drift is an open item (conveyor_slow_tail in ``signoff/pending``) and waits for a conveyor with more DC gain at its summing node.
 
@@ -259,7 +259,7 @@ In the shorted, injected and power-down modes the normal input switch is open, a
      - 9.2 pA
      - 0.16 nA
 
-Positive currents flow into the pin. The worst case is the shorted mode at the top of the range, where the lvt NMOS of the switch holds 0.8 V at 100 C. At tt, ss_cold and ss_hot every figure is under 22 pA.
+Positive currents flow into the pin. The worst case is the shorted mode at the top of the range, where the open switch holds 0.8 V at 100 C. At tt, ss_cold and ss_hot every figure is under 22 pA.
 
 Electrical characteristics
 --------------------------
