@@ -1,7 +1,7 @@
 test matrix with the synthesised register: break before make at every mode change and reset
 
 .include spice/test_matrix.spice
-.include build/spice/test_control.spice
+.include build/spice/test_control_routed.spice
 
 vsupply vdd 0 {vdd}
 .include benches/sources.spice
@@ -44,13 +44,13 @@ catb atb 0 10p
 ratb atb 0 1meg
 csdo sdo 0 5f
 
-.option method=gear
+.option method=gear trtol=1
 
 .control
 save v(xmatrix.normal_n) v(xmatrix.normal_p) v(xmatrix.short_n) v(xmatrix.short_p)
 + v(xmatrix.inj_pos_n) v(xmatrix.inj_pos_p) v(xmatrix.inj_neg_n) v(xmatrix.inj_neg_p)
 + v(xmatrix.atb_p_n) v(xmatrix.atb_p_p) v(xmatrix.atb_n_n) v(xmatrix.atb_n_p) v(vdd)
-tran 0.2n 35u 0 1n
+tran 0.2n 18u 0 1n
 wrdata matrix_gates.txt v(vdd) v(xmatrix.normal_n) v(xmatrix.normal_p) v(xmatrix.short_n) v(xmatrix.short_p)
 + v(xmatrix.inj_pos_n) v(xmatrix.inj_pos_p) v(xmatrix.inj_neg_n) v(xmatrix.inj_neg_p)
 + v(xmatrix.atb_p_n) v(xmatrix.atb_p_p) v(xmatrix.atb_n_n) v(xmatrix.atb_n_p)

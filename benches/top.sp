@@ -41,7 +41,7 @@ catb atb 0 10p
 ratb atb 0 1meg
 csdo sdo 0 5f
 
-.option method=gear
+.option method=gear trtol=1
 
 .control
 tran 0.5n 15u 0 2n

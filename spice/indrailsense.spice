@@ -1,7 +1,7 @@
 * macro top: analog core and the synthesised test register
 
 .include indrailsense_core.spice
-.include build/spice/test_control.spice
+.include build/spice/test_control_routed.spice
 
 .subckt indrailsense vdd vss inp inn vref vcm out atb sclk sdi load reset_n sdo
 

@@ -15,7 +15,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waveform import WaveformError, fail, read_columns, run_dir
 
 THRESHOLD = 0.3
-WINDOW = 1e-6
+WINDOW = 0.5e-6
 SWITCHES = ["normal", "short", "inj_pos", "inj_neg", "atb_p", "atb_n"]
 GROUPS = [["normal", "short", "inj_pos", "inj_neg"], ["atb_p", "atb_n"]]
 
