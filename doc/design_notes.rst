@@ -146,6 +146,7 @@ Failures
 * The first cut split each pair's tail into two 5 uA sources, and fold PMOS devices of 2% mismatch at 15 uA were referred through the small gm of the degenerated pair. Its X-loop offset sigma was 10.8 mV over 30 samples, 2 mV at the amplifier input. One tail per pair with split degeneration, long fold sources and larger input devices cut it to 1.86 mV (0.37 mV at the input). The Z copy mismatch is 0.32 uA sigma.
 * Miller compensation of 0.29 pF with 20 kohm gave 52 to 59 deg. 0.39 pF with 25 kohm gives 62 to 70 deg over the corners; 10 x 10 um gave 44 deg, and a larger resistor alone lost margin.
 * 128 um² input devices with heavy degeneration and a large mirror moved the crossover onto the X stage poles and the margin fell to 4 deg. 96 um² devices, a 4/3 mirror and 0.29 pF with 20 kohm in series restored 52 deg to 59 deg over the corners in the stability bench (CI run of commit 270ea3c).
+* A sixth gain-mismatch pass degenerated the DDCC's X stage and Z copy with 2 kohm each and widened them to pfet 80/2, so that ``go`` keeps its headroom at ss_cold, with the cascode gate moved down by a replica of the drop. The DDCC's Z/X copy sigma fell from 0.56% to 0.28% and its Z offset current sigma from 322 nA to 170 nA (a copy of ``ddcc_zx`` that also prints the full-scale gain, 30 samples at tt, scratch), and the Z/X gain stayed flat over the X range at every corner. The gain over 30 samples still read 19.52 to 20.49 V/V with 49 of 450 values outside (62 before), because each sample spans 0.44 V/V over the common-mode range, and the bandwidth at ss_cold fell from 5.30 MHz to 5.21 MHz (scratch runs on commit c00e793), so the change was not kept. A first try with 4 kohm left ``go`` at 0.1 V at ss_cold and compressed X by 6%.
 
 Output amplifier
 ----------------
@@ -164,7 +165,7 @@ Failures
 Test matrix
 -----------
 
-The input, short, inject and ATB switches are nfet_01v8_lvt devices beside short pfet_01v8 devices. The normal switch (lvt 21/0.35 beside pfet 28/0.15) is 1.58 kohm at its worst common mode at ss_cold (1.01 V). Each switch has a driver that builds its gate phases from nand(enable, delayed enable), so a gate opens at once and closes only after a delay chain. The worst break between modes is 3.8 ns at ff_hot, since the devices that are off in power-down were lengthened. The inject divider is four 10 kohm units in parallel above the tap and eleven below it, with a 24/0.25 foot switch (47 ohm), on only in the two inject modes (7.9 uA from VREF). Its step is VREF/45 by unit count, and inject_gain reads -0.04% to -0.06% over the corners (CI run of commit 9ea4782). The OUT clamp is an NMOS that conducts while bias-good is low. The other figures of this paragraph come from block scratch decks at the four corners.
+The input, short, inject and ATB switches are nfet_01v8_lvt devices beside short pfet_01v8 devices. The normal switch (lvt 21/0.35 beside pfet 28/0.15) is 1.58 kohm at its worst common mode at ss_cold (1.01 V). Each switch has a driver that builds its gate phases from nand(enable, delayed enable), so a gate opens at once and closes only after a delay chain. With the routed register the least break at a reset or an ATB change is 4.0 ns, at ff_hot (section Test register). The inject divider is four 10 kohm units in parallel above the tap and eleven below it, with a 24/0.25 foot switch (47 ohm), on only in the two inject modes (7.9 uA from VREF). Its step is VREF/45 by unit count, and inject_gain reads -0.04% to -0.06% over the corners (CI run of commit 9ea4782). The OUT clamp is an NMOS that conducts while bias-good is low. The other figures of this paragraph come from block scratch decks at the four corners.
 
 Failures
 ~~~~~~~~
@@ -176,16 +177,34 @@ Failures
 Test register
 -------------
 
-The register is synthesised by Yosys into 32 sky130_fd_sc_hd cells (6 dfrtp_1, 6 dfrtn_1, 10 mux2_1 and 10 gates), and ``tools/yosys_to_spice.py`` writes it out as a SPICE subcircuit of kit cells with the power pins wired.
+The register is synthesised by Yosys into 32 sky130_fd_sc_hd cells (6 dfrtp_1, 6 dfrtn_1, 10 mux2_1 and 10 gates) and then placed and routed by the kit's stock OpenROAD flow (``flow/run.sh``, ``make flow``) with a 20 MHz test clock, timed at the slow corner for setup and at the fast corner for hold. The flow adds a clock tree of three clkbuf_8, five hold buffers and buffers on every port, 51 cells in all. ``make routed`` reads the routed netlist back through Yosys and ``tools/yosys_to_spice.py`` writes it out as a SPICE subcircuit of kit cells with the power pins wired, and the top and matrix benches simulate that netlist. The Icarus bench ``tests/logic`` checks the RTL and the synthesised netlist with the kit's cell models, and the ``logic`` and ``flow`` benches print its failures, unknown outputs, routing violations and slacks (figures in the datasheet).
+
+The register breaks only the input enables. An ATB change (01 to 10) and a RESET_N from a test mode swap two enables on one edge, and the switch drivers make the break there. The matrix bench simulates the test matrix with the routed register through every write, ATB change and reset of a 17-step sequence (``tools/register_writes.py`` writes its sources) and prints the time from one switch opening to the next closing. A switch counts as closed once its n gate is 0.3 V above VSS or its p gate 0.3 V below VDD. A reset or an ATB change leaves 4.0 ns to 6.3 ns of break (matrix bench at every corner on commit f624d1b, scratch, least at ff_hot) and a register write about 30 ns, half a clock period less the drivers' delay.
+
+Failures
+~~~~~~~~
 
 * Mapped cells had no pin directions, so Yosys reported every output as undriven. The synthesis script reads the Liberty file with ``read_liberty -lib`` first.
 * Part selects inside ``always_comb`` drew warnings from Icarus, so the decode is written as continuous assignments.
-* In the top bench at ff_hot the synthesised register takes none of the writes. With SCLK from one kit inverter on all twelve flip-flops, the second shift stage captures the first stage's new value on the same edge. The netlist has no clock buffer before a flow builds its tree. This stays open.
+* In the top bench at ff_hot the synthesised register took none of the writes, and the matrix bench on the same netlist saw 6 of its 14 switch changes. This looked like a hold race in the shift chain, but it was the simulator's step control. With a 1 ns or 2 ns step limit and ngspice's default truncation-error tolerance (trtol 7) the steps across an SCLK edge were 0.15 ns to 0.2 ns long, so the first stage's clock-to-Q of 159 ps was lost and the second stage seemed to take the new value on the same edge. Run with 20 ps steps, the Yosys netlist and the routed one both take the first write at ff_hot, and the routed netlist shows the second stage's D moving 247 ps after its clock. With trtol=1 the bench's own step limit gives the 20 ps edge times within 12 ps (scratch runs on commit f624d1b). The top and matrix benches now set trtol=1, which makes the top bench about twice as slow, and both simulate the routed netlist.
+* With the top bench's step limit and the default tolerance, the routed netlist still took one write of the matrix bench wrongly at ff_hot (13 of 14 changes), which trtol=1 also mends.
+* Icarus treats the RTL's asynchronous reset as an edge, so a RESET_N held low from time 0 never cleared the RTL in the logic bench. The benches drive RESET_N unknown at first and low at 1 ns.
 
 CMRR breakdown
 --------------
 
 The design bench ``cmrr_breakdown`` prints, for every sample, each conveyor's Y-to-X offset and each Z current at 0.2 V, at the handover near 0.7 V and at VDD - 0.2 V. On commit 9ca29ca the worst CMRR sample (50.56 dB, sample 22) had a difference of the two conveyors' offsets that fell from 5.63 mV at 0.2 V to 4.43 mV at 0.7 V and 1.93 mV at 1.6 V. The drift is spread over the whole range, not only the handover, and it accounts for most of the 83 mV spread of OUT. Both Z currents move together, from about -2 uA to +4 uA, in every sample, so the copies add little. The conveyors' Y-to-X offsets dominate, which the input pairs' area sets. With the extracted input stage the worst of 30 samples gives 54.4 dB (CI run of commit 9ea4782). The same design bench run on commit 9ea4782 (``make design``, tt, 30 samples, schematic conveyors) gives Y-to-X offset sigmas of 1.0 to 1.5 mV for each conveyor at each of the three points, Z current sigmas near 0.5 uA with both currents again moving together (about -2.3 to -0.2 uA at 0.2 V, +1.2 to +3.9 uA at VDD - 0.2 V), and an OUT sigma of 40 to 44 mV at each point, so the offsets still dominate.
+
+Margins seen in the datasheet runs
+----------------------------------
+
+* The small-signal CMRR at 0.9 V falls below 50 dB in 7 of 30 samples, 41.1 dB worst at 1 kHz and 35.6 dB at 5 MHz, against 112 dB without mismatch (design bench ``cmrr_frequency`` at tt with 30 samples on commit 1e4aea5, schematic). The DC CMRR row divides the span of the range by the spread of OUT over it and reads 54.4 dB worst, because the conveyors' offsets drift unevenly over the range. A droop near 0.9 V sees the local slope, so the datasheet gives both.
+* Three devices sit at the edge of saturation at 1.7 V (design bench ``headroom`` at ss_cold and ss_hot on commit 1e4aea5, schematic): the conveyor's PMOS tail keeps 2 mV of margin at ss_cold with the common mode at 1.5 V, the DDCC's X-stage PMOS 18 mV at ss_cold, and the output amplifier's sink is 22 mV into triode at ss_hot with OUT at 0.2 V. No row fails on them.
+
+Behavioural model
+-----------------
+
+The Verilog-A model, its bench and its three attempts at the bandwidth row are described in ``doc/model.rst``.
 
 Area
 ----

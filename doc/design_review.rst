@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was sized, by working concrete cases th
      - A write needed a second SCLK edge, so a tester that stops the clock after the strobe left both Y nodes floating.
      - serious
      - The rising edge with LOAD high opens the switches and the falling edge of the same pulse applies the word.
-     - top (three writes with SCLK stopped after each), logic bench (pending)
+     - top (three writes with SCLK stopped after each), logic bench (every write ends with SCLK stopped), logic_bench row
    * - S7
      - A standard NMOS normal switch at ss_cold near 1.15 V measures about 100 kohm, a 1.5 MHz pole with the Y capacitance.
      - serious
@@ -51,22 +51,22 @@ The plan was reviewed before any circuit was sized, by working concrete cases th
      - CMRR divided by a fixed 1.4 V reads a 49.5 dB part as 50.1 dB at 1.7 V.
      - minor
      - Divide by VDD - 0.4 V.
-     - cmrr bench, crossing runs (pending)
+     - cmrr bench, crossing runs (``doc/crossings.rst``)
    * - M2
      - Each ohm of wire in series with R2 lowers G1 by 0.025%, and capacitance-only extraction never shows it.
      - minor
      - X force and sense ports joined at the R2 terminal, resistor heads strapped, the rest counted by hand.
-     - LVS of the drawn input stage and the datasheet count (both pending)
+     - LVS of the drawn input stage (``signoff/input_stage.toml``) and the hand count in the datasheet, section Area
    * - M3
      - The tester's 1 Mohm on ATB draws 0.9 uA from X, which moves OUT by 36 mV.
      - minor
      - OUT is read with ATB off, and the ATB reading is stated with the switch resistance and the 10 kohm series resistor that isolates the tester's 10 pF from the X loop.
-     - stability with ATB on (ccii_stability), datasheet (pending)
+     - stability with ATB on (ccii_stability), datasheet section on the ATB reading (design bench ``atb``)
    * - M4
      - ATB code 11 joined both X nodes, and an asynchronous reset swapped switches with no break.
      - minor
      - Code 11 decodes as ATB off, and skewed switch drivers break before they make.
-     - logic bench over all 32 words and reset from every mode (pending)
+     - logic bench over all 32 words and reset from every mode (logic_bench, logic_reset), matrix bench (break_before_make)
    * - M5
      - The top bench wrote normal mode onto a register that reset had already set.
      - minor
@@ -91,7 +91,7 @@ The plan was reviewed before any circuit was sized, by working concrete cases th
      - A two-pole model built from block poles gives 12.9 MHz against the 7.7 MHz of five poles.
      - minor
      - Superseded by P3: the two model poles come from block runs, never from the core's own response.
-     - model_bandwidth row (pending)
+     - model_bandwidth row, open (see P3)
    * - R1
      - After the power-down write at tt, OUT sat at 0.73 V and VDD drew about 270 uA, because the output amplifier's gate o1 floated low and its 200 um PMOS fought the OUT clamp.
      - serious
@@ -155,8 +155,8 @@ The plan was reviewed before any circuit was sized, by working concrete cases th
    * - P3
      - A model fitted to the core's own -3 dB frequency can't fail model_bandwidth.
      - serious
-     - The two poles come from block runs and are compared with the whole core.
-     - model_bandwidth row (pending)
+     - The two poles come from block runs and are compared with the whole core. On the present circuit the core reads 11.0 MHz at tt and 30.0 MHz at ff_hot, and the model is 6% to 7% low at tt and the slow corners and 23% low at ff_hot, because neither block is a one-pole block (``doc/model.rst``).
+     - model_bandwidth row, open with three recorded attempts
    * - P4
      - The register breaks only the input enables, so an ATB change and a reset swap enables on one edge and rely on the drivers.
      - serious
@@ -166,4 +166,4 @@ The plan was reviewed before any circuit was sized, by working concrete cases th
      - A model with DC-only common-mode gain turns a 100 mV droop into about 6 mV at OUT, where the transistors give far more.
      - serious
      - The model's common-mode gain has one zero fitted to CMRR against frequency.
-     - pending
+     - model bench (``cm_gain``, ``cm_zero_khz``), load-step record of ``make record``

@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -52,8 +53,18 @@ def test_rtl_as_netlist_passes(tmp_path):
     assert figures(result) == {"failures": 0, "unknown_outputs": 0}
 
 
+def faulty_copy(folder):
+    """The register with the planted ATB decode fault applied to a copy."""
+    (folder / "rtl").mkdir(parents=True)
+    shutil.copy(ROOT / "rtl" / "test_control.sv", folder / "rtl" / "test_control.sv")
+    with open(ROOT / "tests" / "faults" / "atb_code_11.patch") as patch:
+        subprocess.run(["patch", "-s", "-p1"], stdin=patch, cwd=folder, check=True)
+    return folder / "rtl" / "test_control.sv"
+
+
 def test_faulty_netlist_is_counted(tmp_path):
-    result = run(CASES / "atb_code_11.sv", tmp_path)
+    netlist = faulty_copy(tmp_path / "copy")
+    result = run(netlist, tmp_path)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert "rtl test_control_tb: failures 0" in lines
