@@ -45,7 +45,7 @@ Normal operation
 
 RESET_N must be held low while VDD ramps. Reset leaves the register in normal mode, powered up, with ATB off, so no register write is needed before use. The bias starts on its own once the supply is up, and an internal bias-good signal holds OUT clamped to VSS until every loop has settled. OUT is then VREF + 20·(V_INP - V_INN) and may be sampled.
 
-The macro draws about 1 mA from VDD at 1.8 V and tt (1.0023 mA in the top bench, CI run of commit d887e48, extracted input stage). The return currents of R1 and R3 flow in VREF, so the reference must hold its level against up to 30 uA. There is no DC servo and no trim. The tester can read the untrimmed offset and the gain through the shorted and injected modes below.
+The macro draws about 1 mA from VDD at 1.8 V and tt (1.0025 mA in the top bench, CI run of commit 3390d2d, extracted input stage). The return currents of R1 and R3 flow in VREF, so the reference must hold its level against up to 30 uA. There is no DC servo and no trim. The tester can read the untrimmed offset and the gain through the shorted and injected modes below.
 
 Wake-up
 ~~~~~~~
@@ -61,7 +61,7 @@ Wake-up
    * - Bias current within 5% after the supply ramp ends, or after power-down is released (startup bench, ramps of 1 us and 1 ms)
      - 3.557 us worst, limit 10 us
      - ss_cold, 1 us ramp
-     - CI run of commit d887e48, input stage extracted
+     - CI run of commit 3390d2d, input stage extracted
    * - Clamp release (bias-good) after the supply ramp and after power-down
      - 1.60 us to 3.16 us after the ramp, 1.77 us to 3.32 us after power-down (2.36 us and 2.52 us at tt)
      - ss_cold worst, ff_hot least
@@ -78,7 +78,7 @@ Test register and modes
 
 The 5-bit word is shifted in on rising SCLK edges with LOAD low, most significant bit first, and SDO follows the last stage. A rising SCLK edge with LOAD high shifts nothing and opens every input switch, and the falling edge of the same pulse applies the word, so one strobe pulse completes a write with half a clock period of break. Every change of switches breaks before it makes, including one forced by RESET_N.
 
-Note that the register netlist has no clock buffer until the OpenROAD flow builds its tree. In the top bench at ff_hot the synthesised register takes none of the three writes, because the second shift stage captures the first stage's new value on the same SCLK edge. This is an open item (register_hold_race in ``signoff/pending``), and the register's own bench and flow are not yet run.
+The register is placed and routed by the kit's stock OpenROAD flow with a 20 MHz test clock, so SCLK reaches the flip-flops through a clock tree. The register breaks only the input enables. An ATB change (01 to 10) and a RESET_N from a test mode swap two enables on one edge, and there the switch drivers make the break, at least 4.04 ns at ff_hot (matrix bench, below). A write between two input modes breaks for about 30 ns at 20 MHz.
 
 .. list-table:: Register word
    :header-rows: 1
@@ -235,7 +235,7 @@ In power-down every bias node and output gate is pulled to its off rail, every i
      - 0.20
      - 1.468
 
-The VDD figures match the CI run of commit d887e48 (rows powerdown_current and powerdown_current_corners). The VREF current is printed by the bench as ``iref_pd_ua`` and has no row.
+The VDD figures match the CI run of commit 3390d2d (rows powerdown_current and powerdown_current_corners). The VREF current is printed by the bench as ``iref_pd_ua`` and has no row.
 
 Input switch leakage
 ~~~~~~~~~~~~~~~~~~~~
@@ -264,7 +264,7 @@ Positive currents flow into the pin. The worst case is the shorted mode at the t
 Electrical characteristics
 --------------------------
 
-The rows below are the specification's, with the project's own rows, from the CI run of commit d887e48 (``signoff run signoff/indrailsense.toml``, 2026-12-25), which simulated the extracted input stage and the other blocks from their schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 100 C) and ff_hot (1.9 V, 100 C), with resistors and capacitors high at the slow corners and low at the fast one. Mismatch rows use 30 samples with fixed seeds at tt. Rows that are missed or not run stand in ``signoff/pending`` with their reasons.
+The rows below are the specification's, with the project's own rows, from the CI run of commit 3390d2d (``.ci/run`` on a clean clone, 2026-12-25), which simulated the extracted input stage and the other blocks from their schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 100 C) and ff_hot (1.9 V, 100 C), with resistors and capacitors high at the slow corners and low at the fast one. Mismatch rows use 30 samples with fixed seeds at tt. Rows that are missed or not run stand in ``signoff/pending`` with their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -290,14 +290,14 @@ The rows below are the specification's, with the project's own rows, from the CI
      - met
    * - Settling to 1% after a 20 mV input step at 0.9 V, whole circuit
      - at most 250 ns
-     - 104.3 ns (64.7 to 104.3)
+     - 103.0 ns (72.2 to 103.0)
      - ss_cold
      - top
      - met
    * - Overshoot of OUT after each 20 mV step, percent of the step
      - at most 20%
-     - 13.31% (4.51 to 13.31)
-     - tt
+     - 16.17% (6.73 to 16.17)
+     - ff_hot
      - top
      - met
    * - DC CMRR over 0.2 V to VDD - 0.2 V, worst of 30 samples
@@ -338,19 +338,19 @@ The rows below are the specification's, with the project's own rows, from the CI
      - missed
    * - Supply current in normal mode, from a transient
      - at most 1.6 mA
-     - 1.0023 mA
+     - 1.0025 mA
      - tt
      - top
      - met
    * - Gain of the whole circuit after power-up and a register write
      - 19.7 to 20.3 V/V
-     - 19.891 V/V
+     - 19.892 V/V
      - tt
      - top
      - met
    * - The same at every corner
      - 19.7 to 20.3 V/V
-     - 19.891 V/V (19.891 to 20.015)
+     - 19.892 V/V (19.892 to 20.016)
      - tt
      - top
      - met
@@ -414,44 +414,50 @@ The rows below are the specification's, with the project's own rows, from the CI
      - ss_cold
      - cmstep
      - met
+   * - Break before make of the test switches at every write, ATB change and reset, with the routed register
+     - at least 0 ns
+     - 4.04 ns (4.04 to 31.04)
+     - ff_hot
+     - matrix
+     - met
    * - Model bandwidth against the transistors' at the same corner
      - ±10%
-     - not yet run
-     -
+     - -23.1% (-23.1 to -6.4)
+     - ff_hot
      - model
-     - open
+     - missed
    * - Failures of the self-checking register bench
      - 0
-     - not yet run
-     -
+     - 0
+     - RTL and netlist
      - logic
-     - open
+     - met
    * - Outputs unknown after reset in Icarus
      - 0
-     - not yet run
-     -
+     - 0
+     - RTL and netlist
      - logic
-     - open
+     - met
    * - Routing violations after the OpenROAD flow
      - 0
-     - not yet run
-     -
+     - 0
+     - routed
      - flow
-     - open
+     - met
    * - Worst setup slack at the slow corner with a 5% derate
      - at least 0 ns
-     - not yet run
-     -
+     - 11.988 ns
+     - ss, 100 C, 1.60 V Liberty
      - flow
-     - open
+     - met
    * - Worst hold slack at the fast corner with a 5% derate
      - at least 0 ns
-     - not yet run
-     -
+     - 0.186 ns
+     - ff, -40 C, 1.95 V Liberty
      - flow
-     - open
+     - met
 
-Every figure of this table comes from the extracted input stage with the other blocks on their schematics. None comes from the model. The mismatch gain row and the common-mode step error are missed binding rows, and their reasons are kept in ``signoff/pending``. The runs of ``make plots`` on commit 1e4aea5 repeated the dcgain, ac and top figures at the corners they ran (dcgain at tt 19.811 to 20.249 V/V, bandwidth 5.3006 MHz at ss_cold, top gain 19.891 V/V, settling 90 ns, overshoot 13.31% and 1.0023 mA at tt).
+The analog figures of this table come from the extracted input stage with the other blocks on their schematics, and the whole-circuit benches (top, matrix) simulate the register as routed. The model row compares the model with the transistors, the logic rows come from Icarus on the RTL and on the synthesised netlist with the kit's cell models, and the flow rows from the stock OpenROAD flow and OpenSTA on the routed register. The timing views of the flow are more pessimistic than the macro's range (1.60 V and -40 C). The mismatch gain row, the common-mode step error and the model bandwidth are missed rows, and their reasons and recorded attempts are kept in ``signoff/pending``. The runs of ``make plots`` on commit 1e4aea5 repeated the dcgain, ac and top figures at the corners they ran (dcgain at tt 19.811 to 20.249 V/V, bandwidth 5.3006 MHz at ss_cold, and at tt a top gain of 19.891 V/V, 90 ns of settling, 13.31% overshoot and 1.0023 mA, with the register netlist of that commit).
 
 Noise
 ~~~~~
@@ -640,7 +646,7 @@ Area
      - Source
    * - input stage (both conveyors, R1, R2, Miller capacitors)
      - 70,182
-     - drawn layout, 554 um x 127 um (``layout/input_stage.py``, DRC clean and LVS matched in ``signoff/input_stage.toml``, CI run of commit d887e48)
+     - drawn layout, 554 um x 127 um (``layout/input_stage.py``, DRC clean and LVS matched in ``signoff/input_stage.toml``, CI run of commit 3390d2d)
    * - DDCC
      - 14,500
      - estimate
@@ -660,10 +666,10 @@ Area
      - 1,400
      - estimate
    * - test register
-     - not yet run
-     - OpenROAD flow, not yet run. The synthesised cells occupy 478 um2 (Yosys ``stat`` in ``rtl/synth.tcl``, commit 1e4aea5), about 680 um2 at 70% density.
+     - 3,600
+     - routed by the OpenROAD flow (60 um x 60 um die, 2,410 um2 core, 731 um2 of cells with the clock tree, hold and port buffers and taps), CI run of commit 3390d2d
 
-The estimates are those of the design notes (section Area), made by a script that was not kept. It takes a MOSFET as nf·(L + 0.58)·(W/nf + 0.36) um2 times 2.5, a res_high_po unit as (w + 1.4)·(l + 3) um2 times 1.3 and a MIM capacitor as (w + 1)·(l + 1) um2 times 1.2, from the schematic sizes. The estimates include no routing between blocks, and the macro's total waits for the register's flow and a floorplan. The wire resistance outside the Kelvin sense of R2 is about 1 ohm at each end by hand count (-0.05% of G1), which capacitance-only extraction does not show.
+The estimates are those of the design notes (section Area), made by a script that was not kept. It takes a MOSFET as nf·(L + 0.58)·(W/nf + 0.36) um2 times 2.5, a res_high_po unit as (w + 1.4)·(l + 3) um2 times 1.3 and a MIM capacitor as (w + 1)·(l + 1) um2 times 1.2, from the schematic sizes. The blocks add up to about 104,000 um2, with no routing between them, and the macro's total waits for a floorplan. The wire resistance outside the Kelvin sense of R2 is about 1 ohm at each end by hand count (-0.05% of G1), which capacitance-only extraction does not show.
 
 .. image:: input_stage.png
    :alt: layout of the input stage
@@ -688,4 +694,31 @@ The curves are drawn by ``tools/plots.py`` from the wrdata records of the runs t
 Behavioural model
 -----------------
 
-The Verilog-A model (gain, two poles, common-mode gain with one zero, offset, noise density and clipping, with parameters from block runs at the same corner) is not yet part of this release. Its agreement with the transistors (row model_bandwidth) is not yet run, and no figure of this datasheet comes from it. What the model leaves out is an open entry here and will be described in `the model description <model.rst>`_.
+The Verilog-A model ``model/indrailsense.va`` (gain, two poles, common-mode gain with one zero, offset, input noise density and clipping) takes its parameters from block runs at each corner, described in `the model description <model.rst>`_ with what it leaves out. Its -3 dB frequency is compared with the whole core's at 0.9 V by the model bench (CI run of commit 3390d2d, input stage extracted):
+
+.. list-table:: Model against the transistors
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - core bandwidth (MHz)
+     - 10.98
+     - 5.98
+     - 6.90
+     - 29.96
+   * - model bandwidth (MHz)
+     - 10.28
+     - 5.58
+     - 6.38
+     - 23.04
+   * - bw_error_pct (limit ±10%)
+     - -6.4
+     - -6.7
+     - -7.4
+     - -23.1
+
+The model agrees within 10% at tt and the slow corners and misses at ff_hot, where the front end is not a one-pole block. No other figure of this datasheet comes from the model.

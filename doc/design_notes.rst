@@ -179,7 +179,7 @@ Test register
 
 The register is synthesised by Yosys into 32 sky130_fd_sc_hd cells (6 dfrtp_1, 6 dfrtn_1, 10 mux2_1 and 10 gates) and then placed and routed by the kit's stock OpenROAD flow (``flow/run.sh``, ``make flow``) with a 20 MHz test clock, timed at the slow corner for setup and at the fast corner for hold. The flow adds a clock tree of three clkbuf_8, five hold buffers and buffers on every port, 51 cells in all. ``make routed`` reads the routed netlist back through Yosys and ``tools/yosys_to_spice.py`` writes it out as a SPICE subcircuit of kit cells with the power pins wired, and the top and matrix benches simulate that netlist. The Icarus bench ``tests/logic`` checks the RTL and the synthesised netlist with the kit's cell models, and the ``logic`` and ``flow`` benches print its failures, unknown outputs, routing violations and slacks (figures in the datasheet).
 
-The register breaks only the input enables. An ATB change (01 to 10) and a RESET_N from a test mode swap two enables on one edge, and the switch drivers make the break there. The matrix bench simulates the test matrix with the routed register through every write, ATB change and reset of a 17-step sequence (``tools/register_writes.py`` writes its sources) and prints the time from one switch opening to the next closing. A switch counts as closed once its n gate is 0.3 V above VSS or its p gate 0.3 V below VDD. A reset or an ATB change leaves 4.0 ns to 6.3 ns of break (matrix bench at every corner on commit f624d1b, scratch, least at ff_hot) and a register write about 30 ns, half a clock period less the drivers' delay.
+The register breaks only the input enables. An ATB change (01 to 10) and a RESET_N from a test mode swap two enables on one edge, and the switch drivers make the break there. The matrix bench simulates the test matrix with the routed register through every write, ATB change and reset of a 17-step sequence (``tools/register_writes.py`` writes its sources) and prints the time from one switch opening to the next closing. A switch counts as closed once its n gate is 0.3 V above VSS or its p gate 0.3 V below VDD. The least break, always at a reset or an ATB change, is 4.33 ns at tt, 5.35 ns at ss_cold, 6.25 ns at ss_hot and 4.04 ns at ff_hot, and a register write breaks for 29 ns to 31 ns, half a clock period plus the drivers' delay (matrix bench, CI run of commit 3390d2d).
 
 Failures
 ~~~~~~~~

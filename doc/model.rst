@@ -69,7 +69,7 @@ The block runs are built from the core's own netlist lines (``xbias``, ``xinput`
 Bench results
 -------------
 
-Model bench at every corner (``signoff sim signoff/indrailsense.toml model``, commit 6692a4e, extracted input stage). Every figure except the core bandwidth and core noise comes from the model or its fit.
+Model bench at every corner (the ``model`` bench of the CI run of commit 3390d2d, extracted input stage; ``signoff sim signoff/indrailsense.toml model`` on commit 6692a4e gave the same figures). Every figure except the core bandwidth and core noise comes from the model or its fit.
 
 .. list-table::
    :header-rows: 1
