@@ -159,6 +159,8 @@ The same design bench, run at every corner on commit 1e4aea5 (schematic), holds 
 
 The supply current of this bench is averaged over the last microsecond of each mode, 4 us after the change. At ss_cold and ss_hot the highest figure is the one after the wake-up (4.8% and 6.9% above normal mode), because MON's quasi-floating gate recovers from VSS slowly.
 
+The supply current is not steady across a mode change. In the same bench at tt on commit b51d901 (schematic), each mode change drew a peak of 1.28 mA to 1.65 mA, above 1.1 mA for 2 ns to 6 ns (70 ns when X_P is switched onto ATB). At the wake-up from power-down the core drew up to 3.55 mA, 0.21 us after the release, and stayed above 1.5 mA for 1.8 us while the loops and their capacitors charged, with a brief 0.28 mA back into VDD at the release edge. The supply of the macro must hold its level against this inrush, which is above the 1.6 mA of the normal-mode row.
+
 Analog test bus
 ~~~~~~~~~~~~~~~
 

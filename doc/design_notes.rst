@@ -45,6 +45,7 @@ Every mode in turn
 
 The design bench ``modes`` steps the core through normal, shorted, inject +, inject -, X_P and X_N on ATB (with the normal switch on), 8 us of power-down and a wake-up, 4 us each, through the kit inverters of the bench harness, at 0.9 V and 17.5 mV of differential input. Its run at tt on commit 9d296b3 (schematic conveyors, the design configuration) read OUT as 1.2525 V in normal mode, 0.9034 V shorted, 1.3002 V and 0.5053 V injected (a gain of 19.87 from the steps), 1.2852 V and 1.2169 V with X_P and X_N on ATB, ATB at 0.8993 V and 0.8821 V, 1.3 uV in power-down and 1.2510 V after the wake-up. The core drew 0.956 mA to 0.969 mA in every mode that is powered up, and 3.9 nA in power-down. What the waveforms show beside those figures:
 
+* The core current peaks at 1.28 mA to 1.65 mA for 2 ns to 70 ns at each mode change and at 3.55 mA 0.21 us after the wake-up, above 1.5 mA for 1.8 us (design bench ``modes`` at tt on commit b51d901, schematic). The datasheet gives it as inrush.
 * Switching X_P onto ATB pulls X_P towards the discharged 10 pF of the tester bus through 10 kohm, and OUT sits at VDD for about 0.4 us until the bus has charged. OUT is not specified with ATB on.
 * At the power-down edge OUT rises to 1.51 V for about 50 ns before the clamp takes it to VSS.
 * At the wake-up the clamp holds OUT at VSS for 2.57 us, then OUT overshoots to 1.53 V for about 20 ns. The core current peaks at 3.5 mA when power-down is released and is still 1.08 mA, 13% above its normal figure, 3 us after bias-good, because MON's quasi-floating gate recovers from VSS slowly (next item).

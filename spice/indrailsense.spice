@@ -1,4 +1,4 @@
-* macro top: analog core and the synthesised test register
+* macro top: analog core and the test register as routed by the OpenROAD flow
 
 .include indrailsense_core.spice
 .include build/spice/test_control_routed.spice

@@ -59,7 +59,7 @@ def simulate(bench, design, sources, defines, work):
     image = work / f"{design}_{bench}.vvp"
     bench_file = ROOT / "tests" / "logic" / f"{bench}.sv"
     flags = [f"-D{define}" for define in defines]
-    run(["iverilog", "-g2012", *flags, "-o", str(image), str(bench_file), *map(str, sources)],
+    run(["iverilog", "-g2012", *flags, "-I", str(bench_file.parent), "-o", str(image), str(bench_file), *map(str, sources)],
         f"iverilog of {bench} on the {design}")
     output = run(["vvp", "-n", str(image)], f"vvp of {bench} on the {design}")
     (work / f"{design}_{bench}.log").write_text(output)
