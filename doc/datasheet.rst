@@ -266,7 +266,7 @@ Positive currents flow into the pin. The worst case is the shorted mode at the t
 Electrical characteristics
 --------------------------
 
-The rows below are the specification's, with the project's own rows, from the CI run of commit 3390d2d (``.ci/run`` on a clean clone, 2026-12-25, repeated figure for figure by the CI run of commit f124c35), which simulated the extracted input stage and the other blocks from their schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 100 C) and ff_hot (1.9 V, 100 C), with resistors and capacitors high at the slow corners and low at the fast one. Mismatch rows use 30 samples with fixed seeds at tt. Rows that are missed or not run stand in ``signoff/pending`` with their reasons.
+The rows below are the specification's, with the project's own rows, from the CI run of commit 3390d2d (``.ci/run`` on a clean clone, 2026-12-25, repeated figure for figure by the CI runs of commits f124c35 and 7e5ddb7), which simulated the extracted input stage and the other blocks from their schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 100 C) and ff_hot (1.9 V, 100 C), with resistors and capacitors high at the slow corners and low at the fast one. Mismatch rows use 30 samples with fixed seeds at tt. Rows that are missed or not run stand in ``signoff/pending`` with their reasons.
 
 .. list-table::
    :header-rows: 1

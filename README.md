@@ -18,7 +18,7 @@ Two rail-to-rail CCII+ conveyors copy INP and INN onto their X nodes, so the dif
 
 ## Results
 
-The table is spec/table.md of the CI run (`.ci/run` on a clean clone of commit 3390d2d with an empty HOME, 2026-12-25, 20 minutes), with the source of each figure put in its status in place of signoff's own wording, which reads 'on the schematic' for every simulated row. The CI run of commit f124c35 (22 minutes), whose commits after 3390d2d changed only documents, the pending list, a test and the row's text of the matrix bench, gave the same table. Every analog row simulates the drawn input stage from its extracted netlist (capacitance only) and the other blocks from their schematics, and the whole-circuit benches (top, matrix) simulate the register as routed by the OpenROAD flow. The input stage's own configuration, `signoff/input_stage.toml`, ended SIGNOFF PASS in the same run: no DRC error, an LVS match, and G1 of 4.97 to 4.99 on the extracted netlist. The four planted faults were caught: divider_tap by inject_gain (-39.2%), ddcc_miller by bandwidth (2.86 MHz at ss_cold), atb_code_11 by logic_bench (7856 failures), and the layout fault network_wire by LVS. The three rows that are missed stand in `signoff/pending` with their reasons and recorded attempts, so the verdict of the models configuration is SIGNOFF OPEN. The datasheet, `doc/datasheet.rst`, gives every row with its corner and run.
+The table is spec/table.md of the CI run (`.ci/run` on a clean clone of commit 3390d2d with an empty HOME, 2026-12-25, 20 minutes), with the source of each figure put in its status in place of signoff's own wording, which reads 'on the schematic' for every simulated row. The CI run of commit f124c35 (22 minutes), whose commits after 3390d2d changed only documents, the pending list, a test and the row's text of the matrix bench, gave the same table, and so did the CI run of commit 7e5ddb7 (21 minutes, in an empty temporary folder), whose further changes were to the Icarus benches' shared harness and to documents. Every analog row simulates the drawn input stage from its extracted netlist (capacitance only) and the other blocks from their schematics, and the whole-circuit benches (top, matrix) simulate the register as routed by the OpenROAD flow. The input stage's own configuration, `signoff/input_stage.toml`, ended SIGNOFF PASS in the same run: no DRC error, an LVS match, and G1 of 4.97 to 4.99 on the extracted netlist. The four planted faults were caught: divider_tap by inject_gain (-39.2%), ddcc_miller by bandwidth (2.86 MHz at ss_cold), atb_code_11 by logic_bench (7856 failures), and the layout fault network_wire by LVS. The three rows that are missed stand in `signoff/pending` with their reasons and recorded attempts, so the verdict of the models configuration is SIGNOFF OPEN. The datasheet, `doc/datasheet.rst`, gives every row with its corner and run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
