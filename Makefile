@@ -18,7 +18,7 @@ build/spice/test_control.spice: build/synth/test_control.json tools/yosys_to_spi
 	$(PYTHON) tools/yosys_to_spice.py build/synth/test_control.json $(CELL_SPICE) > $@.tmp
 	mv $@.tmp $@
 
-top: netlists routed
+top: netlists routed gds
 	$(SIGNOFF) sim signoff/indrailsense.toml top --corner tt
 
 test: netlists gds flow routed

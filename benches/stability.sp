@@ -1,5 +1,6 @@
 loop gain of every feedback loop at every 0.1 V of common mode
 
+.include spice/conveyor.spice
 .include spice/input_stage.spice
 .include benches/harness.spice
 
@@ -9,7 +10,20 @@ vdiff inp_source common dc 0 ac 0
 
 xbias vdd 0 pd nb pb bgood pdb bias
 xmatrix vdd 0 inp inn vcm vref yp yn xp xn atb out bgood en_normal en_short en_inj_pos en_inj_neg en_atb_p en_atb_n test_matrix
-xinput vdd 0 yp yn zp zn xp xn vref nb pb pd pdb input_stage
+
+* every loop is opened at a sense pin by a series source and a shunt current
+* source, combined so that the gate load stays in the loop. the two conveyors
+* are opened together, in phase for the common-mode loop and in antiphase for
+* the differential one, with the network between them as drawn.
+
+* conveyors and their network
+xconveyorp vdd 0 yp xp sensep xm zp vref nb pb pd pdb conveyor
+xconveyorn vdd 0 yn xn sensen xm zn vref nb pb pd pdb conveyor
+vbreakp sensep xp dc 0 ac 0
+iinjectp 0 sensep dc 0 ac 0
+vbreakn sensen xn dc 0 ac 0
+iinjectn 0 sensen dc 0 ac 0
+xnetwork 0 zp zn xp xn vref xm input_network
 
 * the ddcc and output loops are opened at their sense gates by a series source
 * and a shunt current source, combined so that the gate load stays in the loop
@@ -61,45 +75,38 @@ while k le steps
   let cm = 0.2 + 0.1 * k
   alter vshunt dc = cm
 
-* conveyor loops, closed
-* each conveyor follows y at x with unity gain, so its closed-loop response
-* h = v(x)/v(y) gives the loop gain t = h/(1 - h), read at |t| = 1. vshunt
-* drives both y in phase (common-mode loop) and vdiff in antiphase
-* (differential loop), through the normal switches. the phase at the crossover
-* is taken between -360 and 0 deg, because where h is slightly above 1 at low
-* frequency t starts at 180 deg and the unwrapped phase is 360 deg off. the
-* input pairs also couple y to x directly at high frequency, so on the
-* schematic this estimate reads 1 to 27 deg above the double injection of the
-* design bench ccii_loop, most in common mode at ff_hot.
-  alter vshunt acmag = 1
-  ac dec 30 10k 2g
-  let follower = v(xp) / v(yp)
-  let loop_gain = follower / (1 - follower)
-  let loop_magnitude = mag(loop_gain)
-  let loop_phase = 180 / pi * cph(loop_gain)
-  meas ac crossover when loop_magnitude = 1 fall = 1
-  meas ac unwrapped find loop_phase at = crossover
-  let phase = unwrapped - 360 * (floor(unwrapped / 360) + 1)
-  let ccii_pm_deg = 180 + phase
-  print ccii_pm_deg
-  alter vshunt acmag = 0
-  destroy all
-  setplot const
-
-  alter vdiff acmag = 1
-  ac dec 30 10k 2g
-  let follower = v(xp) / v(yp)
-  let loop_gain = follower / (1 - follower)
-  let loop_magnitude = mag(loop_gain)
-  let loop_phase = 180 / pi * cph(loop_gain)
-  meas ac crossover when loop_magnitude = 1 fall = 1
-  meas ac unwrapped find loop_phase at = crossover
-  let phase = unwrapped - 360 * (floor(unwrapped / 360) + 1)
-  let ccii_pm_deg = 180 + phase
-  print ccii_pm_deg
-  alter vdiff acmag = 0
-  destroy all
-  setplot const
+* conveyor loops
+  let phase_n = 0
+  while phase_n le 180
+    alter vbreakp acmag = 1
+    alter vbreakp acphase = 0
+    alter vbreakn acmag = 1
+    alter vbreakn acphase = $&phase_n
+    ac dec 30 10k 2g
+    let voltage_ratio = -v(xp) / v(sensep)
+    set voltage_plot = "$curplot"
+    alter vbreakp acmag = 0
+    alter vbreakn acmag = 0
+    alter iinjectp acmag = 1
+    alter iinjectp acphase = 0
+    alter iinjectn acmag = 1
+    alter iinjectn acphase = $&phase_n
+    ac dec 30 10k 2g
+    let current_ratio = i(vbreakp) / (1 - i(vbreakp))
+    let tv = {$voltage_plot}.voltage_ratio
+    let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
+    let loop_magnitude = mag(loop_gain)
+    let loop_phase = 180 / pi * cph(loop_gain)
+    meas ac crossover when loop_magnitude = 1 fall = 1
+    meas ac phase find loop_phase at = crossover
+    let ccii_pm_deg = 180 + phase
+    print ccii_pm_deg
+    alter iinjectp acmag = 0
+    alter iinjectn acmag = 0
+    destroy all
+    setplot const
+    let phase_n = phase_n + 180
+  end
 
 * ddcc and output amplifier loops
 * their inputs sit near vref whatever the input common mode, so they are read
@@ -155,37 +162,38 @@ while k le steps
 * read at both ends of the range and in the middle
   if (k eq 0) | (k eq 7) | (k eq steps)
     alter vatbp_in dc = 0
-    alter vshunt acmag = 1
-    ac dec 30 10k 2g
-    let follower = v(xp) / v(yp)
-    let loop_gain = follower / (1 - follower)
-    let loop_magnitude = mag(loop_gain)
-    let loop_phase = 180 / pi * cph(loop_gain)
-    meas ac crossover when loop_magnitude = 1 fall = 1
-    meas ac unwrapped find loop_phase at = crossover
-    let phase = unwrapped - 360 * (floor(unwrapped / 360) + 1)
-    let ccii_pm_deg = 180 + phase
-    print ccii_pm_deg
-    alter vshunt acmag = 0
-    destroy all
-    setplot const
-
-    alter vdiff acmag = 1
-    ac dec 30 10k 2g
-    let follower = v(xp) / v(yp)
-    let loop_gain = follower / (1 - follower)
-    let loop_magnitude = mag(loop_gain)
-    let loop_phase = 180 / pi * cph(loop_gain)
-    meas ac crossover when loop_magnitude = 1 fall = 1
-    meas ac unwrapped find loop_phase at = crossover
-    let phase = unwrapped - 360 * (floor(unwrapped / 360) + 1)
-    let ccii_pm_deg = 180 + phase
-    print ccii_pm_deg
-    alter vdiff acmag = 0
-    destroy all
-    setplot const
+    let phase_n = 0
+    while phase_n le 180
+      alter vbreakp acmag = 1
+      alter vbreakp acphase = 0
+      alter vbreakn acmag = 1
+      alter vbreakn acphase = $&phase_n
+      ac dec 30 10k 2g
+      let voltage_ratio = -v(xp) / v(sensep)
+      set voltage_plot = "$curplot"
+      alter vbreakp acmag = 0
+      alter vbreakn acmag = 0
+      alter iinjectp acmag = 1
+      alter iinjectp acphase = 0
+      alter iinjectn acmag = 1
+      alter iinjectn acphase = $&phase_n
+      ac dec 30 10k 2g
+      let current_ratio = i(vbreakp) / (1 - i(vbreakp))
+      let tv = {$voltage_plot}.voltage_ratio
+      let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
+      let loop_magnitude = mag(loop_gain)
+      let loop_phase = 180 / pi * cph(loop_gain)
+      meas ac crossover when loop_magnitude = 1 fall = 1
+      meas ac phase find loop_phase at = crossover
+      let ccii_pm_deg = 180 + phase
+      print ccii_pm_deg
+      alter iinjectp acmag = 0
+      alter iinjectn acmag = 0
+      destroy all
+      setplot const
+      let phase_n = phase_n + 180
+    end
     alter vatbp_in dc = $supply_value
-
   end
 
   let k = k + 1

@@ -1,4 +1,7 @@
 import math
+import os
+import subprocess
+import sys
 
 import numpy
 from stepping import toggled
@@ -81,3 +84,30 @@ def test_no_step_fails(tmp_path, helpers):
     time = numpy.arange(0, 1e-6, STEP)
     write(tmp_path / "top_out.txt", time, numpy.full_like(time, 0.9), numpy.full_like(time, -0.01))
     assert run("settling.py", tmp_path).returncode != 0
+
+
+def run_named(folder, *names):
+    script = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools", "settling.py")
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, script, *names], capture_output=True, text=True, env=environment)
+
+
+def test_named_files_in_their_order(tmp_path, helpers):
+    write, _, figures = helpers
+    for name, tau in (("low.txt", 20e-9), ("high.txt", 40e-9)):
+        time, output, differential = response([1e-6, 2.5e-6], [tau, tau], amplitude=0.7)
+        write(tmp_path / name, time, output, differential)
+    for names, taus in ((("low.txt", "high.txt"), (20, 20, 40, 40)), (("high.txt", "low.txt"), (40, 40, 20, 20))):
+        values = figures(run_named(tmp_path, *names), "settle_ns")
+        assert len(values) == 4
+        for value, tau in zip(values, taus):
+            assert abs(value - tau * math.log(100)) < 2
+
+
+def test_missing_named_file_fails(tmp_path, helpers):
+    write, _, _ = helpers
+    time, output, differential = response([1e-6, 2.5e-6], [20e-9, 20e-9])
+    write(tmp_path / "low.txt", time, output, differential)
+    result = run_named(tmp_path, "low.txt", "high.txt")
+    assert result.returncode != 0
+    assert "settle_ns" not in result.stdout

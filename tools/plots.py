@@ -125,7 +125,7 @@ def plot_ac(pyplot, root, target):
             axes.semilogx(frequency, 20 * numpy.log10(magnitude), color=COLOURS[corner], linewidth=0.6,
                           label=corner if number == 0 else None)
     axes.axvline(5e6, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xlim(1e4, 3e8)
+    axes.set_xlim(1e5, 3e8)
     axes.set_ylim(-20, 30)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain (dB)")

@@ -1,8 +1,8 @@
 """Settling time and overshoot of OUT after each input step of the top bench.
 
-Reads top_out.txt (wrdata of v(out) and the differential input) from the run
-folder and prints settle_ns and overshoot_pct for every step, in the order of
-the steps.
+Reads the named wrdata files of v(out) and the differential input (top_out.txt
+when none is named) from the run folder and prints settle_ns and
+overshoot_pct for every step, file by file in the order of the steps.
 """
 
 import os
@@ -69,11 +69,13 @@ def overshoots(time, output, differential):
     return results
 
 
-def main():
+def main(names=None):
+    settling, overshoot = [], []
     try:
-        time, (output, differential) = read_columns(os.path.join(run_dir(), "top_out.txt"), 2)
-        settling = settling_times(time, output, differential)
-        overshoot = overshoots(time, output, differential)
+        for name in names or ["top_out.txt"]:
+            time, (output, differential) = read_columns(os.path.join(run_dir(), name), 2)
+            settling += settling_times(time, output, differential)
+            overshoot += overshoots(time, output, differential)
     except WaveformError as error:
         fail(str(error))
     for value in settling:
@@ -83,4 +85,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])
