@@ -25,7 +25,8 @@ cout out 0 2p
 cclamp bgood 0 10f
 
 .option method=gear
-.tran 2n {tramp+45u} 0 20n
+* a slow ramp needs no fine steps, the edges after it are breakpoints
+.tran 2n {tramp+45u} 0 {20n + tramp/10000}
 
 .control
 run
