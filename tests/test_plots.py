@@ -38,9 +38,9 @@ def write_ac(folder, write, count, pole=8e6):
         write(folder / f"ac_response_{number}.txt", frequency, magnitude)
 
 
-def write_top(folder, write, stop=15e-6):
+def write_top(folder, write, stop=11.5e-6):
     time = numpy.arange(0, stop + 0.5e-9, 1e-9)
-    differential = numpy.where((time >= 11e-6) & (time < 13e-6), 0.01, -0.01)
+    differential = numpy.where((time >= 8.5e-6) & (time < 10e-6), 0.01, -0.01)
     write(folder / "top_out.txt", time, 0.9 + 20 * differential, differential)
 
 
@@ -109,14 +109,14 @@ def test_step_window(tmp_path, helpers):
     write, _, _ = helpers
     write_top(tmp_path, write)
     time, out, differential = plots.step(str(tmp_path))
-    assert time[0] >= 10.5e-6 and time[-1] <= 15e-6
-    assert out[numpy.argmin(abs(time - 12e-6))] == pytest.approx(1.1)
-    assert differential[numpy.argmin(abs(time - 14e-6))] == pytest.approx(-0.01)
+    assert time[0] >= 8e-6 and time[-1] <= 11.5e-6
+    assert out[numpy.argmin(abs(time - 9e-6))] == pytest.approx(1.1)
+    assert differential[numpy.argmin(abs(time - 11e-6))] == pytest.approx(-0.01)
 
 
 def test_short_top_record_fails(tmp_path, helpers):
     write, _, _ = helpers
-    write_top(tmp_path, write, stop=12e-6)
+    write_top(tmp_path, write, stop=10.5e-6)
     with pytest.raises(WaveformError):
         plots.step(str(tmp_path))
 

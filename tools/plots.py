@@ -84,7 +84,7 @@ def cmrr_frequency(folder):
     return numpy.array(frequency), numpy.array(common_gain), numpy.array(rejection)
 
 
-def step(folder, start=10.5e-6, stop=15e-6):
+def step(folder, start=8e-6, stop=11.5e-6):
     """Time, OUT and the differential input of the top bench inside [start, stop]."""
     time, (out, differential) = read_columns(os.path.join(folder, "top_out.txt"), 2)
     time = numpy.array(time)
@@ -137,7 +137,7 @@ def plot_ac(pyplot, root, target):
 def plot_step(pyplot, root, target):
     time, out, differential = step(run_folder(root, "top", "tt"))
     figure_, panels = pyplot.subplots(1, 2, figsize=(6.0, 3.2), dpi=100, sharey=True)
-    for axes, edge, name in ((panels[0], 11e-6, "rising"), (panels[1], 13e-6, "falling")):
+    for axes, edge, name in ((panels[0], 8.5e-6, "rising"), (panels[1], 10e-6, "falling")):
         inside = (time >= edge - 0.1e-6) & (time <= edge + 0.5e-6)
         shown = (time[inside] - edge) * 1e9
         axes.plot(shown, out[inside], color=COLOURS["tt"], linewidth=0.9, label="OUT")
