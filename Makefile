@@ -50,7 +50,7 @@ clean:
 	rm -rf build
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-GDS_CELLS := input_stage
+GDS_CELLS := conveyor input_network
 
 .PHONY: gds
 

@@ -475,6 +475,7 @@ NETWORK_WIRES = [
     ("vref", "bottom", 4, [-1, 1, 18, 20]),
 ]
 WIRE_WIDTH, WIRE_PITCH = 1.2, 1.6
+NETWORK_PINS = ["zp", "zn", "xp", "xn", "vref", "xm"]
 
 
 def input_network(layout):
@@ -509,7 +510,17 @@ def input_network(layout):
         for head_x, head_y in heads[unit]:
             drawing.box("met1", min(edge, head_x), head_y - 0.8, max(edge, head_x), head_y + 0.8)
     wires["vss"] = ring[3] - 0.205
+
+    # pins
+    for net, side, level, units in NETWORK_WIRES:
+        if net in NETWORK_PINS:
+            spots = [unit for unit in units if 0 <= unit < len(NETWORK)]
+            at = 1.41 + (spots[0] + spots[-1]) / 2 * UNIT_PITCH + UNIT_WIDTH / 2
+            drawing.label("met2", net, at, wires[net])
+    drawing.label("met1", "vss", ring[2] / 2, wires["vss"])
     return drawing.cell, wires, (ring[2], ring[3])
+
+
 # conveyor, drawn for the p side and mirrored for the n side
 
 CONVEYOR_GROUPS = {
@@ -556,6 +567,63 @@ LOWER = ["output_pmos", "output_nmos", "sink", "cross_miller", "bias_pmos", "inp
 UPPER = ["compensation", "coupling", "miller", "load", "input_pmos", "bias_nmos", "small_nmos", "tail_switch"]
 GAP = 2.0
 
+# the channel between the rows, two tracks to a slot (met2 and met4), from the bottom
+TRACKS = ["vss", "vdd", "xf", "xs", "xm", "z", "y", "vref", "nb", "pb", "pd", "pdb", "tn", "ft1", "ft2", "tp",
+          "fb1", "fb2", "sw", "vsw", "dl", "sum", "vcp", "vcn", "cz", "cx", "drive", "gn", "rb", "zpc", "vzp", "vzn", "zl"]
+PINS = ["vdd", "vss", "y", "xf", "xs", "xm", "z", "vref", "nb", "pb", "pd", "pdb"]
+
+
+def track(net):
+    slot = TRACKS.index(net)
+    return 0.8 + slot // 2, ("met2", "met4")[slot % 2]
+
+
+def stub(drawing, at, end, net):
+    """a met3 riser from end up or down to the track of net, dropped onto it"""
+    level, metal = track(net)
+    drawing.box("met3", at - 0.3, min(end, level - 0.3), at + 0.3, max(end, level + 0.3))
+    drop(drawing, at, level, *(("met3", "met2") if metal == "met2" else ("met4", "met3")))
+
+
+def conveyor(layout, bay):
+    """one conveyor, its groups in two rows about a channel of tracks, with a bay of half width bay
+    left in the middle of the lower row; returns the cell and the ends of its pin tracks"""
+    drawing = Drawing(layout, "conveyor")
+    cells = {name: group(layout, name, *spec) for name, spec in CONVEYOR_GROUPS.items()}
+    cells |= {name: capacitor(layout, name, *spec) for name, spec in CAPACITORS.items()}
+    channel = (len(TRACKS) + 1) // 2 + 0.6
+    risers = {}
+
+    # rows of groups, the lower on even x and the upper on odd x, so that their risers never meet in the channel.
+    # every cell turns its riser ends to the channel, so the lower row is flipped
+    for names, parity, edge, y, turn in ((LOWER, 0, -bay - GAP, 0, db.DTrans.M0), (UPPER, 1, -GAP / 2, channel, db.DTrans.R0)):
+        for name in names:
+            cell, nets, (size_x, _) = cells[name]
+            x = 2 * ((edge - size_x - parity) // 2) + parity
+            drawing.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(turn, db.DVector(x, y))))
+            for net, at in nets.items():
+                risers.setdefault(net, []).append((x + at, y))
+            edge = x - GAP
+
+    # tracks, with a stub from each riser
+    ends = {}
+    for net, spots in risers.items():
+        if len(spots) < 2 and net not in PINS:
+            continue
+        level, metal = track(net)
+        for at, end in spots:
+            stub(drawing, at, end, net)
+        left, right = min(at for at, _ in spots) - 0.4, max(at for at, _ in spots) + 0.4
+        drawing.box(metal, left, level - 0.25, right, level + 0.25)
+        if net in PINS:
+            drawing.label(metal, net, (left + right) / 2, level)
+            ends[net] = (left, right)
+    missing = set(PINS) - set(ends)
+    if missing:
+        raise ValueError(f"no track for the pins {sorted(missing)}")
+    return drawing.cell, ends
+
+
 # risers of the two conveyors land on the network's wires at these places, counted in units from the left.
 # each sense riser lands between the heads of the two r2 strings and its force riser beside them, so the two
 # meet only at r2's own terminal
@@ -563,12 +631,9 @@ LANDINGS = [("p:xs", "xp", 2.5), ("p:xf", "xp", 1.0), ("p:z", "zp", 3.5),
             ("n:xs", "xn", 16.5), ("n:xf", "xn", 18.0), ("n:z", "zn", 15.5),
             ("xm", "xm", 8.5), ("vref", "vref", 9.5), ("vss", "vss", 10.5)]
 
-# the channel between the rows, two tracks to a slot (met2 and met4), from the bottom.
-# xm is the r2 midpoint, which both conveyors share and which is no port
+# pins that both conveyors share; xm is the r2 midpoint, which is no port of the stage
 COMMON = ["vdd", "vss", "vref", "nb", "pb", "pd", "pdb"]
 SHARED = COMMON + ["xm"]
-TRACKS = ["vss", "vdd", "xf", "xs", "xm", "z", "y", "vref", "nb", "pb", "pd", "pdb", "tn", "ft1", "ft2", "tp",
-          "fb1", "fb2", "sw", "vsw", "dl", "sum", "vcp", "vcn", "cz", "cx", "drive", "gn", "rb", "zpc", "vzp", "vzn", "zl"]
 PORTS = {"p:y": "yp", "n:y": "yn", "p:z": "zp", "n:z": "zn", "p:xf": "xp", "n:xf": "xn"} | {net: net for net in COMMON}
 
 
@@ -577,48 +642,33 @@ def key(side, net):
 
 
 def input_stage(layout):
-    drawing = Drawing(layout, "input_stage")
-    cells = {name: group(layout, name, *spec) for name, spec in CONVEYOR_GROUPS.items()}
-    cells |= {name: capacitor(layout, name, *spec) for name, spec in CAPACITORS.items()}
+    """two conveyors, the n one mirrored, beside the network, joined on the channel's tracks"""
     network, wires, (width, height) = input_network(layout)
-    channel = (len(TRACKS) + 1) // 2 + 0.6
-    risers = {}
-
-    def place(cell, x, y, turn):
+    unit, ends = conveyor(layout, width / 2)
+    drawing = Drawing(layout, "input_stage")
+    origin = snap(-width / 2)
+    for cell, x, y, turn in ((network, origin, -height, db.DTrans.R0), (unit, 0, 0, db.DTrans.R0),
+                             (unit, 0, 0, db.DTrans.M90)):
         drawing.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(turn, db.DVector(x, y))))
 
-    # network in the middle, its landings on even x
-    origin = snap(-width / 2)
-    place(network, origin, -height, db.DTrans.R0)
-    for name, wire, unit in LANDINGS:
-        at = 2 * round((origin + 1.41 + unit * UNIT_PITCH + UNIT_WIDTH / 2) / 2)
+    # ends of each conveyor's own tracks
+    spans = {}
+    for side, sign in (("p", 1), ("n", -1)):
+        for net, (left, right) in ends.items():
+            spans.setdefault(key(side, net), []).extend((sign * left, sign * right))
+
+    # landings on even x, with risers up to the tracks
+    for name, wire, place in LANDINGS:
+        at = 2 * round((origin + 1.41 + place * UNIT_PITCH + UNIT_WIDTH / 2) / 2)
         level = wires[wire] - height
         drop(drawing, at, level, "met3", "met1" if wire == "vss" else "met2")
-        risers.setdefault(name, []).append((at, level))
+        stub(drawing, at, level, name.split(":")[-1])
+        spans[name].extend((at - 0.4, at + 0.4))
 
-    # rows of groups, the lower on even x and the upper on odd x, so that their risers never meet in the channel.
-    # every cell turns its riser ends to the channel, so the lower row is flipped
-    for names, parity, edge, y, turns in ((LOWER, 0, -width / 2 - GAP, 0, (db.DTrans.M0, db.DTrans.R180)),
-                                          (UPPER, 1, -GAP / 2, channel, (db.DTrans.R0, db.DTrans.M90))):
-        for name in names:
-            cell, nets, (size_x, _) = cells[name]
-            x = 2 * ((edge - size_x - parity) // 2) + parity
-            for side, sign, turn in (("p", 1, turns[0]), ("n", -1, turns[1])):
-                place(cell, sign * x, y, turn)
-                for net, at in nets.items():
-                    risers.setdefault(key(side, net), []).append((sign * (x + at), y))
-            edge = x - GAP
-
-    # tracks, with a stub from each riser
-    for name, spots in risers.items():
-        if len(spots) < 2 and name not in PORTS:
-            continue
-        slot = TRACKS.index(name if name in TRACKS else name.split(":")[1])
-        level, metal = 0.8 + slot // 2, ("met2", "met4")[slot % 2]
-        for at, end in spots:
-            drawing.box("met3", at - 0.3, min(end, level - 0.3), at + 0.3, max(end, level + 0.3))
-            drop(drawing, at, level, *(("met3", "met2") if metal == "met2" else ("met4", "met3")))
-        left, right = min(at for at, _ in spots) - 0.4, max(at for at, _ in spots) + 0.4
+    # every track runs on from one conveyor's own to the other's or to its landing
+    for name, spots in spans.items():
+        level, metal = track(name.split(":")[-1])
+        left, right = min(spots), max(spots)
         drawing.box(metal, left, level - 0.25, right, level + 0.25)
         if name in PORTS:
             drawing.label(metal, PORTS[name], (left + right) / 2, level)
@@ -641,18 +691,27 @@ def picture(gds, png):
         file.write(data[:33] + chunk + data[33:])
 
 
-CELLS = {"input_stage": input_stage}
+def leaf_conveyor(layout):
+    # the lower row leaves a bay for half the network, which the stage places there
+    bay = input_network(db.Layout())[2][0] / 2
+    return conveyor(layout, bay)[0]
+
+
+CELLS = {"conveyor": leaf_conveyor, "input_network": lambda layout: input_network(layout)[0], "input_stage": input_stage}
 
 
 def main(name, path, png=None):
     layout = db.Layout()
     layout.dbu = 0.001
-    CELLS[name](layout)
+    cell = CELLS[name](layout)
     layout.write(path)
+    box = cell.dbbox()
+    print(f"{name}: {box.width():.2f} um x {box.height():.2f} um, {box.width() * box.height():,.0f} um2")
     if png:
         picture(path, png)
 
 
-# python3 layout/input_stage.py input_stage build/gds/input_stage.gds [doc/input_stage.png]
+# python3 layout/input_stage.py conveyor build/gds/conveyor.gds
+# python3 layout/input_stage.py input_stage build/plots/input_stage.gds doc/input_stage.png
 if __name__ == "__main__":
     main(*sys.argv[1:])

@@ -13,6 +13,7 @@ from model_fit import MeasurementError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "spice/indrailsense_core.spice"
+INPUT_STAGE = ROOT / "spice/input_stage.spice"
 HARNESS = ROOT / "benches/harness.spice"
 SOURCES = ROOT / "benches/sources.spice"
 MODEL = ROOT / "model/indrailsense.va"
@@ -38,7 +39,7 @@ NOISE_FIT_HZ = 1e6
 
 
 def core_body():
-    """The core's own subcircuit with its include dropped, because signoff's netlist holds the cells."""
+    """The core's own subcircuit with its include dropped, because deck() includes the input stage itself."""
     lines = CORE.read_text().splitlines()
     if any(line.startswith("+") for line in lines):
         raise MeasurementError(f"{CORE} has continuation lines, which the block selection does not follow")
@@ -76,7 +77,8 @@ def harness():
 
 
 def deck(title, body, header, netlist):
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}\n.end\n"
+    """signoff's netlist holds the drawn leaves, and the input stage that joins them is included here."""
+    return f"{title}\n.include {header}\n.include {netlist}\n.include {INPUT_STAGE}\n{body}\n.end\n"
 
 
 FRONT_END_DECK = """

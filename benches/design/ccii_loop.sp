@@ -1,7 +1,7 @@
 conveyor x loops by double injection, beside the closed-loop estimate
 
 .include spice/conveyor.spice
-.include spice/input_stage.spice
+.include spice/input_network.spice
 .include benches/harness.spice
 
 * shunt
