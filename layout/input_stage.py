@@ -455,6 +455,34 @@ def resistor_implants(drawing, x1, y1, x2, y2):
     drawing.box("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
 
 
+# channel
+
+# the channel between the conveyor's rows, two tracks to a slot (met2 and met4), from the bottom
+TRACKS = ["vss", "vdd", "xf", "xs", "xm", "z", "y", "vref", "nb", "pb", "pd", "pdb", "tn", "ft1", "ft2", "tp",
+          "fb1", "fb2", "sw", "vsw", "dl", "sum", "vcp", "vcn", "cz", "cx", "drive", "gn", "rb", "zpc", "vzp", "vzn", "zl"]
+
+
+def track(net):
+    slot = TRACKS.index(net)
+    return 0.8 + slot // 2, ("met2", "met4")[slot % 2]
+
+
+def stub(drawing, at, end, net, floor=0.0):
+    """a met3 riser from end to the track of net, whose channel floor is at floor, dropped onto a piece of it"""
+    level, metal = track(net)
+    level += floor
+    drawing.box("met3", at - 0.3, min(end, level - 0.3), at + 0.3, max(end, level + 0.3))
+    drop(drawing, at, level, *(("met3", "met2") if metal == "met2" else ("met4", "met3")))
+    drawing.box(metal, at - 0.4, level - 0.25, at + 0.4, level + 0.25)
+
+
+def landing(unit, width):
+    """x of a riser onto the network at a unit counted from the left, on an even x of the stage, whose
+    axis is the network's middle"""
+    origin = snap(-width / 2)
+    return 2 * round((origin + 1.41 + unit * UNIT_PITCH + UNIT_WIDTH / 2) / 2)
+
+
 # resistor network
 
 # units left to right, with p and n the two r1 strings and a and b the two r2 strings.
@@ -476,6 +504,9 @@ NETWORK_WIRES = [
 ]
 WIRE_WIDTH, WIRE_PITCH = 1.2, 1.6
 NETWORK_PINS = ["zp", "zn", "xp", "xn", "vref", "xm"]
+
+# the conveyors' shared nets land on the network's wires at these units, counted from the left
+SHARED_LANDINGS = [("xm", 8.5), ("vref", 9.5), ("vss", 10.5)]
 
 
 def input_network(layout):
@@ -518,6 +549,13 @@ def input_network(layout):
             at = 1.41 + (spots[0] + spots[-1]) / 2 * UNIT_PITCH + UNIT_WIDTH / 2
             drawing.label("met2", net, at, wires[net])
     drawing.label("met1", "vss", ring[2] / 2, wires["vss"])
+
+    # risers of the nets that both conveyors share, up to their tracks in the channel above the ring
+    origin = snap(-ring[2] / 2)
+    for net, unit in SHARED_LANDINGS:
+        at = landing(unit, ring[2]) - origin
+        drop(drawing, at, wires[net], "met3", "met1" if net == "vss" else "met2")
+        stub(drawing, at, wires[net], net, ring[3])
     return drawing.cell, wires, (ring[2], ring[3])
 
 
@@ -567,36 +605,29 @@ LOWER = ["output_pmos", "output_nmos", "sink", "cross_miller", "bias_pmos", "inp
 UPPER = ["compensation", "coupling", "miller", "load", "input_pmos", "bias_nmos", "small_nmos", "tail_switch"]
 GAP = 2.0
 
-# the channel between the rows, two tracks to a slot (met2 and met4), from the bottom
-TRACKS = ["vss", "vdd", "xf", "xs", "xm", "z", "y", "vref", "nb", "pb", "pd", "pdb", "tn", "ft1", "ft2", "tp",
-          "fb1", "fb2", "sw", "vsw", "dl", "sum", "vcp", "vcn", "cz", "cx", "drive", "gn", "rb", "zpc", "vzp", "vzn", "zl"]
 PINS = ["vdd", "vss", "y", "xf", "xs", "xm", "z", "vref", "nb", "pb", "pd", "pdb"]
+SHARED = ["vdd", "vss", "vref", "nb", "pb", "pd", "pdb", "xm"]
+
+# the p conveyor's own risers land on the network's wires at these units, counted from the left, and the
+# mirror n conveyor's at the mirror units. the sense riser lands between the heads of the two r2 strings and
+# the force riser beside them, so the two meet only at r2's own terminal
+LANDINGS = [("xs", "xp", 2.5), ("xf", "xp", 1.0), ("z", "zp", 3.5)]
 
 
-def track(net):
-    slot = TRACKS.index(net)
-    return 0.8 + slot // 2, ("met2", "met4")[slot % 2]
-
-
-def stub(drawing, at, end, net):
-    """a met3 riser from end up or down to the track of net, dropped onto it"""
-    level, metal = track(net)
-    drawing.box("met3", at - 0.3, min(end, level - 0.3), at + 0.3, max(end, level + 0.3))
-    drop(drawing, at, level, *(("met3", "met2") if metal == "met2" else ("met4", "met3")))
-
-
-def conveyor(layout, bay):
-    """one conveyor, its groups in two rows about a channel of tracks, with a bay of half width bay
-    left in the middle of the lower row; returns the cell and the ends of its pin tracks"""
+def conveyor(layout, wires, size):
+    """one conveyor, its groups in two rows about a channel of tracks, with a bay in the lower row for half
+    the network of the size given; returns the cell and the ends of its pin tracks"""
     drawing = Drawing(layout, "conveyor")
     cells = {name: group(layout, name, *spec) for name, spec in CONVEYOR_GROUPS.items()}
     cells |= {name: capacitor(layout, name, *spec) for name, spec in CAPACITORS.items()}
+    width, height = size
     channel = (len(TRACKS) + 1) // 2 + 0.6
     risers = {}
 
     # rows of groups, the lower on even x and the upper on odd x, so that their risers never meet in the channel.
     # every cell turns its riser ends to the channel, so the lower row is flipped
-    for names, parity, edge, y, turn in ((LOWER, 0, -bay - GAP, 0, db.DTrans.M0), (UPPER, 1, -GAP / 2, channel, db.DTrans.R0)):
+    for names, parity, edge, y, turn in ((LOWER, 0, -width / 2 - GAP, 0, db.DTrans.M0),
+                                         (UPPER, 1, -GAP / 2, channel, db.DTrans.R0)):
         for name in names:
             cell, nets, (size_x, _) = cells[name]
             x = 2 * ((edge - size_x - parity) // 2) + parity
@@ -605,7 +636,15 @@ def conveyor(layout, bay):
                 risers.setdefault(net, []).append((x + at, y))
             edge = x - GAP
 
-    # tracks, with a stub from each riser
+    # landings on the network's wires
+    for net, wire, unit in LANDINGS:
+        at, level = landing(unit, width), wires[wire] - height
+        # the pad lies inside the network's wire, and lets the cell pass DRC alone
+        drawing.box("met2", at - 0.3, level - 0.3, at + 0.3, level + 0.3)
+        drop(drawing, at, level, "met3", "met2")
+        risers[net].append((at, level))
+
+    # tracks, with a stub from each riser; a shared track runs on past the axis to meet its mirror
     ends = {}
     for net, spots in risers.items():
         if len(spots) < 2 and net not in PINS:
@@ -614,6 +653,8 @@ def conveyor(layout, bay):
         for at, end in spots:
             stub(drawing, at, end, net)
         left, right = min(at for at, _ in spots) - 0.4, max(at for at, _ in spots) + 0.4
+        if net in SHARED:
+            right = max(right, 0.4)
         drawing.box(metal, left, level - 0.25, right, level + 0.25)
         if net in PINS:
             drawing.label(metal, net, (left + right) / 2, level)
@@ -624,54 +665,22 @@ def conveyor(layout, bay):
     return drawing.cell, ends
 
 
-# risers of the two conveyors land on the network's wires at these places, counted in units from the left.
-# each sense riser lands between the heads of the two r2 strings and its force riser beside them, so the two
-# meet only at r2's own terminal
-LANDINGS = [("p:xs", "xp", 2.5), ("p:xf", "xp", 1.0), ("p:z", "zp", 3.5),
-            ("n:xs", "xn", 16.5), ("n:xf", "xn", 18.0), ("n:z", "zn", 15.5),
-            ("xm", "xm", 8.5), ("vref", "vref", 9.5), ("vss", "vss", 10.5)]
-
-# pins that both conveyors share; xm is the r2 midpoint, which is no port of the stage
-COMMON = ["vdd", "vss", "vref", "nb", "pb", "pd", "pdb"]
-SHARED = COMMON + ["xm"]
-PORTS = {"p:y": "yp", "n:y": "yn", "p:z": "zp", "n:z": "zn", "p:xf": "xp", "n:xf": "xn"} | {net: net for net in COMMON}
-
-
-def key(side, net):
-    return net if net in SHARED else f"{side}:{net}"
+# pins of the stage on the p conveyor's tracks and the n conveyor's mirror ones
+STAGE_PINS = {"y": ("yp", "yn"), "z": ("zp", "zn"), "xf": ("xp", "xn")} | {net: (net,) for net in SHARED[:-1]}
 
 
 def input_stage(layout):
-    """two conveyors, the n one mirrored, beside the network, joined on the channel's tracks"""
+    """two conveyors, the n one mirrored, with the network in the bay between them"""
     network, wires, (width, height) = input_network(layout)
-    unit, ends = conveyor(layout, width / 2)
+    unit, ends = conveyor(layout, wires, (width, height))
     drawing = Drawing(layout, "input_stage")
-    origin = snap(-width / 2)
-    for cell, x, y, turn in ((network, origin, -height, db.DTrans.R0), (unit, 0, 0, db.DTrans.R0),
+    for cell, x, y, turn in ((network, snap(-width / 2), -height, db.DTrans.R0), (unit, 0, 0, db.DTrans.R0),
                              (unit, 0, 0, db.DTrans.M90)):
         drawing.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(turn, db.DVector(x, y))))
-
-    # ends of each conveyor's own tracks
-    spans = {}
-    for side, sign in (("p", 1), ("n", -1)):
-        for net, (left, right) in ends.items():
-            spans.setdefault(key(side, net), []).extend((sign * left, sign * right))
-
-    # landings on even x, with risers up to the tracks
-    for name, wire, place in LANDINGS:
-        at = 2 * round((origin + 1.41 + place * UNIT_PITCH + UNIT_WIDTH / 2) / 2)
-        level = wires[wire] - height
-        drop(drawing, at, level, "met3", "met1" if wire == "vss" else "met2")
-        stub(drawing, at, level, name.split(":")[-1])
-        spans[name].extend((at - 0.4, at + 0.4))
-
-    # every track runs on from one conveyor's own to the other's or to its landing
-    for name, spots in spans.items():
-        level, metal = track(name.split(":")[-1])
-        left, right = min(spots), max(spots)
-        drawing.box(metal, left, level - 0.25, right, level + 0.25)
-        if name in PORTS:
-            drawing.label(metal, PORTS[name], (left + right) / 2, level)
+    for net, (left, right) in ends.items():
+        level, metal = track(net)
+        for sign, name in zip((1, -1), STAGE_PINS.get(net, ())):
+            drawing.label(metal, name, sign * (left + right) / 2, level)
     return drawing.cell
 
 
@@ -692,9 +701,9 @@ def picture(gds, png):
 
 
 def leaf_conveyor(layout):
-    # the lower row leaves a bay for half the network, which the stage places there
-    bay = input_network(db.Layout())[2][0] / 2
-    return conveyor(layout, bay)[0]
+    # the conveyor lands on the network's wires, so the network is drawn aside for its size and wires
+    _, wires, size = input_network(db.Layout())
+    return conveyor(layout, wires, size)[0]
 
 
 CELLS = {"conveyor": leaf_conveyor, "input_network": lambda layout: input_network(layout)[0], "input_stage": input_stage}
