@@ -104,7 +104,75 @@ Input stage and layout
 
 The input stage contains both conveyors and a resistor network of identical res_high_po units 2.85 um wide and 16.3 um long. Each R1 is five units in series from Z to VREF, and R2 is two parallel strings of four units, so G1 = 2·R1/R2 = 5 is a ratio of unit counts. The midpoints of the two R2 strings are joined and carry the conveyors' Miller capacitors.
 
-``layout/input_stage.py`` draws the stage with klayout.db at build time (``make gds``); the GDS is never committed. One conveyor is drawn and the other placed as its mirror, with the network between them. The lvt input pairs are ABBA over BAAB, the PMOS pairs one ABBA row, MOP/MZP and MON/MZN AB over BA, and the fold sources and bottom mirrors ABBA, all with dummies. The network is one interdigitated row of 18 units and 2 dummies, its heads strapped on met1. Each conveyor's X force (output drains and capacitor) and sense (feedback gates and copy-drain replicas) run as two wires that meet only on R2's own wire. Every group has its own guard ring. The cell is 554 um x 127 um (70,182 um2); ``doc/input_stage.png`` is its picture. ``signoff/input_stage.toml`` signs it off alone: zero DRC errors in KLayout's deck and Magic's rules, an LVS match of 118 devices, and G1 of 4.97 to 4.99 over the corners on the extracted netlist. The wire resistance outside the Kelvin sense is about 1 ohm at each end of R2 by hand count (-0.05% of G1), which capacitance-only extraction does not show.
+The stage is drawn as two leaf cells, ``conveyor`` and ``input_network``, and a parent ``input_stage`` that places one conveyor, its mirror image and the network in the bay between them. ``layout/input_stage.py`` draws all three with klayout.db at build time. ``make gds`` writes each leaf into its own GDS under build/gds, and the parent is written only for its picture, ``doc/input_stage.png`` (``make plots``). No GDS is committed. The parent netlist ``spice/input_stage.spice`` instantiates the two conveyors and the network, whose subcircuit is in ``spice/input_network.spice``. It is included through the core, so every bench simulates the two extracted leaves joined by it.
+
+Each conveyor brings its X force (the output drains) and X sense (the feedback gates and the copy-drain replicas) out as separate pins, ``xf`` and ``xs``. Both risers come down onto R2's own terminal wire in the network, the sense riser between the heads of the two R2 strings and the force riser beside them, so the two meet only at R2's head. A loop bench can therefore open each conveyor at ``xs`` in the extracted netlist. The Z risers land on the R1 wires in the same way, and the network carries the risers of the shared nets (``xm``, ``vref``, ``vss``) up to the conveyors' tracks. Every wire of the stage belongs to a leaf, and the parent only places them.
+
+The conveyor's groups are listed in one table, ``CONVEYOR_GROUPS``, and placed in two rows by ``LOWER`` and ``UPPER``. The lvt input pairs are ABBA over BAAB, the PMOS pairs one ABBA row, MOP/MZP and MON/MZN AB over BA, and the fold sources and bottom mirrors ABBA, all with dummies. Every group has its own guard ring. The network is one interdigitated row of 18 units and 2 dummies, its heads strapped on met1.
+
+.. list-table:: Cells of the input stage (bounding boxes printed by ``layout/input_stage.py``)
+   :header-rows: 1
+
+   * - Cell
+     - Pins
+     - Size (um)
+     - Area (um2)
+   * - conveyor
+     - vdd vss y xf xs xm z vref nb pb pd pdb
+     - 277.6 x 126.6
+     - 35,142
+   * - input_network
+     - vss zp zn xp xn vref xm
+     - 69.2 x 41.9
+     - 2,899
+   * - input_stage
+     - vdd vss yp yn zp zn xp xn vref nb pb pd pdb
+     - 554.4 x 126.6
+     - 70,182
+
+The leaves' boxes overlap in the stage, because each conveyor's box contains the bay in which the network sits and the shared tracks run 0.4 um past the axis to meet their mirror. The network's box includes its risers into the channel. The stage's shapes are those of the single cell drawn before the split, layer for layer (scratch XOR of the flattened layouts).
+
+Each leaf is signed off alone by its own configuration of kind analog, and ``signoff/input_stage.toml`` lists both leaves and holds G1 on them together with ``benches/g1.sp``. The 1.5% gain budget is shared as 0.35% for the resistor ratios at 3 sigma, 0.5% for the conveyor's X-to-Z copy and 0.4% for the conveyor's X resistance, and each leaf's row takes its own share. The conveyor row (``benches/conveyor_zx.sp``) reads the Z/X current gain with Y at 0.9 V ± 17.5 mV and X returned to VREF through 2 kohm, half of R2, and the network row (``benches/network_ratio.sp``) reads (R1_P + R1_N)/R2 at full-scale levels.
+
+.. list-table:: Sign-off of the input stage, ``signoff run`` on commit c1062ae, extracted layouts (capacitance only)
+   :header-rows: 1
+
+   * - Configuration
+     - Checks
+     - Row and limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``signoff/conveyor.toml``
+     - DRC clean, LVS 50 devices and 12 ports, 3,469 fF of wiring
+     - Z/X current gain, 0.995 to 1.005
+     - 0.99845
+     - 0.99702
+     - 0.99918
+     - 0.99869
+     - 1.00000
+   * - ``signoff/input_network.toml``
+     - DRC clean, LVS 18 devices and 7 ports, 91 fF of wiring
+     - (R1_P + R1_N)/R2, 4.9825 to 5.0175
+     - 5.000
+     - 5.000
+     - 5.000
+     - 5.000
+     - 5.000
+   * - ``signoff/input_stage.toml``
+     - both leaves as above
+     - G1, 4.925 to 5.075
+     - 4.9806
+     - 4.9704
+     - 4.9841
+     - 4.9809
+     - 4.9880
+
+DRC clean means no error in KLayout's deck or in Magic's rules. All three runs ended SIGNOFF PASS. The planted layout fault ``network_wire`` stands in ``signoff/input_network.toml``. It lands the r1p2 wire on unit 8 in place of unit 7, and LVS of the network catches it (five resistors against four after merging, and a resistor end too many on ``xm``).
+
+The whole-macro benches simulate the same leaves. ``signoff sim signoff/indrailsense.toml dcgain --corner tt`` on commit c1062ae simulates the conveyor and the network as extracted by Magic and reads 19.811 to 20.249, as the single drawn cell did on commit a030d57. The model bench at tt on the same two commits reads a core bandwidth of 10.99 MHz and 10.98 MHz. The capacitance of every pin net of the stage is within 3 fF of the single cell's (scratch sum over the two runs' netlists). What the leaves leave out is the capacitance between shapes of different leaves, which is not extracted. The wire resistance outside the Kelvin sense is about 1 ohm at each end of R2 by hand count (-0.05% of G1), which capacitance-only extraction does not show.
 
 Failures
 ~~~~~~~~
@@ -115,6 +183,7 @@ Failures
 * Gate bars that covered only their own device's fingers left gates open, and five fingers per letter put drains on the wrong columns. Bars span all fingers, and every letter has an even count.
 * Dummy devices are dropped by LVS only with every terminal on one net, so resistor dummies tie both heads to VSS and transistor dummies tie to a neighbouring net.
 * Swapping units between the two R2 strings is invisible to LVS, so the planted layout fault crosses from R1 into the network's midpoint instead.
+* In the first split the parent cell drew the track runs between the conveyors and the risers onto the network itself, so neither leaf held them. The extracted leaves lacked about 330 fF, 40 fF of it on each X node, and the model bench at tt read the front end's pole 5% high (12.80 MHz against 12.16 MHz, on commit c05e0f4). The leaves now draw those wires.
 
 DDCC
 ----

@@ -86,18 +86,18 @@ The project needs these tools on PATH: `signoff` (the sign-off command, which ju
 
 ## Use
 
-`make` synthesises the test register into sky130_fd_sc_hd cells, places and routes it with the kit's stock OpenROAD flow, writes the routed netlist out as a SPICE subcircuit, and runs the top bench (the whole macro on transistors with its register) at the typical corner. `make gds` draws the input stage into build/gds with `layout/input_stage.py`, and `make flow` and `make routed` run the register's flow and its SPICE netlist alone. `make test` runs the CI check: it builds all of these, then `signoff run` on each configuration in `signoff/`, the tests of the measurement scripts and of the netlist writer, and a listing of the open items in `signoff/pending`. `.ci/run` installs what the check needs and then calls `make test`. The datasheet is `doc/datasheet.rst` and the behavioural model is described in `doc/model.rst`.
+`make` synthesises the test register into sky130_fd_sc_hd cells, places and routes it with the kit's stock OpenROAD flow, writes the routed netlist out as a SPICE subcircuit, and runs the top bench (the whole macro on transistors with its register) at the typical corner. `make gds` draws the input stage's two leaf cells, the conveyor and the resistor network, into build/gds with `layout/input_stage.py`, and `make flow` and `make routed` run the register's flow and its SPICE netlist alone. `make test` runs the CI check: it builds all of these, then `signoff run` on each configuration in `signoff/`, the tests of the measurement scripts and of the netlist writer, and a listing of the open items in `signoff/pending`. `.ci/run` installs what the check needs and then calls `make test`. The datasheet is `doc/datasheet.rst` and the behavioural model is described in `doc/model.rst`.
 
 These targets are not part of CI: `make design` runs the design benches of `benches/design.toml` at the four corners, `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges and rewrites `doc/crossings.rst`, `make plots` runs the benches behind the datasheet's curves and redraws them with `tools/plots.py`, and `make record` runs the model's 1.2 ms load-step record with `tools/model_record.py`.
 
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, the core and the top |
-| layout/ | the klayout.db script that draws the input stage |
+| layout/ | the klayout.db script that draws the input stage's leaf cells and the stage |
 | rtl/ | the test register and its synthesis script |
 | benches/ | ngspice benches of the sign-off rows with their shared harness, design benches in benches/design, and the configurations of `make design` and `make crossings` |
 | tools/ | the measurement scripts of the benches, the model bench, the writers of the register netlist and of the matrix bench sequence, and the plotting script |
-| signoff/ | the models configuration, the input stage's analog configuration, the copy of the locked rows, and the open items |
+| signoff/ | the models configuration, the analog configurations of the conveyor, the resistor network and the input stage, the copy of the locked rows, and the open items |
 | model/ | the Verilog-A model for OpenVAF |
 | flow/ | the register's OpenROAD flow script, its configuration, constraints and timing script |
 | tests/ | tests of the scripts, the register's Icarus benches in tests/logic, and the planted faults in tests/faults |
