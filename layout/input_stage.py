@@ -510,7 +510,7 @@ SHARED_LANDINGS = [("xm", 8.5), ("vref", 9.5), ("vss", 10.5)]
 
 
 def input_network(layout):
-    """both r1 strings and r2 in one row inside a p ring; returns the cell, its wires and its size"""
+    """both r1 strings and r2 in one row inside a p ring; returns the cell, its wires and the size of its ring"""
     drawing = Drawing(layout, "input_network")
     top_levels = 1 + max(level for _, side, level, _ in NETWORK_WIRES if side == "top")
     bottom_levels = 1 + max(level for _, side, level, _ in NETWORK_WIRES if side == "bottom")
@@ -674,6 +674,8 @@ def input_stage(layout):
     network, wires, (width, height) = input_network(layout)
     unit, ends = conveyor(layout, wires, (width, height))
     drawing = Drawing(layout, "input_stage")
+
+    # the network's ring top is the channel's floor
     for cell, x, y, turn in ((network, snap(-width / 2), -height, db.DTrans.R0), (unit, 0, 0, db.DTrans.R0),
                              (unit, 0, 0, db.DTrans.M90)):
         drawing.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(turn, db.DVector(x, y))))
