@@ -455,6 +455,34 @@ def resistor_implants(drawing, x1, y1, x2, y2):
     drawing.box("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
 
 
+# channel
+
+# the channel between the conveyor's rows, two tracks to a slot (met2 and met4), from the bottom
+TRACKS = ["vss", "vdd", "xf", "xs", "xm", "z", "y", "vref", "nb", "pb", "pd", "pdb", "tn", "ft1", "ft2", "tp",
+          "fb1", "fb2", "sw", "vsw", "dl", "sum", "vcp", "vcn", "cz", "cx", "drive", "gn", "rb", "zpc", "vzp", "vzn", "zl"]
+
+
+def track(net):
+    slot = TRACKS.index(net)
+    return 0.8 + slot // 2, ("met2", "met4")[slot % 2]
+
+
+def stub(drawing, at, end, net, floor=0.0):
+    """a met3 riser from end to the track of net, whose channel floor is at floor, dropped onto a piece of it"""
+    level, metal = track(net)
+    level += floor
+    drawing.box("met3", at - 0.3, min(end, level - 0.3), at + 0.3, max(end, level + 0.3))
+    drop(drawing, at, level, *(("met3", "met2") if metal == "met2" else ("met4", "met3")))
+    drawing.box(metal, at - 0.4, level - 0.25, at + 0.4, level + 0.25)
+
+
+def landing(unit, width):
+    """x of a riser onto the network at a unit counted from the left, on an even x of the stage, whose
+    axis is the network's middle"""
+    origin = snap(-width / 2)
+    return 2 * round((origin + 1.41 + unit * UNIT_PITCH + UNIT_WIDTH / 2) / 2)
+
+
 # resistor network
 
 # units left to right, with p and n the two r1 strings and a and b the two r2 strings.
@@ -475,10 +503,14 @@ NETWORK_WIRES = [
     ("vref", "bottom", 4, [-1, 1, 18, 20]),
 ]
 WIRE_WIDTH, WIRE_PITCH = 1.2, 1.6
+NETWORK_PINS = ["zp", "zn", "xp", "xn", "vref", "xm"]
+
+# the conveyors' shared nets land on the network's wires at these units, counted from the left
+SHARED_LANDINGS = [("xm", 8.5), ("vref", 9.5), ("vss", 10.5)]
 
 
 def input_network(layout):
-    """both r1 strings and r2 in one row inside a p ring; returns the cell, its wires and its size"""
+    """both r1 strings and r2 in one row inside a p ring; returns the cell, its wires and the size of its ring"""
     drawing = Drawing(layout, "input_network")
     top_levels = 1 + max(level for _, side, level, _ in NETWORK_WIRES if side == "top")
     bottom_levels = 1 + max(level for _, side, level, _ in NETWORK_WIRES if side == "bottom")
@@ -509,7 +541,24 @@ def input_network(layout):
         for head_x, head_y in heads[unit]:
             drawing.box("met1", min(edge, head_x), head_y - 0.8, max(edge, head_x), head_y + 0.8)
     wires["vss"] = ring[3] - 0.205
+
+    # pins
+    for net, side, level, units in NETWORK_WIRES:
+        if net in NETWORK_PINS:
+            spots = [unit for unit in units if 0 <= unit < len(NETWORK)]
+            at = 1.41 + (spots[0] + spots[-1]) / 2 * UNIT_PITCH + UNIT_WIDTH / 2
+            drawing.label("met2", net, at, wires[net])
+    drawing.label("met1", "vss", ring[2] / 2, wires["vss"])
+
+    # risers of the nets that both conveyors share, up to their tracks in the channel above the ring
+    origin = snap(-ring[2] / 2)
+    for net, unit in SHARED_LANDINGS:
+        at = landing(unit, ring[2]) - origin
+        drop(drawing, at, wires[net], "met3", "met1" if net == "vss" else "met2")
+        stub(drawing, at, wires[net], net, ring[3])
     return drawing.cell, wires, (ring[2], ring[3])
+
+
 # conveyor, drawn for the p side and mirrored for the n side
 
 CONVEYOR_GROUPS = {
@@ -556,72 +605,84 @@ LOWER = ["output_pmos", "output_nmos", "sink", "cross_miller", "bias_pmos", "inp
 UPPER = ["compensation", "coupling", "miller", "load", "input_pmos", "bias_nmos", "small_nmos", "tail_switch"]
 GAP = 2.0
 
-# risers of the two conveyors land on the network's wires at these places, counted in units from the left.
-# each sense riser lands between the heads of the two r2 strings and its force riser beside them, so the two
-# meet only at r2's own terminal
-LANDINGS = [("p:xs", "xp", 2.5), ("p:xf", "xp", 1.0), ("p:z", "zp", 3.5),
-            ("n:xs", "xn", 16.5), ("n:xf", "xn", 18.0), ("n:z", "zn", 15.5),
-            ("xm", "xm", 8.5), ("vref", "vref", 9.5), ("vss", "vss", 10.5)]
+PINS = ["vdd", "vss", "y", "xf", "xs", "xm", "z", "vref", "nb", "pb", "pd", "pdb"]
+SHARED = ["vdd", "vss", "vref", "nb", "pb", "pd", "pdb", "xm"]
 
-# the channel between the rows, two tracks to a slot (met2 and met4), from the bottom.
-# xm is the r2 midpoint, which both conveyors share and which is no port
-COMMON = ["vdd", "vss", "vref", "nb", "pb", "pd", "pdb"]
-SHARED = COMMON + ["xm"]
-TRACKS = ["vss", "vdd", "xf", "xs", "xm", "z", "y", "vref", "nb", "pb", "pd", "pdb", "tn", "ft1", "ft2", "tp",
-          "fb1", "fb2", "sw", "vsw", "dl", "sum", "vcp", "vcn", "cz", "cx", "drive", "gn", "rb", "zpc", "vzp", "vzn", "zl"]
-PORTS = {"p:y": "yp", "n:y": "yn", "p:z": "zp", "n:z": "zn", "p:xf": "xp", "n:xf": "xn"} | {net: net for net in COMMON}
+# the p conveyor's own risers land on the network's wires at these units, counted from the left, and the
+# mirror n conveyor's at the mirror units. the sense riser lands between the heads of the two r2 strings and
+# the force riser beside them, so the two meet only at r2's own terminal
+LANDINGS = [("xs", "xp", 2.5), ("xf", "xp", 1.0), ("z", "zp", 3.5)]
 
 
-def key(side, net):
-    return net if net in SHARED else f"{side}:{net}"
-
-
-def input_stage(layout):
-    drawing = Drawing(layout, "input_stage")
+def conveyor(layout, wires, size):
+    """one conveyor, its groups in two rows about a channel of tracks, with a bay in the lower row for half
+    the network of the size given; returns the cell and the ends of its pin tracks"""
+    drawing = Drawing(layout, "conveyor")
     cells = {name: group(layout, name, *spec) for name, spec in CONVEYOR_GROUPS.items()}
     cells |= {name: capacitor(layout, name, *spec) for name, spec in CAPACITORS.items()}
-    network, wires, (width, height) = input_network(layout)
+    width, height = size
     channel = (len(TRACKS) + 1) // 2 + 0.6
     risers = {}
 
-    def place(cell, x, y, turn):
-        drawing.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(turn, db.DVector(x, y))))
-
-    # network in the middle, its landings on even x
-    origin = snap(-width / 2)
-    place(network, origin, -height, db.DTrans.R0)
-    for name, wire, unit in LANDINGS:
-        at = 2 * round((origin + 1.41 + unit * UNIT_PITCH + UNIT_WIDTH / 2) / 2)
-        level = wires[wire] - height
-        drop(drawing, at, level, "met3", "met1" if wire == "vss" else "met2")
-        risers.setdefault(name, []).append((at, level))
-
     # rows of groups, the lower on even x and the upper on odd x, so that their risers never meet in the channel.
     # every cell turns its riser ends to the channel, so the lower row is flipped
-    for names, parity, edge, y, turns in ((LOWER, 0, -width / 2 - GAP, 0, (db.DTrans.M0, db.DTrans.R180)),
-                                          (UPPER, 1, -GAP / 2, channel, (db.DTrans.R0, db.DTrans.M90))):
+    for names, parity, edge, y, turn in ((LOWER, 0, -width / 2 - GAP, 0, db.DTrans.M0),
+                                         (UPPER, 1, -GAP / 2, channel, db.DTrans.R0)):
         for name in names:
             cell, nets, (size_x, _) = cells[name]
             x = 2 * ((edge - size_x - parity) // 2) + parity
-            for side, sign, turn in (("p", 1, turns[0]), ("n", -1, turns[1])):
-                place(cell, sign * x, y, turn)
-                for net, at in nets.items():
-                    risers.setdefault(key(side, net), []).append((sign * (x + at), y))
+            drawing.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(turn, db.DVector(x, y))))
+            for net, at in nets.items():
+                risers.setdefault(net, []).append((x + at, y))
             edge = x - GAP
 
-    # tracks, with a stub from each riser
-    for name, spots in risers.items():
-        if len(spots) < 2 and name not in PORTS:
+    # landings on the network's wires
+    for net, wire, unit in LANDINGS:
+        at, level = landing(unit, width), wires[wire] - height
+        # the pad lies inside the network's wire, and lets the cell pass DRC alone
+        drawing.box("met2", at - 0.3, level - 0.3, at + 0.3, level + 0.3)
+        drop(drawing, at, level, "met3", "met2")
+        risers[net].append((at, level))
+
+    # tracks, with a stub from each riser; a shared track runs on past the axis to meet its mirror
+    ends = {}
+    for net, spots in risers.items():
+        if len(spots) < 2 and net not in PINS:
             continue
-        slot = TRACKS.index(name if name in TRACKS else name.split(":")[1])
-        level, metal = 0.8 + slot // 2, ("met2", "met4")[slot % 2]
+        level, metal = track(net)
         for at, end in spots:
-            drawing.box("met3", at - 0.3, min(end, level - 0.3), at + 0.3, max(end, level + 0.3))
-            drop(drawing, at, level, *(("met3", "met2") if metal == "met2" else ("met4", "met3")))
+            stub(drawing, at, end, net)
         left, right = min(at for at, _ in spots) - 0.4, max(at for at, _ in spots) + 0.4
+        if net in SHARED:
+            right = max(right, 0.4)
         drawing.box(metal, left, level - 0.25, right, level + 0.25)
-        if name in PORTS:
-            drawing.label(metal, PORTS[name], (left + right) / 2, level)
+        if net in PINS:
+            drawing.label(metal, net, (left + right) / 2, level)
+            ends[net] = (left, right)
+    missing = set(PINS) - set(ends)
+    if missing:
+        raise ValueError(f"no track for the pins {sorted(missing)}")
+    return drawing.cell, ends
+
+
+# pins of the stage on the p conveyor's tracks and the n conveyor's mirror ones
+STAGE_PINS = {"y": ("yp", "yn"), "z": ("zp", "zn"), "xf": ("xp", "xn")} | {net: (net,) for net in SHARED[:-1]}
+
+
+def input_stage(layout):
+    """two conveyors, the n one mirrored, with the network in the bay between them"""
+    network, wires, (width, height) = input_network(layout)
+    unit, ends = conveyor(layout, wires, (width, height))
+    drawing = Drawing(layout, "input_stage")
+
+    # the network's ring top is the channel's floor
+    for cell, x, y, turn in ((network, snap(-width / 2), -height, db.DTrans.R0), (unit, 0, 0, db.DTrans.R0),
+                             (unit, 0, 0, db.DTrans.M90)):
+        drawing.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(turn, db.DVector(x, y))))
+    for net, (left, right) in ends.items():
+        level, metal = track(net)
+        for sign, name in zip((1, -1), STAGE_PINS.get(net, ())):
+            drawing.label(metal, name, sign * (left + right) / 2, level)
     return drawing.cell
 
 
@@ -641,18 +702,27 @@ def picture(gds, png):
         file.write(data[:33] + chunk + data[33:])
 
 
-CELLS = {"input_stage": input_stage}
+def leaf_conveyor(layout):
+    # the conveyor lands on the network's wires, so the network is drawn aside for its size and wires
+    _, wires, size = input_network(db.Layout())
+    return conveyor(layout, wires, size)[0]
+
+
+CELLS = {"conveyor": leaf_conveyor, "input_network": lambda layout: input_network(layout)[0], "input_stage": input_stage}
 
 
 def main(name, path, png=None):
     layout = db.Layout()
     layout.dbu = 0.001
-    CELLS[name](layout)
+    cell = CELLS[name](layout)
     layout.write(path)
+    box = cell.dbbox()
+    print(f"{name}: {box.width():.2f} um x {box.height():.2f} um, {box.width() * box.height():,.0f} um2")
     if png:
         picture(path, png)
 
 
-# python3 layout/input_stage.py input_stage build/gds/input_stage.gds [doc/input_stage.png]
+# python3 layout/input_stage.py conveyor build/gds/conveyor.gds
+# python3 layout/input_stage.py input_stage build/plots/input_stage.gds doc/input_stage.png
 if __name__ == "__main__":
     main(*sys.argv[1:])
