@@ -1,7 +1,5 @@
 loop gain of every feedback loop at every 0.1 V of common mode
 
-.include spice/conveyor.spice
-.include spice/input_stage.spice
 .include benches/harness.spice
 
 * shunt
@@ -82,7 +80,7 @@ while k le steps
     alter vbreakp acphase = 0
     alter vbreakn acmag = 1
     alter vbreakn acphase = $&phase_n
-    ac dec 30 10k 2g
+    ac dec 20 100k 1g
     let voltage_ratio = -v(xp) / v(sensep)
     set voltage_plot = "$curplot"
     alter vbreakp acmag = 0
@@ -91,7 +89,7 @@ while k le steps
     alter iinjectp acphase = 0
     alter iinjectn acmag = 1
     alter iinjectn acphase = $&phase_n
-    ac dec 30 10k 2g
+    ac dec 20 100k 1g
     let current_ratio = i(vbreakp) / (1 - i(vbreakp))
     let tv = {$voltage_plot}.voltage_ratio
     let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
@@ -114,13 +112,13 @@ while k le steps
   if (k eq 0) | (k eq 7) | (k eq steps)
     alter vbreakd acmag = 1
     alter vbreakd acphase = 0
-    ac dec 30 10k 2g
+    ac dec 20 100k 1g
     let voltage_ratio = -v(drived) / v(sensed)
     set voltage_plot = "$curplot"
     alter vbreakd acmag = 0
     alter iinjectd acmag = 1
     alter iinjectd acphase = 0
-    ac dec 30 10k 2g
+    ac dec 20 100k 1g
     let current_ratio = i(vbreakd) / (1 - i(vbreakd))
     let tv = {$voltage_plot}.voltage_ratio
     let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
@@ -136,13 +134,13 @@ while k le steps
 
     alter vbreako acmag = 1
     alter vbreako acphase = 0
-    ac dec 30 10k 2g
+    ac dec 20 100k 1g
     let voltage_ratio = -v(driveo) / v(senseo)
     set voltage_plot = "$curplot"
     alter vbreako acmag = 0
     alter iinjecto acmag = 1
     alter iinjecto acphase = 0
-    ac dec 30 10k 2g
+    ac dec 20 100k 1g
     let current_ratio = i(vbreako) / (1 - i(vbreako))
     let tv = {$voltage_plot}.voltage_ratio
     let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
@@ -168,7 +166,7 @@ while k le steps
       alter vbreakp acphase = 0
       alter vbreakn acmag = 1
       alter vbreakn acphase = $&phase_n
-      ac dec 30 10k 2g
+      ac dec 20 100k 1g
       let voltage_ratio = -v(xp) / v(sensep)
       set voltage_plot = "$curplot"
       alter vbreakp acmag = 0
@@ -177,7 +175,7 @@ while k le steps
       alter iinjectp acphase = 0
       alter iinjectn acmag = 1
       alter iinjectn acphase = $&phase_n
-      ac dec 30 10k 2g
+      ac dec 20 100k 1g
       let current_ratio = i(vbreakp) / (1 - i(vbreakp))
       let tv = {$voltage_plot}.voltage_ratio
       let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
