@@ -50,7 +50,7 @@ csdo sdo 0 5f
 save v(xmatrix.normal_n) v(xmatrix.normal_p) v(xmatrix.short_n) v(xmatrix.short_p)
 + v(xmatrix.inj_pos_n) v(xmatrix.inj_pos_p) v(xmatrix.inj_neg_n) v(xmatrix.inj_neg_p)
 + v(xmatrix.atb_p_n) v(xmatrix.atb_p_p) v(xmatrix.atb_n_n) v(xmatrix.atb_n_p) v(vdd)
-tran 0.2n 18u 0 1n
+tran 0.2n 9.5u 0 1n
 wrdata matrix_gates.txt v(vdd) v(xmatrix.normal_n) v(xmatrix.normal_p) v(xmatrix.short_n) v(xmatrix.short_p)
 + v(xmatrix.inj_pos_n) v(xmatrix.inj_pos_p) v(xmatrix.inj_neg_n) v(xmatrix.inj_neg_p)
 + v(xmatrix.atb_p_n) v(xmatrix.atb_p_p) v(xmatrix.atb_n_n) v(xmatrix.atb_n_p)

@@ -7,7 +7,7 @@ import sys
 
 PERIOD = 50e-9
 EDGE = 1e-9
-SPACING = 1e-6
+SPACING = 0.5e-6
 RESET_END = 0.5e-6
 RESET_PULSE = 100e-9
 
