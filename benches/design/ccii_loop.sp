@@ -1,4 +1,4 @@
-conveyor x loops by double injection, beside the closed-loop estimate
+conveyor x loops by double injection, common and differential mode
 
 .include spice/conveyor.spice
 .include spice/input_stage.spice
@@ -58,209 +58,67 @@ xr418 r418 r419 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr419 r419 sum 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xc4 out sum sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
-
+* common modes: pmos pair alone, both pairs, lvt pair alone, top of the range.
+* the differential mode drives the n side in antiphase.
 .control
 op
 let supply = v(vdd)
-set supply_value = "$&supply"
 setplot const
-let steps = floor((op1.supply - 0.4) / 0.1 + 0.5)
-let k = 0
-while k le steps
-  let cm = 0.2 + 0.1 * k
-  alter vshunt dc = cm
+let upper = op1.supply - 0.2
 
-* common-mode and differential loops
-* the closed-loop estimate is that of the stability bench, t = h/(1 - h) with
-* h = v(x)/v(y), taken with the breaks shorted
-  alter vbreakp acmag = 1
-  alter vbreakp acphase = 0
-  alter vbreakn acmag = 1
-  alter vbreakn acphase = 0
-  ac dec 40 1k 2g
-  let voltage_ratio = -v(drivep) / v(sensep)
-  set voltage_plot = "$curplot"
-  alter vbreakp acmag = 0
-  alter vbreakn acmag = 0
-  alter iinjectp acmag = 1
-  alter iinjectp acphase = 0
-  alter iinjectn acmag = 1
-  alter iinjectn acphase = 0
-  ac dec 40 1k 2g
-  let current_ratio = i(vbreakp) / (1 - i(vbreakp))
-  let tv = {$voltage_plot}.voltage_ratio
-  let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
-  let loop_magnitude = mag(loop_gain)
-  let loop_phase = 180 / pi * cph(loop_gain)
-  meas ac crossover when loop_magnitude = 1 fall = 1
-  meas ac phase find loop_phase at = crossover
-  let injection_pm_deg = 180 + phase
-  print injection_pm_deg
-  set injection_value = "$&injection_pm_deg"
-  alter iinjectp acmag = 0
-  alter iinjectn acmag = 0
-  destroy all
-  setplot const
+foreach level 0 1 2 3
+  if $level = 0
+    let cm = 0.2
+  end
+  if $level = 1
+    let cm = 0.7
+  end
+  if $level = 2
+    let cm = 0.9
+  end
+  if $level = 3
+    let cm = upper
+  end
+  alter vshunt dc = $&cm
 
-  alter vshunt acmag = 1
-  ac dec 40 1k 2g
-  let follower = v(drivep) / v(yp)
-  let loop_gain = follower / (1 - follower)
-  let loop_magnitude = mag(loop_gain)
-  let loop_phase = 180 / pi * cph(loop_gain)
-  meas ac crossover when loop_magnitude = 1 fall = 1
-  meas ac unwrapped find loop_phase at = crossover
-  let phase = unwrapped - 360 * (floor(unwrapped / 360) + 1)
-  let closed_loop_pm_deg = 180 + phase
-  print closed_loop_pm_deg
-  let difference_deg = closed_loop_pm_deg - $injection_value
-  print difference_deg
-  alter vshunt acmag = 0
-  destroy all
-  setplot const
+  foreach phase_n 0 180
+    if $phase_n = 0
+      set mode = cm
+    else
+      set mode = dm
+    end
 
-  alter vbreakp acmag = 1
-  alter vbreakp acphase = 0
-  alter vbreakn acmag = 1
-  alter vbreakn acphase = 180
-  ac dec 40 1k 2g
-  let voltage_ratio = -v(drivep) / v(sensep)
-  set voltage_plot = "$curplot"
-  alter vbreakp acmag = 0
-  alter vbreakn acmag = 0
-  alter iinjectp acmag = 1
-  alter iinjectp acphase = 0
-  alter iinjectn acmag = 1
-  alter iinjectn acphase = 180
-  ac dec 40 1k 2g
-  let current_ratio = i(vbreakp) / (1 - i(vbreakp))
-  let tv = {$voltage_plot}.voltage_ratio
-  let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
-  let loop_magnitude = mag(loop_gain)
-  let loop_phase = 180 / pi * cph(loop_gain)
-  meas ac crossover when loop_magnitude = 1 fall = 1
-  meas ac phase find loop_phase at = crossover
-  let injection_pm_deg = 180 + phase
-  print injection_pm_deg
-  set injection_value = "$&injection_pm_deg"
-  alter iinjectp acmag = 0
-  alter iinjectn acmag = 0
-  destroy all
-  setplot const
+    alter vbreakp acmag = 1
+    alter vbreakn acmag = 1
+    alter vbreakn acphase = $phase_n
+    ac dec 20 10k 2g
+    let voltage_ratio = -v(drivep) / v(sensep)
+    set voltage_plot = "$curplot"
+    alter vbreakp acmag = 0
+    alter vbreakn acmag = 0
 
-  alter vdiff acmag = 1
-  ac dec 40 1k 2g
-  let follower = v(drivep) / v(yp)
-  let loop_gain = follower / (1 - follower)
-  let loop_magnitude = mag(loop_gain)
-  let loop_phase = 180 / pi * cph(loop_gain)
-  meas ac crossover when loop_magnitude = 1 fall = 1
-  meas ac unwrapped find loop_phase at = crossover
-  let phase = unwrapped - 360 * (floor(unwrapped / 360) + 1)
-  let closed_loop_pm_deg = 180 + phase
-  print closed_loop_pm_deg
-  let difference_deg = closed_loop_pm_deg - $injection_value
-  print difference_deg
-  alter vdiff acmag = 0
-  destroy all
-  setplot const
-
-* test bus on x_p
-  alter vatbp_in dc = 0
-  alter vbreakp acmag = 1
-  alter vbreakp acphase = 0
-  alter vbreakn acmag = 1
-  alter vbreakn acphase = 0
-  ac dec 40 1k 2g
-  let voltage_ratio = -v(drivep) / v(sensep)
-  set voltage_plot = "$curplot"
-  alter vbreakp acmag = 0
-  alter vbreakn acmag = 0
-  alter iinjectp acmag = 1
-  alter iinjectp acphase = 0
-  alter iinjectn acmag = 1
-  alter iinjectn acphase = 0
-  ac dec 40 1k 2g
-  let current_ratio = i(vbreakp) / (1 - i(vbreakp))
-  let tv = {$voltage_plot}.voltage_ratio
-  let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
-  let loop_magnitude = mag(loop_gain)
-  let loop_phase = 180 / pi * cph(loop_gain)
-  meas ac crossover when loop_magnitude = 1 fall = 1
-  meas ac phase find loop_phase at = crossover
-  let injection_pm_deg = 180 + phase
-  print injection_pm_deg
-  set injection_value = "$&injection_pm_deg"
-  alter iinjectp acmag = 0
-  alter iinjectn acmag = 0
-  destroy all
-  setplot const
-
-  alter vshunt acmag = 1
-  ac dec 40 1k 2g
-  let follower = v(drivep) / v(yp)
-  let loop_gain = follower / (1 - follower)
-  let loop_magnitude = mag(loop_gain)
-  let loop_phase = 180 / pi * cph(loop_gain)
-  meas ac crossover when loop_magnitude = 1 fall = 1
-  meas ac unwrapped find loop_phase at = crossover
-  let phase = unwrapped - 360 * (floor(unwrapped / 360) + 1)
-  let closed_loop_pm_deg = 180 + phase
-  print closed_loop_pm_deg
-  let difference_deg = closed_loop_pm_deg - $injection_value
-  print difference_deg
-  alter vshunt acmag = 0
-  destroy all
-  setplot const
-
-  alter vbreakp acmag = 1
-  alter vbreakp acphase = 0
-  alter vbreakn acmag = 1
-  alter vbreakn acphase = 180
-  ac dec 40 1k 2g
-  let voltage_ratio = -v(drivep) / v(sensep)
-  set voltage_plot = "$curplot"
-  alter vbreakp acmag = 0
-  alter vbreakn acmag = 0
-  alter iinjectp acmag = 1
-  alter iinjectp acphase = 0
-  alter iinjectn acmag = 1
-  alter iinjectn acphase = 180
-  ac dec 40 1k 2g
-  let current_ratio = i(vbreakp) / (1 - i(vbreakp))
-  let tv = {$voltage_plot}.voltage_ratio
-  let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
-  let loop_magnitude = mag(loop_gain)
-  let loop_phase = 180 / pi * cph(loop_gain)
-  meas ac crossover when loop_magnitude = 1 fall = 1
-  meas ac phase find loop_phase at = crossover
-  let injection_pm_deg = 180 + phase
-  print injection_pm_deg
-  set injection_value = "$&injection_pm_deg"
-  alter iinjectp acmag = 0
-  alter iinjectn acmag = 0
-  destroy all
-  setplot const
-
-  alter vdiff acmag = 1
-  ac dec 40 1k 2g
-  let follower = v(drivep) / v(yp)
-  let loop_gain = follower / (1 - follower)
-  let loop_magnitude = mag(loop_gain)
-  let loop_phase = 180 / pi * cph(loop_gain)
-  meas ac crossover when loop_magnitude = 1 fall = 1
-  meas ac unwrapped find loop_phase at = crossover
-  let phase = unwrapped - 360 * (floor(unwrapped / 360) + 1)
-  let closed_loop_pm_deg = 180 + phase
-  print closed_loop_pm_deg
-  let difference_deg = closed_loop_pm_deg - $injection_value
-  print difference_deg
-  alter vdiff acmag = 0
-  destroy all
-  setplot const
-  alter vatbp_in dc = $supply_value
-
-  let k = k + 1
+    alter iinjectp acmag = 1
+    alter iinjectn acmag = 1
+    alter iinjectn acphase = $phase_n
+    ac dec 20 10k 2g
+    let current_ratio = i(vbreakp) / (1 - i(vbreakp))
+    let tv = {$voltage_plot}.voltage_ratio
+    let loop_gain = (tv * current_ratio - 1) / (tv + current_ratio + 2)
+    let loop_magnitude = mag(loop_gain)
+    let loop_phase = 180 / pi * cph(loop_gain)
+    meas ac crossover_hz when loop_magnitude = 1 fall = 1
+    meas ac loop_phase_deg find loop_phase at = crossover_hz
+    let crossover_mhz = crossover_hz / 1e6
+    let margin_deg = 180 + loop_phase_deg
+    let cm_v = const.cm
+    echo "point: common mode $&cm_v V, $mode loop"
+    echo "{$mode}_crossover_mhz = $&crossover_mhz"
+    echo "{$mode}_pm_deg = $&margin_deg"
+    alter iinjectp acmag = 0
+    alter iinjectn acmag = 0
+    destroy all
+    setplot const
+  end
 end
 .endc
 

@@ -42,6 +42,18 @@ while k < points
 end
 let zx_error_pct = vecmax(error)
 print zx_error_pct
+
+* spread against the gain at x = 0.9 V, read between the two sweep points around it
+let level = 0.18 + v(sweep) * (v(vdd) - 0.36)
+let k = 0
+while level[k + 1] < 0.9
+  let k = k + 1
+end
+let fraction = (0.9 - level[k]) / (level[k + 1] - level[k])
+let centre = gain[k] + fraction * (gain[k + 1] - gain[k])
+let spread = 100 * abs(gain / centre - 1)
+let zx_spread_pct = vecmax(spread)
+print zx_spread_pct
 .endc
 
 .end
