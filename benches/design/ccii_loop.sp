@@ -114,6 +114,14 @@ foreach level 0 1 2 3
     echo "point: common mode $&cm_v V, $mode loop"
     echo "{$mode}_crossover_mhz = $&crossover_mhz"
     echo "{$mode}_pm_deg = $&margin_deg"
+
+* a loop gain that rises back to 0 dB above the crossover is a second crossing
+* that the margin misses, so the highest gain above 2.5 times the crossover is
+* printed as well
+    let late_start = 2.5 * crossover_hz
+    let loop_db = 20 * log10(loop_magnitude)
+    meas ac late_db max loop_db from = $&late_start to = 1g
+    echo "{$mode}_late_gain_db = $&late_db"
     alter iinjectp acmag = 0
     alter iinjectn acmag = 0
     destroy all

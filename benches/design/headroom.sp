@@ -11,7 +11,9 @@ xdut vdd 0 inp inn vref vcm out atb pd en_normal en_short en_inj_pos en_inj_neg 
 
 * every device that must stay saturated prints vds - vdsat in mV at each point,
 * and each block prints its least margin with the device that sets it. device
-* parameters need the schematic (signoff sim --schematic).
+* parameters need the schematic (signoff sim --schematic). the conveyor's output
+* cascodes xmopc and xmonc are left out, because each runs in triode near its rail
+* by design.
 .control
 op
 let supply = v(vdd)
@@ -40,7 +42,7 @@ foreach level 0 1 2
     foreach side p n
       let least = 10
       set worst = none
-      foreach device xmop xmzp xmzpc xmp3 xmp4 xmp5 xmp6 xmpt
+      foreach device xmop xmzp xmzpc xmp3 xmp4 xmp5 xmp6 xmpt xmpr
         let drop = abs(@m.xdut.xinput.xconv{$side}.{$device}.msky130_fd_pr__pfet_01v8[vds])
         let saturation = abs(@m.xdut.xinput.xconv{$side}.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
         let current_ua = 1e6 * abs(@m.xdut.xinput.xconv{$side}.{$device}.msky130_fd_pr__pfet_01v8[id])
@@ -51,10 +53,21 @@ foreach level 0 1 2
           set worst = $device
         end
       end
-      foreach device xmon xmzn xmznc xmn3 xmn4 xmn5 xmn6 xmfs xmsm xmnt
+      foreach device xmznc xmn3 xmn4 xmn5 xmn6 xmfs xmsm xmnt xmms
         let drop = abs(@m.xdut.xinput.xconv{$side}.{$device}.msky130_fd_pr__nfet_01v8[vds])
         let saturation = abs(@m.xdut.xinput.xconv{$side}.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
         let current_ua = 1e6 * abs(@m.xdut.xinput.xconv{$side}.{$device}.msky130_fd_pr__nfet_01v8[id])
+        let margin = drop - saturation
+        echo "device conveyor_$side $device vds $&drop vdsat $&saturation id_ua $&current_ua"
+        if margin lt least
+          let least = margin
+          set worst = $device
+        end
+      end
+      foreach device xmon xmzn xmc
+        let drop = abs(@m.xdut.xinput.xconv{$side}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds])
+        let saturation = abs(@m.xdut.xinput.xconv{$side}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+        let current_ua = 1e6 * abs(@m.xdut.xinput.xconv{$side}.{$device}.msky130_fd_pr__nfet_01v8_lvt[id])
         let margin = drop - saturation
         echo "device conveyor_$side $device vds $&drop vdsat $&saturation id_ua $&current_ua"
         if margin lt least
