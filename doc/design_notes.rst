@@ -54,21 +54,94 @@ The design bench ``modes`` steps the core through normal, shorted, inject +, inj
 Conveyor
 --------
 
-Each conveyor is a rail-to-rail CCII+. An nfet_01v8_lvt pair (120/1) and a pfet_01v8 pair (560/0.25, in its own well tied to its sources) feed a folded-cascode summing node ``sum``. The PMOS pair runs on a 52 uA tail, and above about 0.75 V a tail switch steers that tail into the lvt pair through a 0.72 mirror (38 uA), so the summed gm stays near flat over the input range. An lvt source follower (240/0.5 at 70 uA) copies ``sum`` onto ``drive``, the gates of MOP and its Z copy MZP (pfet_01v8 240/2 each, about 2 pF each). MON and MZN (nfet_01v8 64/2) share a quasi-floating gate ``gn``: its DC level comes from a diode replica at 0.4 of MON's size through a 1/20 device in triode, and its signal from ``sum`` through 6 pF, so MON holds 25 uA at DC and pushes or pulls with MOP on every fast edge. The gate relaxes to its DC level with a time constant of about 3 us at tt (design bench ``modes``). The X loop senses at ``xs`` and drives at ``xf``, which meet only at R2's terminal.
+Each conveyor is a rail-to-rail CCII+. An nfet_01v8_lvt pair (120/1) and a pfet_01v8 pair (560/0.25, in its own well tied to its sources) feed a folded-cascode summing node ``sum``. The PMOS pair runs on a 52 uA tail, which a tail switch steers into the lvt pair through a 0.72 mirror (38 uA) as the common mode rises. The switch gate is an lvt diode, so the handover runs from about 0.6 V to 0.8 V and follows the lvt threshold over the corners. An lvt source follower (240/0.5 at 50 uA) copies ``sum`` onto ``drive``, the gates of MOP and its Z copy MZP (pfet_01v8 200/0.5 each).
 
-The loop is compensated at ``sum``. A 4.6 pF MIM returns to the R2 midpoint, which carries the X common mode and no differential signal, so for common mode it is a Miller capacitor and for differential mode a grounded one. A 3.4 pF MIM to VSS keeps the common-mode loop gain under 0 dB above the Miller range, where the midpoint capacitor only sees R2/2. Each capacitor has 2 kohm in series. No differential compensation current flows out of X, so none reaches the Z copy.
+MON and its copy MZN (nfet_01v8_lvt 100/1) are driven from ``drive`` through a DC-coupled translinear class-AB control. An eighth-size copy of MOP feeds a 1:8 NMOS mirror that sinks the MOP current from the MON gate ``gn``, and an lvt follower (``xmc``) from ``vab`` supplies it. ``vab`` is two lvt gate drops above VSS, so the gate drops of ``xmc`` and MON add up to those of the stack and the product of the MOP and MON currents is held. Both output devices carry about 25 uA at rest with a 10 uA unit current, and each can push or pull about ten times that while the other falls to a few percent of it. Because nothing in the path is AC coupled, MON carries the same share of the signal from DC up to the control's own poles near 80 MHz to 100 MHz (scratch).
 
-The Z copy is cascoded. Where the output device is near the edge of saturation (MOP at high X, MON at low X), the copy drain must sit exactly at X, because there the output device's current depends steeply on its drain voltage. Each cascode gate is therefore set by a diode replica of that cascode hung from X at the cascode's current density (0.3 uA), so the copy drain follows X. Elsewhere a weak follower from VREF takes over and holds the MZP drain about 0.3 V above Z and the MZN drain about 0.35 V below it, so both cascodes stay saturated. The replica currents leave X, and they are kept small because they change as the follower takes over.
+Both output devices are cascoded (``xmopc``, ``xmonc``), so their drains ``pa`` and ``na`` sit at fixed levels inside the Z range: ``pa`` one lvt gate drop below VDD and ``na`` one above VSS. Near its own rail each cascode runs in triode and its output device's drain follows X. The Z copies are cascoded in the same way, and each copy cascode gate comes from a diode replica hung from ``pa`` or ``na`` at the copy cascode's current density, so the copy drains sit at the output devices' drains over the whole X range. The replica currents are constant and leave only a constant offset in Z. ``xmcr``, the lvt diode that sets ``pa``, needs its own isolated p-well with its body at its source.
+
+The loop is compensated at ``sum``. A 3.4 pF MIM with 0.5 kohm returns to the R2 midpoint, which carries the X common mode and no differential signal, so it is a Miller capacitor for the common-mode loop and a grounded one for the differential loop. A 4.6 pF MIM with 2 kohm to VSS sets the differential crossover. The cascode gates and ``vab`` are decoupled with 1 pF each. In power-down ``sum`` and ``gn`` go to VSS, ``drive`` to VDD, and ``vab`` to VSS, so the control follower is off as well.
+
+Design benches
+~~~~~~~~~~~~~~
+
+Every figure below is from the schematic on commit 77122ae, through ``signoff sim benches/design.toml BENCH --corner CORNER`` (design benches) or a copy of ``signoff/indrailsense.toml`` without the input stage's layout and parasitics lines (whole-macro benches, schematic conveyors).
+
+.. list-table:: Conveyor figures at the five corners (schematic, commit 77122ae)
+   :header-rows: 1
+
+   * - Bench and figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``ccii_zx``, Z/X spread against X = 0.9 V over 0.18 V to VDD - 0.18 V (%)
+     - 0.17
+     - 0.52
+     - 0.26
+     - 0.14
+     - 0.22
+   * - ``ccii_zx``, Z/X range
+     - 0.9906 to 0.9924
+     - 0.9897 to 0.9958
+     - 0.9900 to 0.9926
+     - 0.9908 to 0.9923
+     - 0.9909 to 0.9930
+   * - ``ccii_zx_frequency``, worst deviation of abs(i(Z)/i(X)) from 10 Hz up to 1 MHz (%)
+     - 0.061
+     - 0.064
+     - 0.073
+     - 0.051
+     - 0.059
+   * - ``ccii_zx_frequency``, the same up to 30 MHz (%)
+     - 31 to 52
+     - 30 to 52
+     - 39 to 64
+     - 27 to 46
+     - 35 to 52
+   * - ``ccii_loop``, common-mode crossover (MHz) and least margin (deg)
+     - 15.3 to 17.4, 59.5
+     - 10.6 to 11.6, 60.0
+     - 11.4 to 13.0, 63.4
+     - 22.3 to 26.0, 56.0
+     - 24.6 to 29.6, 58.2
+   * - ``ccii_loop``, differential crossover (MHz) and least margin (deg)
+     - 12.4 to 13.7, 66.3
+     - 8.5 to 9.4, 73.4
+     - 9.8 to 10.5, 72.8
+     - 17.5 to 19.1, 59.6
+     - 18.9 to 20.1, 62.1
+   * - ``ccii_loop``, highest common-mode loop gain above 2.5 times the crossover (dB)
+     - -2.8
+     - -4.0
+     - -3.5
+     - -1.9
+     - -1.5
+   * - ``ccii_handover``, PMOS pair's share of the summed input gm at 0.9 V (%)
+     - 1.9
+     - 3.2
+     - 2.3
+     - 1.3
+     - 1.0
+
+``ccii_loop`` opens both conveyors at their sense ports by double injection at 0.2 V (PMOS pair alone), 0.7 V (both pairs), 0.9 V (lvt pair alone) and VDD - 0.2 V. The class-AB room bench ``ccii_class_ab`` holds X at 0.2 V and 1.5 V and loads it with zero and with plus and minus nine times the quiescent current. At ss_cold the gate-to-gate voltage is 0.15 V to 0.24 V and every control device keeps at least 214 mV beyond its saturation voltage, and at ss_hot 0.40 V to 0.49 V and 61 mV. MOP and MON each reach 224 uA to 237 uA while the other falls to 0.7 uA to 1.5 uA.
+
+The whole-macro benches on the schematic conveyors give a common-mode step error of 67.5 mV at tt and 63.4 mV at ss_cold (``cmstep``, limit 70 mV, against 98.5 mV at tt for the previous conveyor in the same setting), and 53.5 mV at ss_hot and 68.3 mV at ff_cold in a run before the last cascode-bias change (scratch). The -3 dB bandwidth is 21.4 MHz at tt and 10.6 MHz at ss_hot (``ac``, against 8.9 MHz and 6.8 MHz for the previous conveyor). The ``modes`` bench reads 1.0025 mA in normal mode and 4.3 nA in power-down at tt. One conveyor draws about 330 uA at tt with a 10 uA unit current (scratch operating-point deck).
+
+Over 30 mismatch samples at tt the input offset reads -5.99 mV to 4.08 mV (sigma 2.64 mV, ``offset``, limit 6 mV), and the gain over the common-mode range reads 19.37 V/V to 20.29 V/V with 60 of 450 values outside 19.7 V/V to 20.3 V/V (``gain_mc``), against 19.53 V/V to 20.51 V/V with 49 outside in the CI run of commit 3390d2d on the extracted previous conveyor.
 
 Z/X current gain
 ~~~~~~~~~~~~~~~~
 
-The design bench ``ccii_zx`` sweeps Y, and with it X, from 0.18 V to VDD - 0.18 V with Z held at 0.9 V, and loads X with 4 kohm to Y ± 35 mV. At tt it gives 0.9817 to 0.9979 (``signoff sim benches/design.toml ccii_zx --corner tt`` on commit 9d296b3, schematic). The low end is set by MOP's channel-length modulation: at X = 0.2 V MOP has 1.6 V across it and MZP about 0.55 V, which costs about 1%. The common offset of the whole gain is centred by the DDCC's Z copy, which is 0.75% larger than its X stage (both halves, so the quiescent Z current stays zero).
+The design bench ``ccii_zx`` sweeps Y, and with it X, from 0.18 V to VDD - 0.18 V with Z held at 0.9 V, and loads X with 4 kohm to Y ± 35 mV. Its spread figure is the largest deviation from the gain at X = 0.9 V. What remains of it is the copy drain offset: the replica diodes run at a drain voltage near 0.8 V and the copy cascodes near 0.3 V, so drain-induced barrier lowering leaves ``zp`` 5 mV to 11 mV away from ``pa`` (ss_cold, scratch operating point), which is the likely cause of the 0.5% at ss_cold, because MOP at 0.5 um has a high output conductance and the offset changes where the top of the X sweep pushes ``pa`` up. The absolute gain of 0.990 to 0.996 is centred by the DDCC's Z copy, as before.
+
+The frequency bench ``ccii_zx_frequency`` drives Y at 0.3 V, 0.9 V and 1.5 V with X returned through 4 kohm. Up to 1 MHz the ratio stays within 0.075%, because MON's share no longer changes with frequency. Above a few MHz the X pin current falls behind the output current, which the Z copy follows: about 0.9 pF of gate capacitance of the two input pairs sits on X (scratch operating point at tt), and 2·pi·f·C·R reaches about 0.7 at 30 MHz with 4 kohm.
 
 Sizing passes
 ~~~~~~~~~~~~~
 
-The first three passes are those of the first cut, recorded in the design notes of commit 77385b1. The two passes of this work are below. Figures marked scratch come from decks that were not kept; the others name their bench.
+The first three passes are those of the first cut, recorded in the design notes of commit 77385b1. Figures marked scratch come from decks or variant netlists that were not kept.
 
 .. list-table:: Conveyor passes (schematic)
    :header-rows: 1
@@ -76,28 +149,58 @@ The first three passes are those of the first cut, recorded in the design notes 
    * - Pass
      - Change
      - Result
-   * - 4 (commit 67fa28b)
+     - Run
+   * - 4
      - follower-driven output, quasi-floating MON gate, Miller capacitors from the own X and cross-coupled from the other X, X-tracking copy drains, Iq 25 uA
-     - all loops 52 deg or more and no midpoint capacitor, but the differential Miller current reached the Z copy: top bench overshoot 42% to 66% and settling up to 699 ns, cmstep error 46 mV to 120 mV (signoff sim on commit 9ca29ca)
-   * - 5 (commits 026f54b and 05b3de9)
+     - all loops 52 deg or more and no midpoint capacitor, but the differential Miller current reached the Z copy: top bench overshoot 42% to 66% and settling up to 699 ns, cmstep error 46 mV to 120 mV
+     - signoff sim on commit 9ca29ca
+   * - 5
      - Miller capacitor returned to the R2 midpoint with a grounded share at ``sum``, PMOS pair 52 uA, lvt pair 38 uA, 6 pF coupling to the MON gate
-     - no Z peaking, overshoot 13.3% worst, settling 104 ns worst, bandwidth 5.30 MHz at ss_cold, gain 19.75 to 20.25 (CI run of commit 9ea4782, extracted input stage); cmstep error still up to 118 mV
+     - no Z peaking, overshoot 13.3% worst, settling 104 ns worst, bandwidth 5.30 MHz at ss_cold, gain 19.75 to 20.25; cmstep error still up to 118 mV
+     - CI run of commit 9ea4782, extracted input stage
+   * - 5, measured again
+     - none
+     - ``ccii_zx`` spread 1.0% to 1.3%, ``ccii_zx_frequency`` 0.7% to 3.1% up to 1 MHz, differential crossover 7.8 MHz to 9.1 MHz at ss_hot, cmstep error 98.5 mV at tt, bandwidth 8.9 MHz at tt and 6.8 MHz at ss_hot
+     - design benches on commit 20230d4, whole-macro benches on the schematic
+   * - 6
+     - translinear class-AB control of the MON gate, MOP 200/0.5, MON lvt 100/1, both outputs cascoded with replica-held copy drains, Miller 1.5 pF to 3 pF with small grounded shares
+     - differential loop 44 deg to 63 deg, common-mode loop unstable (crossing 40 MHz to 100 MHz with negative margin) at every corner
+     - scratch
+   * - 7
+     - the previous 2 kohm, 3.4 pF and 2 kohm, 4.6 pF compensation on the new output stage
+     - stable at tt, common-mode loop unstable at ff_cold
+     - scratch
+   * - 8
+     - 1 pF decoupling on the cascode gates and ``vab``, 0.25 kohm to 0.5 kohm in series with the Miller capacitor, 2 kohm to 4 kohm with the grounded one
+     - 55 deg or more at ff_cold with a 3 pF Miller capacitor and 4 kohm, but the common-mode loop gain came back to +1.8 dB to +2.9 dB near 70 MHz to 90 MHz at tt, ff_cold and ff_hot
+     - scratch, and ``ccii_loop`` once it printed the late gain
+   * - 9
+     - grounded share 2 kohm and 4.6 pF, Miller share 0.5 kohm and 3.4 pF, replica ``xmrp`` 4.5 um, switch diode lvt 4/1, ``xmb1`` 1/1
+     - every loop 56 deg or more, late gain -1.5 dB worst, ``ccii_zx`` spread 0.14% to 0.52%, cmstep 67.5 mV at tt
+     - commit 77122ae, table above
 
 Failures
 ~~~~~~~~
 
-* With the matched output devices (about 4 pF of gates) on the Miller node, the non-dominant pole gm2/(C1 + C2) fell near 20 MHz, so the crossover would have had to sit under 8 MHz. An lvt follower now drives the output gates.
-* With the follower inside the Miller loop, the common-mode loop rang at 80 MHz to 100 MHz and a 10 mV common-mode step set off a 45 MHz oscillation of 255 mV (scratch). Four times the follower current left 92% overshoot, and a gate resistor did not help. Coupling the MON gate from ``sum`` rather than from ``drive`` and a larger common-mode Miller capacitance made it stable.
-* With the output device's gate at 0.93 V at ff_hot, ``sum`` sat at 1.56 V and left the PMOS cascode of the folded cascode with no headroom, while the bottom mirror (8/2) ran in triode. The X transfer fell to 0.93 to 0.97 at ff_hot. Wider cascodes, a 28/2 bottom mirror and a wider, weaker follower fixed it.
-* Copy drains held at fixed levels put the cascodes in triode near the middle of the range, so R1 saw the copies' own output resistance and G1 lost 1.8%. Drains referred to Z moved with the signal and cost another 1.7%. The levels now come from VREF.
-* Source followers from X set the copy drains 30 mV to 90 mV away from X. Near the knee of the output device that gave +2.5% at X = 0.2 V and -7.5% at X = 1.6 V. Diode replicas of the cascodes at their own density replaced them.
-* A 5 uA replica steered between X and the VREF follower drew an X-dependent current from X, which the copy then copied: a 5.5% bump of G1 at 1.4 V. The replicas now run at 0.3 uA and the follower is weak, so the handover spreads over about 0.3 V.
-* MOP 120/3 at 40 uA was in triode with 0.2 V across it (its current changed by 100% to 140% per volt there). MOP is now 240/2 and the quiescent current 25 uA.
-* The scratch decks ran without signoff's HSPICE compatibility setting and read 20% more bandwidth than the sign-off runs, and their DC sweeps converged without gmin stepping. Scratch decks now use the same settings.
-* Miller capacitors from X, cross-coupled from the other conveyor's X, sent their differential current into the Z copy: the Z response peaked 2.4 dB near 10 MHz and the top bench overshot 42% to 66%. The Miller capacitor now returns to the R2 midpoint.
-* With only the midpoint capacitor, the common-mode loop gain flattened at gm1·R2/2 above 13 MHz and crossed again at 50 MHz to 70 MHz. A 3.4 pF grounded share at ``sum`` holds it down.
-* The bandwidth at ss_cold then fell to 4.3 MHz. The PMOS pair went to 52 uA, the lvt pair to 34 uA and the MON coupling capacitor to 6 pF. The extracted stage then read 4.98 MHz at ss_cold near 1.1 V, where the lvt pair alone is on, so the lvt pair went to 38 uA (5.30 MHz), which costs common-mode margin at ff_hot (45 deg by double injection on the schematic, scratch).
-* A common-mode step of 100 mV in 10 ns moves both X nodes, and the current of the midpoint Miller capacitors and of the X node capacitance is copied into both Z nodes, which rise by about 0.25 V for a few tens of ns. The DDCC passes part of that to OUT (about 119 mV peak for the rising step at tt in a scratch run on the schematic, 118 mV at ss_cold in the CI run of commit 9ea4782). Moving capacitance from the midpoint capacitor to the grounded one cut it by 10% and cost common-mode margin, so it was not kept. The row stays open.
+* With the output devices cascoded, the X node carries little capacitance, so above the Miller range the common-mode loop gain flattened at gm1 times the resistance seen at ``sum`` (2 kohm in series with each capacitor gave about 1.1 at ff_cold) and crossed at 40 MHz to 100 MHz (scratch). The Miller resistor is now 0.5 kohm, near 1/gm of the output pair, and the grounded branch takes the larger resistor.
+* The cascode gates and ``vab`` come from diodes of tens of kohm, so the sources of ``xmonc`` and ``xmc`` looked inductive and the common-mode loop gain peaked near 50 MHz to 60 MHz (scratch, found by shorting the MON gate to AC ground, which removed the peak). Each of these nodes now has 1 pF to its rail.
+* Slowing the class-AB control on purpose (2 pF on the mirror node) made MOP carry the signal alone at the crossover, and the common-mode margin fell to 12 deg to 19 deg at ff_cold (scratch). The control is kept fast instead.
+* The margin at the first crossing hid a second one: at 0.7 V the common-mode loop gain rose back to +2 dB near 90 MHz at ff_hot and +2.9 dB at ff_cold with the phase past -180 deg (scratch copy of ``ccii_loop``). ``ccii_loop`` now prints the highest loop gain above 2.5 times the crossover. A 0.5 kohm Miller resistor, 2 kohm in the grounded branch and 3.4 pF brought it to -1.5 dB, which is still a thin gain margin. A 0.5 pF capacitor straight on ``sum`` made it worse, and neither a capacitor on the R2 midpoint nor a lower grounded resistor cut the peak by more than about 1 dB.
+* Resizing the control's MOP copy to 20/0.5 and ``xmc`` to 50/1 for equal finger widths raised the quiescent current and made the common-mode loop at 0.7 V unstable at ff_hot (scratch), so the control keeps 25/0.5 (three fingers) and 54/1 (six fingers).
+* The copy drain replicas ran at a lower density than the copy cascodes and left ``zp`` 24 mV above ``pa`` (scratch operating point). Because of drain-induced barrier lowering at 0.25 um, the replica was made narrower than its density would give (4.5 um). Longer replicas and copy cascodes (0.5 um and 1 um) gave a larger spread at tt (about 0.5% and 0.9%, scratch) and were not kept.
+* In power-down, ``vab`` held its charge on its decoupling capacitor and ``xmc`` conducted from VDD into the grounded MON gate: 50 uA in power-down at tt in ``modes``. ``vab`` is now pulled to VSS in power-down, and the bench reads 4.3 nA.
+* With the short MOP, ``drive`` and ``sum`` sit higher than with the 240/2 device, and at ss_hot ``sum`` reaches 1.44 V to 1.47 V. The PMOS cascode of the folded cascode (``xmp6``) is then 88 mV to 111 mV into triode (design bench ``headroom`` at ss_hot on commit 77122ae), and ``xmp4`` keeps 39 mV at ss_cold before ``xmb1`` was narrowed to 1/1 (85 mV after). Tying the follower's body to its source lowered ``sum`` by 0.14 V and gave ``xmp6`` 11 mV to 33 mV of margin, but the common-mode loop gain then came back to -0.5 dB at ff_cold and the margin fell to 53.7 deg at ff_hot (scratch), so that change was not kept.
+* The lvt pair's keep-alive tail ``xmnt`` and the steered lvt tail ``xmsm`` are in triode at 0.2 V in ``headroom``, where the lvt pair is off by design.
+
+Still short
+~~~~~~~~~~~
+
+* Crossover at ss_hot is 9.8 MHz to 13.0 MHz against 28 MHz. The common-mode peak near 90 MHz sets how far the compensation can shrink, so a faster loop needs that peak moved first.
+* ``ccii_zx`` spread at ss_cold (0.52%) and ss_hot (0.26%) against 0.25%.
+* ``ccii_zx_frequency`` up to 30 MHz (27% to 64% against 2%), set by the input pairs' gate capacitance on X, which the offset target sizes.
+* The common-mode step error (67.5 mV at tt) is under the 70 mV limit but above the 63 mV aim. The Miller capacitor is 3.4 pF against 4.6 pF before.
+* ``xmp6`` in triode at ss_hot, as above.
+* The gain over mismatch (60 of 450 values outside at tt) and the offset, whose worst sample is 0.01 mV inside the limit.
 
 Input stage and layout
 ----------------------
