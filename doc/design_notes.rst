@@ -129,7 +129,7 @@ Every figure below is from the schematic on commit 77122ae, through ``signoff si
 
 The whole-macro benches on the schematic conveyors give a common-mode step error of 67.5 mV at tt and 63.4 mV at ss_cold (``cmstep``, limit 70 mV, against 98.5 mV at tt for the previous conveyor in the same setting), and 53.5 mV at ss_hot and 68.3 mV at ff_cold in a run before the last cascode-bias change (scratch). The -3 dB bandwidth is 21.4 MHz at tt and 10.6 MHz at ss_hot (``ac``, against 8.9 MHz and 6.8 MHz for the previous conveyor). The ``modes`` bench reads 1.0025 mA in normal mode and 4.3 nA in power-down at tt. One conveyor draws about 330 uA at tt with a 10 uA unit current (scratch operating-point deck).
 
-Over 30 mismatch samples at tt the input offset reads -5.99 mV to 4.08 mV (sigma 2.64 mV, ``offset``, limit 6 mV), and the gain over the common-mode range reads 19.37 V/V to 20.29 V/V with 60 of 450 values outside 19.7 V/V to 20.3 V/V (``gain_mc``), against 19.53 V/V to 20.51 V/V with 49 outside in the CI run of commit 3390d2d on the extracted previous conveyor.
+Over 30 mismatch samples at tt the input offset reads -5.99 mV to 4.08 mV (sigma 2.64 mV, ``offset``, limit 6 mV), and the gain over the common-mode range reads 19.37 V/V to 20.29 V/V with 60 of 450 values outside 19.7 V/V to 20.3 V/V (``gain_mc``), against 19.53 V/V to 20.51 V/V in the CI run of commit 3390d2d on the extracted previous conveyor.
 
 Z/X current gain
 ~~~~~~~~~~~~~~~~
