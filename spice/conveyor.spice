@@ -49,7 +49,7 @@ xcx cx xm sky130_fd_pr__cap_mim_m3_1 w=41 l=41 $ 3.4 pF, miller in common mode, 
 
 * follower driving the output gates
 xmf vdd sum drive vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 nf=24 ad=63.8 as=66.7 pd=508.6 ps=541.4 $ weak inversion, low vgs under the folded cascode
-xmfs drive nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ 50 uA
+xmfs drive nb vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ 70 uA, keeps the common-mode loop gain near 90 MHz under -2 dB
 
 * class-ab output and z copy
 * the output devices are cascoded, so their drains pa and na stay away from x
