@@ -54,7 +54,7 @@ The design bench ``modes`` steps the core through normal, shorted, inject +, inj
 Conveyor
 --------
 
-Each conveyor is a rail-to-rail CCII+. An nfet_01v8_lvt pair (120/1) and a pfet_01v8 pair (560/0.25, in its own well tied to its sources) feed a folded-cascode summing node ``sum``. The PMOS pair runs on a 52 uA tail, which a tail switch steers into the lvt pair through a 0.72 mirror (38 uA) as the common mode rises. The switch gate is an lvt diode, so the handover runs from about 0.6 V to 0.8 V and follows the lvt threshold over the corners. An lvt source follower (240/0.5 at 50 uA) copies ``sum`` onto ``drive``, the gates of MOP and its Z copy MZP (pfet_01v8 200/0.5 each).
+Each conveyor is a rail-to-rail CCII+. An nfet_01v8_lvt pair (120/1) and a pfet_01v8 pair (560/0.25, in its own well tied to its sources) feed a folded-cascode summing node ``sum``. The PMOS pair runs on a 52 uA tail, which a tail switch steers into the lvt pair through a 0.72 mirror (38 uA) as the common mode rises. The switch gate is an lvt diode, so the handover runs from about 0.6 V to 0.8 V and follows the lvt threshold over the corners. An lvt source follower (240/0.5 at 70 uA) copies ``sum`` onto ``drive``, the gates of MOP and its Z copy MZP (pfet_01v8 200/0.5 each).
 
 MON and its copy MZN (nfet_01v8_lvt 100/1) are driven from ``drive`` through a DC-coupled translinear class-AB control. An eighth-size copy of MOP feeds a 1:8 NMOS mirror that sinks the MOP current from the MON gate ``gn``, and an lvt follower (``xmc``) from ``vab`` supplies it. ``vab`` is two lvt gate drops above VSS, so the gate drops of ``xmc`` and MON add up to those of the stack and the product of the MOP and MON currents is held. Both output devices carry about 25 uA at rest with a 10 uA unit current, and each can push or pull about ten times that while the other falls to a few percent of it. Because nothing in the path is AC coupled, MON carries the same share of the signal from DC up to the control's own poles near 80 MHz to 100 MHz (scratch).
 
@@ -65,9 +65,9 @@ The loop is compensated at ``sum``. A 3.4 pF MIM with 0.5 kohm returns to the R2
 Design benches
 ~~~~~~~~~~~~~~
 
-Every figure below is from the schematic on commit 77122ae, through ``signoff sim benches/design.toml BENCH --corner CORNER`` (design benches) or a copy of ``signoff/indrailsense.toml`` without the input stage's layout and parasitics lines (whole-macro benches, schematic conveyors).
+Every figure below is from the schematic on commit 271984e, through ``signoff sim benches/design.toml BENCH --corner CORNER`` (design benches) or a copy of ``signoff/indrailsense.toml`` without the input stage's layout and parasitics lines (whole-macro benches, schematic conveyors).
 
-.. list-table:: Conveyor figures at the five corners (schematic, commit 77122ae)
+.. list-table:: Conveyor figures at the five corners (schematic, commit 271984e)
    :header-rows: 1
 
    * - Bench and figure
@@ -96,40 +96,40 @@ Every figure below is from the schematic on commit 77122ae, through ``signoff si
      - 0.059
    * - ``ccii_zx_frequency``, the same up to 30 MHz (%)
      - 31 to 52
-     - 30 to 52
-     - 39 to 64
+     - 29 to 52
+     - 40 to 64
      - 27 to 46
-     - 35 to 52
+     - 36 to 53
    * - ``ccii_loop``, common-mode crossover (MHz) and least margin (deg)
-     - 15.3 to 17.4, 59.5
-     - 10.6 to 11.6, 60.0
-     - 11.4 to 13.0, 63.4
-     - 22.3 to 26.0, 56.0
-     - 24.6 to 29.6, 58.2
+     - 15.0 to 17.0, 60.5
+     - 10.5 to 11.4, 60.8
+     - 11.2 to 12.6, 64.1
+     - 21.8 to 25.1, 57.7
+     - 23.7 to 27.7, 59.8
    * - ``ccii_loop``, differential crossover (MHz) and least margin (deg)
-     - 12.4 to 13.7, 66.3
-     - 8.5 to 9.4, 73.4
-     - 9.8 to 10.5, 72.8
-     - 17.5 to 19.1, 59.6
-     - 18.9 to 20.1, 62.1
+     - 12.4 to 13.6, 67.8
+     - 8.5 to 9.3, 74.6
+     - 9.7 to 10.4, 74.6
+     - 17.4 to 19.1, 61.3
+     - 18.8 to 20.0, 64.3
    * - ``ccii_loop``, highest common-mode loop gain above 2.5 times the crossover (dB)
-     - -2.8
+     - -3.4
+     - -4.7
      - -4.0
-     - -3.5
-     - -1.9
-     - -1.5
+     - -2.6
+     - -2.3
    * - ``ccii_handover``, PMOS pair's share of the summed input gm at 0.9 V (%)
      - 1.9
      - 3.2
-     - 2.3
+     - 2.2
      - 1.3
      - 1.0
 
-``ccii_loop`` opens both conveyors at their sense ports by double injection at 0.2 V (PMOS pair alone), 0.7 V (both pairs), 0.9 V (lvt pair alone) and VDD - 0.2 V. The class-AB room bench ``ccii_class_ab`` holds X at 0.2 V and 1.5 V and loads it with zero and with plus and minus nine times the quiescent current. At ss_cold the gate-to-gate voltage is 0.15 V to 0.24 V and every control device keeps at least 214 mV beyond its saturation voltage, and at ss_hot 0.40 V to 0.49 V and 61 mV. MOP and MON each reach 224 uA to 237 uA while the other falls to 0.7 uA to 1.5 uA.
+``ccii_loop`` opens both conveyors at their sense ports by double injection at 0.2 V (PMOS pair alone), 0.7 V (both pairs), 0.9 V (lvt pair alone) and VDD - 0.2 V. The class-AB room bench ``ccii_class_ab`` holds X at 0.2 V and 1.5 V and loads it with zero and with plus and minus nine times the quiescent current. At ss_cold the gate-to-gate voltage is 0.15 V to 0.24 V and every control device keeps at least 214 mV beyond its saturation voltage, and at ss_hot 0.40 V to 0.49 V and 62 mV. MOP and MON each reach 225 uA to 237 uA while the other falls to 0.7 uA to 2.8 uA.
 
-The whole-macro benches on the schematic conveyors give a common-mode step error of 67.5 mV at tt and 63.4 mV at ss_cold (``cmstep``, limit 70 mV, against 98.5 mV at tt for the previous conveyor in the same setting), and 53.5 mV at ss_hot and 68.3 mV at ff_cold in a run before the last cascode-bias change (scratch). The -3 dB bandwidth is 21.4 MHz at tt and 10.6 MHz at ss_hot (``ac``, against 8.9 MHz and 6.8 MHz for the previous conveyor). The ``modes`` bench reads 1.0025 mA in normal mode and 4.3 nA in power-down at tt. One conveyor draws about 330 uA at tt with a 10 uA unit current (scratch operating-point deck).
+The whole-macro benches on the schematic conveyors give a common-mode step error of 65.2 mV at tt and 62.4 mV at ss_cold (``cmstep``, limit 70 mV, against 98.5 mV at tt for the previous conveyor in the same setting), and 53.5 mV at ss_hot and 68.3 mV at ff_cold with the follower at 50 uA and the earlier cascode bias (scratch). The -3 dB bandwidth is 20.6 MHz at tt and 10.2 MHz at ss_hot (``ac``, against 8.9 MHz and 6.8 MHz for the previous conveyor). The ``modes`` bench reads 1.048 mA in normal mode and 4.3 nA in power-down at tt. One conveyor draws about 355 uA at tt with a 10 uA unit current (scratch operating-point deck), or about 340 uA at the 9.6 uA that the bias gives at tt.
 
-Over 30 mismatch samples at tt the input offset reads -5.99 mV to 4.08 mV (sigma 2.64 mV, ``offset``, limit 6 mV), and the gain over the common-mode range reads 19.37 V/V to 20.29 V/V with 60 of 450 values outside 19.7 V/V to 20.3 V/V (``gain_mc``), against 19.53 V/V to 20.51 V/V in the CI run of commit 3390d2d on the extracted previous conveyor.
+Over 30 mismatch samples at tt the input offset reads -6.00 mV to 4.08 mV (sigma 2.64 mV, ``offset``, limit 6 mV). On commit 77122ae, with the follower at 50 uA, the gain over the common-mode range read 19.37 V/V to 20.29 V/V with 60 of 450 values outside 19.7 V/V to 20.3 V/V (``gain_mc``), against 19.53 V/V to 20.51 V/V in the CI run of commit 3390d2d on the extracted previous conveyor.
 
 Z/X current gain
 ~~~~~~~~~~~~~~~~
@@ -176,8 +176,12 @@ The first three passes are those of the first cut, recorded in the design notes 
      - scratch, and ``ccii_loop`` once it printed the late gain
    * - 9
      - grounded share 2 kohm and 4.6 pF, Miller share 0.5 kohm and 3.4 pF, replica ``xmrp`` 4.5 um, switch diode lvt 4/1, ``xmb1`` 1/1
-     - every loop 56 deg or more, late gain -1.5 dB worst, ``ccii_zx`` spread 0.14% to 0.52%, cmstep 67.5 mV at tt
-     - commit 77122ae, table above
+     - every loop 56 deg or more, late gain -1.5 dB worst, ``ccii_zx`` spread 0.14% to 0.52%, cmstep 67.5 mV at tt, offset -5.99 mV to 4.08 mV
+     - commit 77122ae, design and whole-macro benches
+   * - 10
+     - follower back to 70 uA
+     - every loop 57.7 deg or more, late gain -2.3 dB worst, cmstep 65.2 mV at tt, about 20 uA more per conveyor
+     - commit 271984e, table above
 
 Failures
 ~~~~~~~~
@@ -185,22 +189,22 @@ Failures
 * With the output devices cascoded, the X node carries little capacitance, so above the Miller range the common-mode loop gain flattened at gm1 times the resistance seen at ``sum`` (2 kohm in series with each capacitor gave about 1.1 at ff_cold) and crossed at 40 MHz to 100 MHz (scratch). The Miller resistor is now 0.5 kohm, near 1/gm of the output pair, and the grounded branch takes the larger resistor.
 * The cascode gates and ``vab`` come from diodes of tens of kohm, so the sources of ``xmonc`` and ``xmc`` looked inductive and the common-mode loop gain peaked near 50 MHz to 60 MHz (scratch, found by shorting the MON gate to AC ground, which removed the peak). Each of these nodes now has 1 pF to its rail.
 * Slowing the class-AB control on purpose (2 pF on the mirror node) made MOP carry the signal alone at the crossover, and the common-mode margin fell to 12 deg to 19 deg at ff_cold (scratch). The control is kept fast instead.
-* The margin at the first crossing hid a second one: at 0.7 V the common-mode loop gain rose back to +2 dB near 90 MHz at ff_hot and +2.9 dB at ff_cold with the phase past -180 deg (scratch copy of ``ccii_loop``). ``ccii_loop`` now prints the highest loop gain above 2.5 times the crossover. A 0.5 kohm Miller resistor, 2 kohm in the grounded branch and 3.4 pF brought it to -1.5 dB, which is still a thin gain margin. A 0.5 pF capacitor straight on ``sum`` made it worse, and neither a capacitor on the R2 midpoint nor a lower grounded resistor cut the peak by more than about 1 dB.
+* The margin at the first crossing hid a second one: at 0.7 V the common-mode loop gain rose back to +2 dB near 90 MHz at ff_hot and +2.9 dB at ff_cold with the phase past -180 deg (scratch copy of ``ccii_loop``). ``ccii_loop`` now prints the highest loop gain above 2.5 times the crossover. A 0.5 kohm Miller resistor, 2 kohm in the grounded branch and 3.4 pF brought it to -1.5 dB, and the follower at 70 uA rather than 50 uA to -2.3 dB, which is still a thin gain margin. 100 uA gave -3.0 dB (scratch) but does not fit the current budget. A 0.5 pF capacitor straight on ``sum`` made it worse, and neither a capacitor on the R2 midpoint nor a lower grounded resistor cut the peak by more than about 1 dB.
 * Resizing the control's MOP copy to 20/0.5 and ``xmc`` to 50/1 for equal finger widths raised the quiescent current and made the common-mode loop at 0.7 V unstable at ff_hot (scratch), so the control keeps 25/0.5 (three fingers) and 54/1 (six fingers).
 * The copy drain replicas ran at a lower density than the copy cascodes and left ``zp`` 24 mV above ``pa`` (scratch operating point). Because of drain-induced barrier lowering at 0.25 um, the replica was made narrower than its density would give (4.5 um). Longer replicas and copy cascodes (0.5 um and 1 um) gave a larger spread at tt (about 0.5% and 0.9%, scratch) and were not kept.
 * In power-down, ``vab`` held its charge on its decoupling capacitor and ``xmc`` conducted from VDD into the grounded MON gate: 50 uA in power-down at tt in ``modes``. ``vab`` is now pulled to VSS in power-down, and the bench reads 4.3 nA.
-* With the short MOP, ``drive`` and ``sum`` sit higher than with the 240/2 device, and at ss_hot ``sum`` reaches 1.44 V to 1.47 V. The PMOS cascode of the folded cascode (``xmp6``) is then 88 mV to 111 mV into triode (design bench ``headroom`` at ss_hot on commit 77122ae), and ``xmp4`` keeps 39 mV at ss_cold before ``xmb1`` was narrowed to 1/1 (85 mV after). Tying the follower's body to its source lowered ``sum`` by 0.14 V and gave ``xmp6`` 11 mV to 33 mV of margin, but the common-mode loop gain then came back to -0.5 dB at ff_cold and the margin fell to 53.7 deg at ff_hot (scratch), so that change was not kept.
+* With the short MOP, ``drive`` and ``sum`` sit higher than with the 240/2 device, and at ss_hot ``sum`` reaches 1.44 V to 1.47 V. The PMOS cascode of the folded cascode (``xmp6``) is then 104 mV to 127 mV into triode (design bench ``headroom`` at ss_hot on commit 271984e), and ``xmp4`` kept 39 mV at ss_cold before ``xmb1`` was narrowed to 1/1 (85 mV after, and the conveyor's least margin at ss_cold is now 85 mV away from 0.2 V). Tying the follower's body to its source lowered ``sum`` by 0.14 V and gave ``xmp6`` 11 mV to 33 mV of margin, but the common-mode loop gain then came back to -0.5 dB at ff_cold and the margin fell to 53.7 deg at ff_hot (scratch), so that change was not kept.
 * The lvt pair's keep-alive tail ``xmnt`` and the steered lvt tail ``xmsm`` are in triode at 0.2 V in ``headroom``, where the lvt pair is off by design.
 
 Still short
 ~~~~~~~~~~~
 
-* Crossover at ss_hot is 9.8 MHz to 13.0 MHz against 28 MHz. The common-mode peak near 90 MHz sets how far the compensation can shrink, so a faster loop needs that peak moved first.
+* Crossover at ss_hot is 9.7 MHz to 12.6 MHz against 28 MHz. The common-mode peak near 90 MHz sets how far the compensation can shrink, so a faster loop needs that peak moved first.
 * ``ccii_zx`` spread at ss_cold (0.52%) and ss_hot (0.26%) against 0.25%.
 * ``ccii_zx_frequency`` up to 30 MHz (27% to 64% against 2%), set by the input pairs' gate capacitance on X, which the offset target sizes.
-* The common-mode step error (67.5 mV at tt) is under the 70 mV limit but above the 63 mV aim. The Miller capacitor is 3.4 pF against 4.6 pF before.
-* ``xmp6`` in triode at ss_hot, as above.
-* The gain over mismatch (60 of 450 values outside at tt) and the offset, whose worst sample is 0.01 mV inside the limit.
+* The common-mode step error (65.2 mV at tt) is under the 70 mV limit but above the 63 mV aim. The Miller capacitor is 3.4 pF against 4.6 pF before.
+* ``xmp6`` in triode at ss_hot, as above, and the gain margin of the common-mode loop (2.3 dB at ff_hot).
+* The gain over mismatch (60 of 450 values outside at tt on commit 77122ae) and the offset, whose worst sample is inside the limit by less than 0.01 mV.
 
 Input stage and layout
 ----------------------
