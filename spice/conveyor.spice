@@ -13,12 +13,12 @@ xmp2 fb2 y tp tp sky130_fd_pr__pfet_01v8 w=560 l=0.25 nf=20 ad=162.4 as=162.4 pd
 xmpt tp pb vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=1 nf=8 ad=30.16 as=30.16 pd=212.16 ps=212.16 $ 52 uA, pmos pair gm sets the crossover near the low rail
 
 * tail current switch
-* the pmos tail is steered into the lvt tail above about 0.75 V, so the summed
-* weak-inversion gm and the loop crossover stay flat over the input range
+* the pmos tail is steered into the lvt tail from about 0.6 V to 0.8 V, set by
+* an lvt diode, so the handover follows the lvt threshold over the corners
 xmsw sw vsw tp tp sky130_fd_pr__pfet_01v8 w=200 l=0.25 nf=8 ad=58 as=58 pd=404.64 ps=404.64 $ as wide as the pair for a sharp handover
 xmsd sw sw vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ takes the steered tail
 xmsm tn sw vss vss sky130_fd_pr__nfet_01v8 w=10.1 l=2 nf=2 ad=2.93 as=2.93 pd=21.98 ps=21.98 $ 0.72 of it, 38 uA, lvt pair gm near the pmos pair gm
-xmvs vsw vsw vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ handover tracks the nmos threshold
+xmvs vsw vsw vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ handover near 0.7 V, tracks the lvt threshold
 xmvb vsw pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA
 
 * folded cascode summing stage
@@ -32,63 +32,82 @@ xmn3 fb1 dl vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 nf=4 ad=5.42 as=8.12 pd=38.
 xmn4 fb2 dl vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 nf=4 ad=5.42 as=8.12 pd=38.7 ps=58.0 $ wide, saturated at 80 uA with 0.3 V
 
 * cascode biases
-xmb1 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the top source drop
+xmb1 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the top source drop, 50 mV past vdsat at ss_cold
 xmb2 vcp nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
 xmb3 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 nf=1 ad=0.174 as=0.174 pd=2.38 ps=2.38 $ sets 0.25 V on the bottom sinks
 xmb4 vcn pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA
 
 * compensation
 * the miller capacitor returns to the r2 midpoint, which carries the x common
-* mode and no differential signal. a capacitor from x itself would put its
-* differential current into the z copy and peak the gain near 10 mhz.
-xrz sum cz vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ 2 kohm, damps the summing node
-xcc cz vss sky130_fd_pr__cap_mim_m3_1 w=41 l=41 $ 3.4 pF, holds the loop gain under 0 dB above the miller range
-xrx sum cx vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ 2 kohm
-xcx cx xm sky130_fd_pr__cap_mim_m3_1 w=48 l=48 $ 4.6 pF, miller in common mode, grounded in differential mode
+* mode and no differential signal. its series resistor stays small, because
+* with cascoded outputs the common-mode loop gain flattens at gm1 times the
+* resistance seen at sum above the miller range.
+xrz sum cz vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ 2 kohm, zero near 17 MHz
+xcc cz vss sky130_fd_pr__cap_mim_m3_1 w=48 l=48 $ 4.6 pF, sets the differential crossover
+xrx sum cx vss sky130_fd_pr__res_high_po w=2.85 l=4 $ 0.5 kohm, close to 1/gm of the output pair
+xcx cx xm sky130_fd_pr__cap_mim_m3_1 w=41 l=41 $ 3.4 pF, miller in common mode, each step copies its current into z
 
 * follower driving the output gates
-* the matched output devices and their copies put about 4 pF on drive, so a
-* follower keeps that pole away from the loop crossover
 xmf vdd sum drive vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 nf=24 ad=63.8 as=66.7 pd=508.6 ps=541.4 $ weak inversion, low vgs under the folded cascode
-xmfs drive nb vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ 70 uA
+xmfs drive nb vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ 70 uA, keeps the common-mode loop gain near 90 MHz under -2 dB
 
-* class-ab x output
-xmop xf drive vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=12 ad=37.7 as=40.6 pd=263.48 ps=290.56 $ 480 um2, saturated with 0.18 V at 50 uA
-xmon xf gn vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8 $ 128 um2, saturated with 0.18 V
+* class-ab output and z copy
+* the output devices are cascoded, so their drains pa and na stay away from x
+* and the copy drains can be held at exactly pa and na over the whole x range.
+* each cascode goes into triode near its own rail.
+xmop pa drive vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ 100 um2, short for a low vsg
+xmopc xf vpc pa vdd sky130_fd_pr__pfet_01v8 w=100 l=0.25 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ cascode, triode at high x
+xmzp zp drive vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ copy of mop
+xmzpc z vzp zp vdd sky130_fd_pr__pfet_01v8 w=100 l=0.25 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ copy drain held at pa
+xmon na gn vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ 100 um2, lvt to track the translinear stack
+xmonc xf vnc na vss sky130_fd_pr__nfet_01v8 w=50 l=0.25 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9 $ cascode, triode at low x
+xmzn zn gn vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ copy of mon
+xmznc z vzn zn vss sky130_fd_pr__nfet_01v8 w=50 l=0.25 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9 $ copy drain held at na
 
-* quasi-floating mon gate
-* the dc level comes from a diode replica through a long triode device, the
-* signal from the summing node, which drive follows, through cq, so mon sinks
-* on fast edges
-xmrd rb rb vss vss sky130_fd_pr__nfet_01v8 w=25.6 l=2 nf=2 ad=3.71 as=7.42 pd=27.02 ps=54.04 $ 0.4 of mon, iq = 25 uA keeps mop below its knee at 0.18 V
-xmrb rb pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA
-xmrr rb vdd gn vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long triode, gn relaxes in about 3 us at tt; a 1/5 made the step tail larger
-xcq sum gn sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF, couples about 0.7 of the sum signal onto 1.3 pF of gates
+* copy drain replicas
+* a diode replica of each copy cascode hangs from the output device's drain at
+* the cascode's current density, so the copy drain sits at pa or na. the
+* replica currents are constant and leave the same offset in z on both sides.
+xmrp vzp vzp pa vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 nf=1 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ narrower than density, offsets the dibl of xmzpc at its lower vds
+xmrps vzp nb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=2 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2 uA
+xmrn vzn vzn na vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.25 nf=1 ad=1.33 as=1.33 pd=9.78 ps=9.78 $ density of xmznc at 2.5 uA
+xmrns vzn pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA
 
-* cascoded z copy
-xmzp zpc drive vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=12 ad=37.7 as=40.6 pd=263.48 ps=290.56 $ copy of mop
-xmzpc z vzp zpc vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ 10 um fingers like its replica
-xmzn znc gn vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=68.64 ps=85.8 $ copy of mon
-xmznc z vzn znc vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ 10 um fingers like its replica
+* output cascode biases
+* pa sits one lvt vgs below vdd and na one lvt vgs above vss, inside the z range
+* at every corner. xmcr needs its own isolated p-well with the body at its source.
+xmcr vdd vdd cr cr sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ body at its source, no body effect
+xmcp vpc vpc cr vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ density of xmopc
+xmcps vpc nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
+xmcn vnc vnc cn vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ density of xmonc
+xmcnd cn cn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ na one lvt vgs above vss
+xmcns vnc pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA
 
-* copy drain levels
-* a diode replica of each cascode hangs from x at the cascode's current density,
-* so the copy drain sits exactly at x where the output device is near the edge
-* of saturation. elsewhere a follower from vref takes over and holds the drain
-* about 0.4 V inside z. the replica currents are kept small because they leave
-* x and change as the follower takes over.
-xmrp vzp vzp xs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ vsg of xmzpc at 0.3 uA
-xmsq vdd vref vzp vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, floor near vref + 0.3 V at mzp
-xmsps vzp nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.3 uA, small so x barely feels the handover
-xmrn vzn vzn xs vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ vgs of xmznc at 0.3 uA
-xmzl vdd vref zl vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ vref minus one gate drop
-xmzls zl nb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=2 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2 uA
-xmsz vss zl vzn vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ceiling near vref - 0.35 V at mzn
-xmsns vzn pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=1 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ 0.3 uA, small so x barely feels the handover
+* class-ab control
+* an eighth-size mop copy, mirrored eight times, sinks the mop current from gn, and
+* the lvt follower xmc sets gn one vgs below vab. vab is two lvt vgs above vss,
+* so the vgs of xmc and mon add up to those of xmta and xmtb and the product
+* of the mop and mon currents is held. the loop is dc coupled, so mon carries
+* the same share of the signal at every frequency below its 100 MHz pole.
+xmpr dab drive vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=3 ad=7.25 as=7.25 pd=51.74 ps=51.74 $ eighth of mop, small load on drive
+xmdab dab dab vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ mirror input
+xmms gn dab vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=8 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ sinks the mop current
+xmc vdd vab gn vss sky130_fd_pr__nfet_01v8_lvt w=54 l=1 nf=6 ad=15.66 as=15.66 pd=111.48 ps=111.48 $ translinear with mon, fast gn pole
+xmta vta vta vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ density of mon
+xmtb vab vab vta vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ density of xmc
+xmts vab pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ unit current
+
+* decoupling
+* the cascode gates and vab come from diodes of tens of kohm, which made the
+* sources of xmonc and xmc inductive and the common-mode loop ring near 60 MHz
+xcdvpc vpc vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+xcdvnc vnc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+xcdvab vab vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 
 * power-down
 xpds sum pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower off
 xpdp drive pdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mop off
 xpdn gn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mon off
+xpda vab pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ xmc off, its decoupled gate would hold it on for microseconds
 
 .ends conveyor
