@@ -7,7 +7,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
@@ -210,6 +210,28 @@ def centroid_rows(orders, source, drains, fingers):
     return rows
 
 
+def stacked(kind, width, length, order, devices):
+    """single-device rows stacked in the order given (for example "ABBA"); devices maps each letter to
+    (fingers, source, drain, gate), and its fingers are shared out over its rows, the earlier rows taking any extra"""
+    specs = []
+    for n, letter in enumerate(order):
+        fingers, source, drain, gate = devices[letter]
+        rows = order.count(letter)
+        share = fingers // rows + (order[:n].count(letter) < fingers % rows)
+        specs += mos(kind, width, length, single_row(letter, share, source, drain), {letter: ("top", gate)})
+    return specs
+
+
+def chain(source, *devices):
+    """devices given as (letter, fingers, drain) along one strip between dummies, each starting on the
+    source; only the last may have an odd number of fingers"""
+    names, columns = ["dummy"], [source, source]
+    for letter, fingers, drain in devices:
+        names += [letter] * fingers
+        columns += [drain if n % 2 == 0 else source for n in range(fingers)]
+    return [(names + ["dummy"], columns + columns[-1:])]
+
+
 def single_row(device, fingers, source, drain):
     """one device of several fingers between dummies, sources and drains alternating"""
     columns = [source] + [source if n % 2 == 0 else drain for n in range(fingers + 1)]
@@ -234,7 +256,7 @@ def small(kind, *devices):
 
 
 def resistors(*units):
-    """res_high_po units given as (top head net, bottom head net)"""
+    """res_high_po units given as (top head net, bottom head net, body length)"""
     return [("res", units)]
 
 
@@ -306,15 +328,15 @@ def draw_small(drawing, x, y, spec):
 def draw_res(drawing, x, y, spec):
     """units side by side, every head wired down or up to a strap of its net"""
     units = spec[1]
-    lower = list(dict.fromkeys(bottom for _, bottom in units))
-    upper = list(dict.fromkeys(top for top, _ in units))
+    lower = list(dict.fromkeys(bottom for _, bottom, _ in units))
+    upper = list(dict.fromkeys(top for top, _, _ in units))
     base = y + len(lower) * STRAP_PITCH + 0.6
-    height = UNIT_LENGTH + 2 * HEAD
+    height = max(length for *_, length in units) + 2 * HEAD
     ceiling = base + height + 0.6
     below = {net: y + STRAP_PITCH * (n + 0.5) for n, net in enumerate(lower)}
     above = {net: ceiling + STRAP_PITCH * (n + 0.5) for n, net in enumerate(upper)}
-    for n, (top, bottom) in enumerate(units):
-        heads = resistor(drawing, x + n * UNIT_PITCH, base)
+    for n, (top, bottom, length) in enumerate(units):
+        heads = resistor(drawing, x + n * UNIT_PITCH, base, length)
         for (head_x, head_y), level in zip(heads, (below[bottom], above[top])):
             drawing.box("met1", head_x - 0.5, min(head_y, level - 0.25), head_x + 0.5, max(head_y, level + 0.25))
             via(drawing, "via", head_x - 0.5, level - 0.25, head_x + 0.5, level + 0.25, 0.085, 0.085)
@@ -347,7 +369,7 @@ def group(layout, name, ring, body, rows):
     width, height = inner[2] + 0.41, inner[3] + 0.41
 
     # a tap strip between rows keeps every diffusion within 15 um of a tap (latch-up rules LU.2 and LU.3)
-    implant = "psdm" if ring == "p" else "nsdm"
+    implant = "nsdm" if ring == "n" else "psdm"
     for top in tops[:-1]:
         strip = top + 0.5
         drawing.box("tap", inner[0], strip, inner[2], strip + 0.41)
@@ -365,9 +387,32 @@ def group(layout, name, ring, body, rows):
         drop(drawing, risers[net], at, "met3")
     for at in risers.values():
         drawing.box("met3", at - 0.3, 0, at + 0.3, height)
-    tap_ring(drawing, *inner, ring)
+    tap_ring(drawing, *inner, "n" if ring == "n" else "p")
     drop(drawing, risers[body], height - 0.205, "met3")
+    if ring == "isolated":
+        return isolate(layout, drawing.cell, risers, (width, height))
     return drawing.cell, risers, (width, height)
+
+
+def isolate(layout, inner, risers, size, margin=6):
+    """a p-ringed group set in a deep n-well, whose n-well ring is tapped to vdd; the margin keeps the
+    deep n-well 4.5 um from the n-wells of the neighbouring groups (Magic's dnwell spacing)"""
+    drawing = Drawing(layout, inner.name + "_isolated")
+    drawing.cell.insert(db.DCellInstArray(inner.cell_index(), db.DTrans(db.DVector(margin, margin))))
+    x1, y1, x2, y2 = margin, margin, margin + size[0], margin + size[1]
+
+    # the n-well ring reaches 0.45 um past the deep n-well and 1.08 um inside it (nwell.5 and nwell.6)
+    drawing.box("dnwell", x1 - 2.08, y1 - 2.08, x2 + 2.08, y2 + 2.08)
+    for side in ((x1 - 2.53, y1 - 2.53, x1 - 1.0, y2 + 2.53), (x2 + 1.0, y1 - 2.53, x2 + 2.53, y2 + 2.53),
+                 (x1 - 1.0, y1 - 2.53, x2 + 1.0, y1 - 1.0), (x1 - 1.0, y2 + 1.0, x2 + 1.0, y2 + 2.53)):
+        drawing.box("nwell", *side)
+    tap_ring(drawing, x1 - 1.69, y1 - 1.69, x2 + 1.69, y2 + 1.69, "n", well=False)
+
+    risers = {net: at + margin for net, at in risers.items()}
+    for at in risers.values():
+        drawing.box("met3", at - 0.3, 0, at + 0.3, margin)
+    drop(drawing, risers["vdd"], y1 - 1.895, "met3")
+    return drawing.cell, risers, (size[0] + 2 * margin, size[1] + 2 * margin)
 
 
 # capacitor
@@ -391,9 +436,9 @@ def capacitor(layout, name, width, length, top, bottom):
 
 # taps and rings
 
-def tap_ring(drawing, x1, y1, x2, y2, kind, width=0.41):
+def tap_ring(drawing, x1, y1, x2, y2, kind, width=0.41, well=True):
     """a tap ring whose inner edge is the box given, contacted to li and met1 all round"""
-    implant, well = ("psdm", None) if kind == "p" else ("nsdm", "nwell")
+    implant, well = ("psdm", None) if kind == "p" else ("nsdm", "nwell" if well else None)
     outer = (x1 - width, y1 - width, x2 + width, y2 + width)
     for side in ((outer[0], outer[1], x1, outer[3]), (x2, outer[1], outer[2], outer[3]),
                  (x1, outer[1], x2, y1), (x1, y2, x2, outer[3])):
@@ -429,12 +474,12 @@ def tap_column(drawing, x, y1, y2, kind, width=0.41):
 
 # resistors
 
-def resistor(drawing, x, y):
-    """one res_high_po unit standing on (x, y), its body 2.85 by 16.3; returns the two head centres"""
-    total = UNIT_LENGTH + 2 * HEAD
+def resistor(drawing, x, y, length=UNIT_LENGTH):
+    """one res_high_po unit standing on (x, y), its body 2.85 wide; returns the two head centres"""
+    total = length + 2 * HEAD
     drawing.box("poly", x, y, x + UNIT_WIDTH, y + total)
-    drawing.box("polyres", x, y + HEAD, x + UNIT_WIDTH, y + HEAD + UNIT_LENGTH)
-    low, high = y + HEAD, y + HEAD + UNIT_LENGTH
+    drawing.box("polyres", x, y + HEAD, x + UNIT_WIDTH, y + HEAD + length)
+    low, high = y + HEAD, y + HEAD + length
     heads = []
     # slotted licons 0.19 by 2.0 are the only contact that the kit allows on this resistor
     for slot, li in (((y + 0.08, low), (y, low + 0.08)), ((high, high + 2.0), (high - 0.08, high + HEAD))):
@@ -459,7 +504,8 @@ def resistor_implants(drawing, x1, y1, x2, y2):
 
 # the channel between the conveyor's rows, two tracks to a slot (met2 and met4), from the bottom
 TRACKS = ["vss", "vdd", "xf", "xs", "xm", "z", "y", "vref", "nb", "pb", "pd", "pdb", "tn", "ft1", "ft2", "tp",
-          "fb1", "fb2", "sw", "vsw", "dl", "sum", "vcp", "vcn", "cz", "cx", "drive", "gn", "rb", "zpc", "vzp", "vzn", "zl"]
+          "fb1", "fb2", "sw", "vsw", "dl", "sum", "vcp", "vcn", "cz", "cx", "drive", "gn", "pa", "zp", "na", "zn",
+          "vpc", "vnc", "vzp", "vzn", "cr", "cn", "dab", "vab", "vta"]
 
 
 def track(net):
@@ -569,40 +615,61 @@ CONVEYOR_GROUPS = {
     "tail_switch": ("n", "tp", mos("pfet", 25, 0.25, single_row("M", 8, "tp", "sw"), {"M": ("top", "vsw")})),
     "load": ("n", "vdd", beside(mos("pfet", 35, 2, centroid_rows(("ABBA", "ABBA"), "vdd", {"A": "ft1", "B": "ft2"}, 8),
                                     {"A": ("top", "pb"), "B": ("bottom", "pb")}))),
-    "output_pmos": ("n", "vdd", mos("pfet", 20, 2, centroid_rows(("AB", "BA"), "vdd", {"A": "xf", "B": "zpc"}, 12),
-                                    {"A": ("top", "drive"), "B": ("bottom", "drive")})),
-    "cascode_pmos": ("n", "vdd", mos("pfet", 10, 0.5, single_row("M", 16, "zpc", "z"), {"M": ("top", "vzp")})
-                     + mos("pfet", 10, 0.5, single_row("M", 6, "ft1", "dl"), {"M": ("top", "vcp")})
+    "output_pmos": ("n", "vdd", mos("pfet", 10, 0.5, centroid_rows(("AB", "BA"), "vdd", {"A": "pa", "B": "zp"}, 20),
+                                    {"A": ("top", "drive"), "B": ("bottom", "drive")})
+                    + mos("pfet", 25 / 3, 0.5, single_row("M", 3, "vdd", "dab"), {"M": ("top", "drive")})),
+    "output_cascode_pmos": ("n", "vdd", stacked("pfet", 10, 0.25, "ABBA",
+                                                {"A": (10, "pa", "xf", "vpc"), "B": (10, "zp", "z", "vzp")})
+                            + mos("pfet", 10, 0.25, single_row("M", 2, "cr", "vpc"), {"M": ("top", "vpc")})
+                            + mos("pfet", 4.5, 0.25, single_row("M", 1, "pa", "vzp"), {"M": ("top", "vzp")})),
+    "cascode_pmos": ("n", "vdd", mos("pfet", 10, 0.5, single_row("M", 6, "ft1", "dl"), {"M": ("top", "vcp")})
                      + mos("pfet", 10, 0.5, single_row("M", 6, "ft2", "sum"), {"M": ("top", "vcp")})),
     "bias_pmos": ("n", "vdd", mos("pfet", 13, 1, single_row("M", 8, "vdd", "tp"), {"M": ("top", "pb")})
                   + mos("pfet", 10, 1, [(["dummy", "A", "B", "dummy"], ["vsw", "vsw", "vdd", "vcn", "vcn"])],
+                        {"A": ("top", "pb"), "B": ("bottom", "pb")})
+                  + mos("pfet", 10, 1, chain("vdd", ("A", 2, "vab"), ("B", 1, "vnc")),
                         {"A": ("top", "pb"), "B": ("bottom", "pb")})),
-    "small_pmos": ("n", "vdd", small("pfet", (20, 1, "rb", "pb", "vdd"), (0.6, 1, "vzn", "pb", "vdd"), (2, 1, "vcp", "vcp", "vdd"),
-                                     (2, 1, "vss", "zl", "vzn"), (2, 0.15, "drive", "pdb", "vdd"), (0.42, 0.5, "vzp", "vzp", "xs"))),
-    "output_nmos": ("p", "vss", mos("nfet", 8, 2, centroid_rows(("AB", "BA"), "vss", {"A": "xf", "B": "znc"}, 8),
+    "small_pmos": ("n", "vdd", small("pfet", (1, 1, "vcp", "vcp", "vdd"), (2, 0.15, "drive", "pdb", "vdd"),
+                                     (4, 1, "vzn", "pb", "vdd"))),
+    # five finger pairs each cannot share two rows evenly, so this quad is centred across and 0.2 rows apart in height
+    "output_nmos": ("p", "vss", mos("nfet_lvt", 10, 1, centroid_rows(("ABBAA", "BAABB"), "vss", {"A": "na", "B": "zn"}, 10),
                                     {"A": ("top", "gn"), "B": ("bottom", "gn")})
-                    + mos("nfet", 10, 0.5, single_row("M", 8, "znc", "z"), {"M": ("top", "vzn")})),
+                    + mos("nfet_lvt", 9, 1, single_row("M", 6, "gn", "vdd"), {"M": ("top", "vab")})
+                    + mos("nfet_lvt", 10, 1, chain("vta", ("A", 4, "vss"), ("B", 2, "vab")),
+                          {"A": ("top", "vta"), "B": ("bottom", "vab")})
+                    + mos("nfet_lvt", 10, 1, single_row("M", 1, "vss", "cn"), {"M": ("top", "cn")})
+                    + mos("nfet", 2.5, 0.5, chain("vss", ("A", 8, "gn"), ("B", 1, "dab")),
+                          {"A": ("top", "dab"), "B": ("bottom", "dab")})),
+    "output_cascode_nmos": ("p", "vss", stacked("nfet", 10, 0.25, "ABBA",
+                                                {"A": (5, "na", "xf", "vnc"), "B": (5, "zn", "z", "vzn")})
+                            + mos("nfet", 10, 0.25, single_row("M", 1, "cn", "vnc"), {"M": ("top", "vnc")})
+                            + mos("nfet", 4.6, 0.25, single_row("M", 1, "na", "vzn"), {"M": ("top", "vzn")})),
     "sink": ("p", "vss", mos("nfet", 7, 2, centroid_rows(("ABBA",), "vss", {"A": "fb1", "B": "fb2"}, 8),
                              {"A": ("top", "dl"), "B": ("bottom", "dl")})
              + mos("nfet", 10, 0.5, single_row("M", 3, "fb1", "dl"), {"M": ("top", "vcn")})
              + mos("nfet", 10, 0.5, single_row("M", 3, "fb2", "sum"), {"M": ("top", "vcn")})
              + mos("nfet_lvt", 10, 0.5, single_row("M", 24, "drive", "vdd"), {"M": ("top", "sum")})),
     "bias_nmos": ("p", "vss", mos("nfet", 7, 2, single_row("M", 4, "vss", "drive"), {"M": ("top", "nb")})
-                  + mos("nfet", 12.8, 2, single_row("M", 2, "vss", "rb"), {"M": ("top", "rb")})
                   + mos("nfet", 7, 2, single_row("M", 2, "vss", "sw"), {"M": ("top", "sw")})
                   + mos("nfet", 5.05, 2, single_row("M", 2, "vss", "tn"), {"M": ("top", "sw")})),
-    "small_nmos": ("p", "vss", small("nfet", (1, 20, "rb", "vdd", "gn"), (1.2, 0.5, "vzn", "vzn", "xs"), (1, 0.15, "sum", "pd", "vss"),
-                                     (1, 0.15, "gn", "pd", "vss"), (4, 1, "vsw", "vsw", "vss"))
+    "small_nmos": ("p", "vss", small("nfet", (1, 0.15, "sum", "pd", "vss"), (1, 0.15, "gn", "pd", "vss"),
+                                     (1, 0.15, "vab", "pd", "vss"))
                    + small("nfet", (0.42, 2, "tn", "nb", "vss"), (2, 2, "vcp", "nb", "vss"), (0.6, 2, "vcn", "vcn", "vss"),
-                           (0.42, 4, "vdd", "vref", "vzp"), (0.42, 6, "vzp", "nb", "vss"), (0.42, 2, "vdd", "vref", "zl"),
-                           (0.84, 2, "zl", "nb", "vss"))),
-    "compensation": ("p", "vss", resistors(("vss", "vss"), ("sum", "cz"), ("sum", "cx"), ("vss", "vss"))),
+                           (0.84, 2, "vzp", "nb", "vss"), (2, 2, "vpc", "nb", "vss"))
+                   + small("nfet_lvt", (4, 1, "vsw", "vsw", "vss"))),
+    "cascode_reference": ("isolated", "cr", small("nfet_lvt", (10, 1, "vdd", "vdd", "cr"))),
+    "compensation": ("p", "vss", resistors(("vss", "vss", UNIT_LENGTH), ("sum", "cz", UNIT_LENGTH), ("sum", "cx", 4),
+                                           ("vss", "vss", UNIT_LENGTH))),
 }
-CAPACITORS = {"miller": (41, 41, "cz", "vss"), "cross_miller": (48, 48, "cx", "xm"), "coupling": (55, 55, "sum", "gn")}
+CAPACITORS = {"miller": (48, 48, "cz", "vss"), "cross_miller": (41, 41, "cx", "xm"),
+              "cascode_decoupling_p": (22, 22, "vpc", "vdd"), "cascode_decoupling_n": (22, 22, "vnc", "vss"),
+              "class_ab_decoupling": (22, 22, "vab", "vss")}
 
 # each row from the middle outwards; the network stands in the middle of the lower row
-LOWER = ["output_pmos", "output_nmos", "sink", "cross_miller", "bias_pmos", "input_nmos", "cascode_pmos", "small_pmos"]
-UPPER = ["compensation", "coupling", "miller", "load", "input_pmos", "bias_nmos", "small_nmos", "tail_switch"]
+LOWER = ["output_pmos", "output_cascode_pmos", "output_nmos", "output_cascode_nmos", "sink", "cross_miller", "bias_pmos",
+         "input_nmos", "cascode_pmos", "small_pmos", "cascode_decoupling_p"]
+UPPER = ["compensation", "miller", "load", "input_pmos", "bias_nmos", "small_nmos", "tail_switch", "cascode_decoupling_n",
+         "class_ab_decoupling", "cascode_reference"]
 GAP = 2.0
 
 PINS = ["vdd", "vss", "y", "xf", "xs", "xm", "z", "vref", "nb", "pb", "pd", "pdb"]
@@ -645,14 +712,18 @@ def conveyor(layout, wires, size):
         risers[net].append((at, level))
 
     # tracks, with a stub from each riser; a shared track runs on past the axis to meet its mirror
+    # a shared pin that no device uses (vref) is only a piece of track at the axis, where the network's riser lands
     ends = {}
+    for net in SHARED:
+        risers.setdefault(net, [])
     for net, spots in risers.items():
         if len(spots) < 2 and net not in PINS:
             continue
         level, metal = track(net)
         for at, end in spots:
             stub(drawing, at, end, net)
-        left, right = min(at for at, _ in spots) - 0.4, max(at for at, _ in spots) + 0.4
+        spread = [at for at, _ in spots] or [0.0]
+        left, right = min(spread) - 0.4, max(spread) + 0.4
         if net in SHARED:
             right = max(right, 0.4)
         drawing.box(metal, left, level - 0.25, right, level + 0.25)
