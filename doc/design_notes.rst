@@ -106,11 +106,55 @@ The input stage contains both conveyors and a resistor network of identical res_
 
 The stage is drawn as two leaf cells, ``conveyor`` and ``input_network``, and a parent ``input_stage`` that places one conveyor, its mirror image and the network in the bay between them. ``layout/input_stage.py`` draws all three with klayout.db at build time. ``make gds`` writes each leaf into its own GDS under build/gds, and the parent is written only for its picture, ``doc/input_stage.png`` (``make plots``). No GDS is committed. The parent netlist ``spice/input_stage.spice`` instantiates the two conveyors and the network, whose subcircuit is in ``spice/input_network.spice``. It is included through the core, so every bench simulates the two extracted leaves joined by it.
 
-Each conveyor brings its X force (the output drains) and X sense (the feedback gates and the copy-drain replicas) out as separate pins, ``xf`` and ``xs``. Both risers come down onto R2's own terminal wire in the network, the sense riser between the heads of the two R2 strings and the force riser beside them, so the two meet only at R2's head. A loop bench can therefore open each conveyor at ``xs`` in the extracted netlist. The Z risers land on the R1 wires in the same way, and the network carries the risers of the shared nets (``xm``, ``vref``, ``vss``) up to the conveyors' tracks. Every wire of the stage belongs to a leaf, and the parent only places them.
+Each conveyor brings its X force (the drains of the output cascodes) and X sense (the gates of both input pairs) out as separate pins, ``xf`` and ``xs``. Both risers come down onto R2's own terminal wire in the network, the sense riser between the heads of the two R2 strings and the force riser beside them, so the two meet only at R2's head. A loop bench can therefore open each conveyor at ``xs`` in the extracted netlist. The Z risers land on the R1 wires in the same way, and the network carries the risers of the shared nets (``xm``, ``vref``, ``vss``) up to the conveyors' tracks. No device of the conveyor uses ``vref``, which stays a pin of its netlist. The conveyor draws it as a piece of track at the stage's axis, where the network's VREF riser lands. Every wire of the stage belongs to a leaf, and the parent only places them.
 
-The conveyor's groups are listed in one table, ``CONVEYOR_GROUPS``, and placed in two rows by ``LOWER`` and ``UPPER``. The lvt input pairs are ABBA over BAAB, the PMOS pairs one ABBA row, MOP/MZP and MON/MZN AB over BA, and the fold sources and bottom mirrors ABBA, all with dummies. Every group has its own guard ring. The network is one interdigitated row of 18 units and 2 dummies, its heads strapped on met1.
+The conveyor's groups are listed in one table, ``CONVEYOR_GROUPS``, and placed in two rows by ``LOWER`` and ``UPPER``. Every group has its own guard ring and a tap strip between each two of its rows. Every row of fingered devices ends in a dummy at both sides, and the single-finger bias and power-down devices stand side by side without dummies. Each device's finger width, length and finger count are given once in the table. The matched groups are drawn as follows.
 
-.. list-table:: Cells of the input stage (bounding boxes printed by ``layout/input_stage.py``)
+.. list-table:: Matched groups of the conveyor
+   :header-rows: 1
+
+   * - Group
+     - Matched devices
+     - Arrangement
+     - Other rows of the group
+   * - ``input_nmos``
+     - MN1, MN2
+     - ABBA over BAAB
+     -
+   * - ``input_pmos``
+     - MP1, MP2
+     - one ABBA row
+     -
+   * - ``load``
+     - MP3, MP4
+     - ABBA in two strips side by side
+     -
+   * - ``sink``
+     - MN3, MN4
+     - ABBA
+     - MN5, MN6, MF
+   * - ``output_pmos``
+     - MOP, MZP
+     - AB over BA, ten finger pairs of each
+     - MPR
+   * - ``output_cascode_pmos``
+     - MOPC, MZPC
+     - rows in the order ABBA, five fingers a row
+     - MCP, MRP
+   * - ``output_nmos``
+     - MON, MZN
+     - ABBAA over BAABB
+     - MC, MTA, MTB, MCND, MMS, MDAB
+   * - ``output_cascode_nmos``
+     - MONC, MZNC
+     - rows in the order ABBA, three fingers and then two
+     - MCN, MRN
+
+The copy-drain replicas and the class-AB control devices stand in their own rows of the group that holds the devices they track, inside the same ring. MON and MZN have five finger pairs each, which two rows cannot share evenly, so their quad is centred across the rows and 0.2 rows apart in height. MONC and MZNC have five fingers each, and their ABBA rows leave a centroid offset of 0.2 rows.
+
+MCR (nfet_01v8_lvt 10/1) has its body on its source ``cr`` and is drawn alone in ``cascode_reference``. The group's p-tap ring is ``cr``, and it stands in its own isolated p-well, a deep n-well whose n-well ring is tapped to VDD. The n-well ring reaches 0.45 um outside the deep n-well and 1.08 um inside it, and the cell's edge lies 3.9 um outside the deep n-well. With groups placed 2 um apart, no other group's n-well comes within the 4.5 um that Magic's rules ask. Magic extracts MCR's body on ``cr``, and LVS matches it. The compensation group holds XRZ as one 16.3 um unit and XRX as one 4 um unit between two dummy units.
+
+.. list-table:: Cells of the input stage (bounding boxes printed by ``layout/input_stage.py`` on commit c96771e)
    :header-rows: 1
 
    * - Cell
@@ -119,22 +163,22 @@ The conveyor's groups are listed in one table, ``CONVEYOR_GROUPS``, and placed i
      - Area (um2)
    * - conveyor
      - vdd vss y xf xs xm z vref nb pb pd pdb
-     - 277.6 x 126.6
-     - 35,142
+     - 297.0 x 145.2
+     - 43,135
    * - input_network
      - vss zp zn xp xn vref xm
      - 69.2 x 41.9
      - 2,899
    * - input_stage
      - vdd vss yp yn zp zn xp xn vref nb pb pd pdb
-     - 554.4 x 126.6
-     - 70,182
+     - 593.2 x 145.2
+     - 86,153
 
-The leaves' boxes overlap in the stage, because each conveyor's box contains the bay in which the network sits and the shared tracks run 0.4 um past the axis to meet their mirror. The network's box includes its risers into the channel. The stage's shapes are those of the single cell drawn before the split, layer for layer (scratch XOR of the flattened layouts).
+The leaves' boxes overlap in the stage, because each conveyor's box contains the bay in which the network sits and the shared tracks run 0.4 um past the axis to meet their mirror. The network's box includes its risers into the channel. KLayout's deck finds no error in the whole stage either (scratch run on the ``make plots`` GDS of commit c96771e).
 
 Each leaf is signed off alone by its own configuration of kind analog, and ``signoff/input_stage.toml`` lists both leaves and holds G1 on them together with ``benches/g1.sp``. The 1.5% gain budget is shared as 0.35% for the resistor ratios at 3 sigma, 0.5% for the conveyor's X-to-Z copy and 0.4% for the conveyor's X resistance, and each leaf's row takes its own share. The conveyor row (``benches/conveyor_zx.sp``) reads the Z/X current gain with Y at 0.9 V ± 17.5 mV and X returned to VREF through 2 kohm, half of R2, and the network row (``benches/network_ratio.sp``) reads (R1_P + R1_N)/R2 at full-scale levels.
 
-.. list-table:: Sign-off of the input stage, ``signoff run`` on commit c1062ae, extracted layouts (capacitance only)
+.. list-table:: Sign-off of the input stage, ``signoff run`` on commit c96771e, extracted layouts (capacitance only)
    :header-rows: 1
 
    * - Configuration
@@ -146,13 +190,13 @@ Each leaf is signed off alone by its own configuration of kind analog, and ``sig
      - ff_cold
      - ff_hot
    * - ``signoff/conveyor.toml``
-     - DRC clean, LVS 50 devices and 12 ports, 3,469 fF of wiring
+     - DRC clean, LVS 61 devices and 12 ports, 3,473 fF of wiring
      - Z/X current gain, 0.995 to 1.005
-     - 0.99845
-     - 0.99702
-     - 0.99918
-     - 0.99869
-     - 1.00000
+     - 0.99238
+     - 0.99482
+     - 0.99242
+     - 0.99250
+     - 0.99323
    * - ``signoff/input_network.toml``
      - DRC clean, LVS 18 devices and 7 ports, 91 fF of wiring
      - (R1_P + R1_N)/R2, 4.9825 to 5.0175
@@ -164,15 +208,37 @@ Each leaf is signed off alone by its own configuration of kind analog, and ``sig
    * - ``signoff/input_stage.toml``
      - both leaves as above
      - G1, 4.925 to 5.075
-     - 4.9806
-     - 4.9704
-     - 4.9841
-     - 4.9809
-     - 4.9880
+     - 4.9467
+     - 4.9541
+     - 4.8347
+     - 4.9491
+     - 4.8174
 
-DRC clean means no error in KLayout's deck or in Magic's rules. All three runs ended SIGNOFF PASS. The planted layout fault ``network_wire`` stands in ``signoff/input_network.toml``. It lands the r1p2 wire on unit 8 in place of unit 7, and LVS of the network catches it (five resistors against four after merging, and a resistor end too many on ``xm``).
+DRC clean means no error in KLayout's deck or in Magic's rules. The network run ends SIGNOFF PASS. Its planted layout fault ``network_wire`` lands the r1p2 wire on unit 8 in place of unit 7, and LVS of the network catches it (five resistors against four after merging, and a resistor end too many on ``xm``). The conveyor and stage runs end SIGNOFF FAIL on their rows alone. The Z/X gain is below its limit at every corner, and G1 is below its limit at ss_hot and ff_hot. The schematic figures below are within 0.0003 of the extracted Z/X gains and 0.003 of the extracted G1, and on the schematic the Z/X gain misses its limit at every corner but ss_cold and G1 misses at ss_hot and ff_hot. The shortfall therefore lies in the class-AB netlist, not in the drawing.
 
-The whole-macro benches simulate the same leaves. ``signoff sim signoff/indrailsense.toml dcgain --corner tt`` on commit c1062ae simulates the conveyor and the network as extracted by Magic and reads 19.811 to 20.249, as the single drawn cell did on commit a030d57. The model bench at tt on the same two commits reads a core bandwidth of 10.99 MHz and 10.98 MHz. The capacitance of every pin net of the stage is within 3 fF of the single cell's (scratch sum over the two runs' netlists). What the leaves leave out is the capacitance between shapes of different leaves, which is not extracted. The wire resistance outside the Kelvin sense is about 1 ohm at each end of R2 by hand count (-0.05% of G1), which capacitance-only extraction does not show.
+.. list-table:: The same rows on the schematic (scratch runs of both configurations with their layouts left out, commit c96771e)
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Z/X current gain
+     - 0.99238
+     - 0.99511
+     - 0.99260
+     - 0.99230
+     - 0.99304
+   * - G1
+     - 4.9467
+     - 4.9555
+     - 4.8325
+     - 4.9480
+     - 4.8199
+
+The whole-macro benches simulate the same leaves. ``signoff sim signoff/indrailsense.toml dcgain --corner tt`` on commit c96771e simulates the conveyor and the network as extracted by Magic and reads a gain of 19.893 to 19.932 over its 71 levels. What the leaves leave out is the capacitance between shapes of different leaves, which is not extracted. The wire resistance outside the Kelvin sense is about 1 ohm at each end of R2 by hand count (-0.05% of G1), which capacitance-only extraction does not show.
 
 Failures
 ~~~~~~~~
