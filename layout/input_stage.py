@@ -615,9 +615,9 @@ CONVEYOR_GROUPS = {
     "tail_switch": ("n", "tp", mos("pfet", 25, 0.25, single_row("M", 8, "tp", "sw"), {"M": ("top", "vsw")})),
     "load": ("n", "vdd", beside(mos("pfet", 35, 2, centroid_rows(("ABBA", "ABBA"), "vdd", {"A": "ft1", "B": "ft2"}, 8),
                                     {"A": ("top", "pb"), "B": ("bottom", "pb")}))),
-    "output_pmos": ("n", "vdd", mos("pfet", 10, 0.5, centroid_rows(("AB", "BA"), "vdd", {"A": "pa", "B": "zp"}, 20),
+    "output_pmos": ("n", "vdd", mos("pfet", 10, 1, centroid_rows(("ABBAA", "BAABB"), "vdd", {"A": "pa", "B": "zp"}, 10),
                                     {"A": ("top", "drive"), "B": ("bottom", "drive")})
-                    + mos("pfet", 25 / 3, 0.5, single_row("M", 3, "vdd", "dab"), {"M": ("top", "drive")})),
+                    + mos("pfet", 12.5, 1, single_row("M", 1, "vdd", "dab"), {"M": ("top", "drive")})),
     "output_cascode_pmos": ("n", "vdd", stacked("pfet", 10, 0.25, "ABBA",
                                                 {"A": (10, "pa", "xf", "vpc"), "B": (10, "zp", "z", "vzp")})
                             + mos("pfet", 10, 0.25, single_row("M", 2, "cr", "vpc"), {"M": ("top", "vpc")})

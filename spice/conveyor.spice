@@ -55,9 +55,9 @@ xmfs drive nb vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 nf=4 ad=8.12 as=8.12 pd=5
 * the output devices are cascoded, so their drains pa and na stay away from x
 * and the copy drains can be held at exactly pa and na over the whole x range.
 * each cascode goes into triode near its own rail.
-xmop pa drive vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ 100 um2, short for a low vsg
+xmop pa drive vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ 100 um2, its vsg keeps sum inside the fold's headroom when hot
 xmopc xf vpc pa vdd sky130_fd_pr__pfet_01v8 w=100 l=0.25 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ cascode, triode at high x
-xmzp zp drive vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ copy of mop
+xmzp zp drive vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ copy of mop
 xmzpc z vzp zp vdd sky130_fd_pr__pfet_01v8 w=100 l=0.25 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ copy drain held at pa
 xmon na gn vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ 100 um2, lvt to track the translinear stack
 xmonc xf vnc na vss sky130_fd_pr__nfet_01v8 w=50 l=0.25 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9 $ cascode, triode at low x
@@ -89,7 +89,7 @@ xmcns vnc pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.5
 * so the vgs of xmc and mon add up to those of xmta and xmtb and the product
 * of the mop and mon currents is held. the loop is dc coupled, so mon carries
 * the same share of the signal at every frequency below its 100 MHz pole.
-xmpr dab drive vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=3 ad=7.25 as=7.25 pd=51.74 ps=51.74 $ eighth of mop, small load on drive
+xmpr dab drive vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=1 nf=1 ad=3.63 as=3.63 pd=25.58 ps=25.58 $ eighth of mop, small load on drive
 xmdab dab dab vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ mirror input
 xmms gn dab vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=8 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ sinks the mop current
 xmc vdd vab gn vss sky130_fd_pr__nfet_01v8_lvt w=54 l=1 nf=6 ad=15.66 as=15.66 pd=111.48 ps=111.48 $ translinear with mon, fast gn pole
