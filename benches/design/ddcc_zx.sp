@@ -11,7 +11,7 @@ ibp pb 0 10u
 xmrp pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * y1 and y2 split about vref, y3 at vref
-vdiff d 0 0
+vdiff d 0 dc 0 ac 0
 ey1 y1 0 vol='v(ref) + v(d)/2'
 ey2 y2 0 vol='v(ref) - v(d)/2'
 
@@ -26,7 +26,7 @@ xr34 r3 r4 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr35 r4 ref 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 
 * z held at vref
-vz z ref 0
+vz z ref dc 0 ac 0
 
 .control
 dc vdiff -0.18 0.18 0.02
@@ -71,5 +71,18 @@ echo "x_bow_mv = $&x_bow_mv"
 echo "zx_offset_na = $&zx_offset_na"
 echo "ix_max_ua = $&ix_max_ua"
 echo "ix_min_ua = $&ix_min_ua"
+
+* z/x against frequency at both ends of the x range and at vref
+alter vdiff acmag = 1
+foreach level -0.18 0 0.18
+  alter vdiff dc = $level
+  ac dec 20 100k 30meg
+  let zx_ac = mag(i(vz) / i(vix))
+  let zx_ac_pct = 100 * (zx_ac / zx_ac[0] - 1)
+  let zx_flat_pct = maximum(abs(zx_ac_pct))
+  meas ac zx_30mhz_pct find zx_ac_pct at = 30meg
+  echo "zx_flat_pct = $&zx_flat_pct"
+  destroy all
+end
 .endc
 .end

@@ -10,7 +10,10 @@ vdiff inp_source common dc 0
 xdut vdd 0 inp inn vref vcm out atb pd en_normal en_short en_inj_pos en_inj_neg en_atb_p en_atb_n indrailsense_core
 
 * every device that must stay saturated prints vds - vdsat in mV at each point,
-* and each block prints its least margin with the device that sets it. device
+* and each block prints its least margin with the device that sets it. class
+* inner devices must keep 50 mV at both slow corners. class rail devices (the
+* output pmos at out = 1.6 V, the sink at out = 0.2 V) are judged by the ac
+* bench at those output levels, so their margins are printed apart. device
 * parameters need the schematic (signoff sim --schematic).
 .control
 op
@@ -71,26 +74,37 @@ foreach level 0 1 2
       echo "conveyor_{$side}_x_v = $&x_v"
     end
 
-    * ddcc
+    * ddcc, every device away from the rails
     let least = 10
     set worst = none
-    foreach device xmfa xmfb xmca xmcb xmpx xmpcx xmpz xmpcz
+    foreach device xmbp1 xmbp3 xmbp4 xmfa xmfb xmca xmcb xmpx xmpcx xmpz xmpcz
       let drop = abs(@m.xdut.xddcc.{$device}.msky130_fd_pr__pfet_01v8[vds])
       let saturation = abs(@m.xdut.xddcc.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
       let current_ua = 1e6 * abs(@m.xdut.xddcc.{$device}.msky130_fd_pr__pfet_01v8[id])
       let margin = drop - saturation
-      echo "device ddcc $device vds $&drop vdsat $&saturation id_ua $&current_ua"
+      echo "device ddcc $device class inner vds $&drop vdsat $&saturation id_ua $&current_ua"
       if margin lt least
         let least = margin
         set worst = $device
       end
     end
-    foreach device xmta xmtb xmna xmnb xmma xmmb xmncx xmnx xmncz xmnz
+    foreach device xmbn2 xmbn5 xmbn6 xmta xmtb xmna xmnb xmma xmmb xmncx xmnx xmncz xmnz
       let drop = abs(@m.xdut.xddcc.{$device}.msky130_fd_pr__nfet_01v8[vds])
       let saturation = abs(@m.xdut.xddcc.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
       let current_ua = 1e6 * abs(@m.xdut.xddcc.{$device}.msky130_fd_pr__nfet_01v8[id])
       let margin = drop - saturation
-      echo "device ddcc $device vds $&drop vdsat $&saturation id_ua $&current_ua"
+      echo "device ddcc $device class inner vds $&drop vdsat $&saturation id_ua $&current_ua"
+      if margin lt least
+        let least = margin
+        set worst = $device
+      end
+    end
+    foreach device xma1 xma2 xmb1 xmb2
+      let drop = abs(@m.xdut.xddcc.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds])
+      let saturation = abs(@m.xdut.xddcc.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+      let current_ua = 1e6 * abs(@m.xdut.xddcc.{$device}.msky130_fd_pr__nfet_01v8_lvt[id])
+      let margin = drop - saturation
+      echo "device ddcc $device class inner vds $&drop vdsat $&saturation id_ua $&current_ua"
       if margin lt least
         let least = margin
         set worst = $device
@@ -102,26 +116,37 @@ foreach level 0 1 2
     echo "ddcc_device $worst"
     echo "ddcc_x_v = $&ddcc_x_v"
 
-    * output amplifier
+    * output amplifier, inner devices
     let least = 10
     set worst = none
-    foreach device xmfd xmfo xmcd xmco xmo
+    foreach device xmbp2 xmbp3 xmfd xmfo xmcd xmco
       let drop = abs(@m.xdut.xopamp.{$device}.msky130_fd_pr__pfet_01v8[vds])
       let saturation = abs(@m.xdut.xopamp.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
       let current_ua = 1e6 * abs(@m.xdut.xopamp.{$device}.msky130_fd_pr__pfet_01v8[id])
       let margin = drop - saturation
-      echo "device opamp $device vds $&drop vdsat $&saturation id_ua $&current_ua"
+      echo "device opamp $device class inner vds $&drop vdsat $&saturation id_ua $&current_ua"
       if margin lt least
         let least = margin
         set worst = $device
       end
     end
-    foreach device xmt xmnd xmno xmmd xmmo xmsink
+    foreach device xmbn1 xmt xmnd xmno xmmd xmmo
       let drop = abs(@m.xdut.xopamp.{$device}.msky130_fd_pr__nfet_01v8[vds])
       let saturation = abs(@m.xdut.xopamp.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
       let current_ua = 1e6 * abs(@m.xdut.xopamp.{$device}.msky130_fd_pr__nfet_01v8[id])
       let margin = drop - saturation
-      echo "device opamp $device vds $&drop vdsat $&saturation id_ua $&current_ua"
+      echo "device opamp $device class inner vds $&drop vdsat $&saturation id_ua $&current_ua"
+      if margin lt least
+        let least = margin
+        set worst = $device
+      end
+    end
+    foreach device xm1 xm2
+      let drop = abs(@m.xdut.xopamp.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds])
+      let saturation = abs(@m.xdut.xopamp.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+      let current_ua = 1e6 * abs(@m.xdut.xopamp.{$device}.msky130_fd_pr__nfet_01v8_lvt[id])
+      let margin = drop - saturation
+      echo "device opamp $device class inner vds $&drop vdsat $&saturation id_ua $&current_ua"
       if margin lt least
         let least = margin
         set worst = $device
@@ -132,6 +157,18 @@ foreach level 0 1 2
     echo "opamp_margin_mv = $&least_mv"
     echo "opamp_device $worst"
     echo "out_v = $&out_v"
+
+    * output devices, judged by the bandwidth at the ends of the swing
+    let drop = abs(@m.xdut.xopamp.xmo.msky130_fd_pr__pfet_01v8[vds])
+    let saturation = abs(@m.xdut.xopamp.xmo.msky130_fd_pr__pfet_01v8[vdsat])
+    let output_pmos_margin_mv = 1000 * (drop - saturation)
+    echo "device opamp xmo class rail vds $&drop vdsat $&saturation"
+    echo "output_pmos_margin_mv = $&output_pmos_margin_mv"
+    let drop = abs(@m.xdut.xopamp.xmsink.msky130_fd_pr__nfet_01v8[vds])
+    let saturation = abs(@m.xdut.xopamp.xmsink.msky130_fd_pr__nfet_01v8[vdsat])
+    let output_sink_margin_mv = 1000 * (drop - saturation)
+    echo "device opamp xmsink class rail vds $&drop vdsat $&saturation"
+    echo "output_sink_margin_mv = $&output_sink_margin_mv"
 
     * bias
     let least = 10
