@@ -70,7 +70,7 @@ cwz z vss 10f $ wire load
 * compensation at go
 * go is the only high-impedance node of the loop and drives x and z alike, so
 * the dominant pole sits here. a capacitor on xf would be copied into z.
-xcc go vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF beside 1.4 pF of x and z gates
+xcc go vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF beside 1.6 pF of x and z gates
 
 * power-down
 xpdgo go pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ x stage and z copy off
