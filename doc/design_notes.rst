@@ -119,23 +119,49 @@ Failures
 DDCC
 ----
 
-Pair A (Y1, Y2) and pair B (Y3, X) are nfet_01v8_lvt devices of 96 um², each pair on one 20 uA tail with 10 kohm of degeneration in each source leg, folded into one load. The X stage and the Z copy are identical cascoded stages at 30 uA that share their cascode biases. Each lvt input device has its body tied to its own source, because pair B follows X while pair A stays at VREF and a grounded body gave a square-law X error near 1%. A drawn DDCC must therefore place each of these devices in its own isolated p-well. The DDCC draws 157 uA at tt (block scratch bench). Its Z copy is 0.75% larger than its X stage, in both halves so the quiescent Z current stays zero, which centres the whole macro's gain over the common-mode range. The X transfer error of ddcc_zx is a bow even in the input (-0.6 mV at ±0.18 V), set by the output conductance of pair B's tail, whose common mode follows X; it cancels in a full-scale gain, leaving 0.02% to 0.04% of gain error. A cascoded tail does not fit the headroom, and l=8 tails cut the bow by only 27%.
+Pair A (Y1, Y2) and pair B (Y3, X) are nfet_01v8_lvt devices of 48 um² (24/2), each pair on one 20 uA tail with 10 kohm of degeneration in each source leg and a 0.1 pF MIM capacitor between the two sources. Both pairs fold into one load of 35 uA PMOS sources, PMOS cascodes and a cascoded 8/2 NMOS mirror, whose output ``go`` drives the X stage and the Z copy. The X stage and the Z copy are identical cascoded stages at 50 uA (PMOS 80/2 under a 36/0.5 cascode, NMOS 160/4 under a 6/0.5 cascode), and the Z copy is 0.75% larger in both halves, so the quiescent Z current stays zero and the macro's gain is centred over the common-mode range. The X and Z cascodes have their own gate bias (``vcx``), above the fold cascodes' ``vcp``, which shares the 0.62 V between VDD and the highest X (1.08 V) between the PMOS and its cascode. Each lvt input device has its body tied to its own source, because pair B follows X while pair A stays at VREF and a grounded body gives a square-law X error near 1%. A drawn DDCC must therefore place each of these devices in its own isolated p-well.
 
-.. list-table:: DDCC Z/X current gain, X from 0.72 V to 1.08 V (``signoff sim benches/design.toml ddcc_zx`` at each corner on commit 9d296b3, schematic)
+The DDCC's compensation is taken at ``go``, the only high-impedance node of its loop. ``go`` drives the X stage and the Z copy alike, so its capacitance (1.6 pF of the two PMOS gates and the 0.2 pF MIM capacitor ``xcc`` to VDD) sets the dominant pole without putting any current into X that the Z copy does not also deliver. No capacitor is placed on X. The source capacitors add a zero near 80 MHz to each pair's transconductance, which leads the X node pole of R3 with the drain loads of X. Both pairs carry them, so Y and X see the same transconductance at every frequency. The DDCC draws 208 uA at tt (block scratch bench ``current``, commit 2e40569).
+
+.. list-table:: DDCC figures on commit 2e40569, schematic DDCC (Z/X from ``signoff sim benches/design.toml ddcc_zx``, margin from the ``stability`` bench with the extracted input stage, X-loop figures from a scratch block deck with an ideal front end)
    :header-rows: 1
 
    * - Corner
      - tt
      - ss_cold
+     - ss_hot
+     - ff_cold
      - ff_hot
-   * - Z/X current gain (the copy is 0.75% larger by design)
-     - 1.0074 to 1.0078
-     - 1.0074 to 1.0079
-     - 1.0073 to 1.0078
-   * - X transfer error
-     - 0.36%
-     - 0.41%
-     - 0.36%
+   * - Z/X current gain, X from 0.72 V to 1.08 V
+     - 1.0081 to 1.0089
+     - 1.0081 to 1.0093
+     - 1.0083 to 1.0092
+     - 1.0079 to 1.0089
+     - 1.0080 to 1.0087
+   * - Z/X deviation from 100 kHz up to 30 MHz, worst of X = 0.72 V, VREF, 1.08 V (%)
+     - 1.21
+     - 1.60
+     - 1.87
+     - 0.85
+     - 0.97
+   * - X loop phase margin, ddcc_pm_deg (deg)
+     - 65.9
+     - 66.3
+     - 66.7
+     - 65.0
+     - 65.3
+   * - Y-to-X -3 dB bandwidth at X = 1.07 V, VREF, 0.72 V (MHz, scratch)
+     - 31, 42, 23
+     - 24, 39, 16
+     - 34, 45, 27
+     - 33, 43, 26
+     - 40, 47, 36
+
+The Z/X flatness is set by R3 with the capacitance of the X node that the Z copy does not see (the cascode drains, the 10 fF wire and the pair B gate), about 80 fF. The X transfer error of ddcc_zx is a bow even in the input (-0.68 mV at ±0.18 V at ss_hot), set by the output conductance of pair B's tail, whose common mode follows X. It cancels in a full-scale gain.
+
+The least margin of a DDCC device beyond its saturation voltage over the full-scale range at 1.7 V is 52 mV at ss_cold and 68 mV at ss_hot (design bench ``headroom`` on commit 2e40569, schematic). The least margins are the X-stage PMOS and the fold sources at ss_cold.
+
+The planted fault ``tests/faults/ddcc_miller.patch`` draws ``xcc`` 40 um square, 3.2 pF in place of 0.2 pF. On a patched scratch copy of commit 2e40569 the DDCC's loop crosses over at 8.5 MHz in place of 22.7 MHz at tt (scratch block deck), and the ac bench reads 4.57 MHz to 4.94 MHz at tt against 5.41 MHz to 6.06 MHz unpatched, and 6.61 MHz to 7.07 MHz at ff_hot.
 
 Failures
 ~~~~~~~~
@@ -143,25 +169,137 @@ Failures
 * The gate and source of the PMOS fold cascodes were swapped in the first netlist, so X sat at 1.66 V. The pin order was corrected.
 * Undegenerated weak-inversion pairs were fully steered at ±175 mV, the loop gain collapsed and the X error reached 3.8%. Degeneration fixed it.
 * A fold mirror that shared its cascode bias with the X sinks could not pull its output below about 0.46 V at ss_cold. The fold mirror has its own, lower cascode bias.
-* Output cascodes at l=1 gave a Z/X error of 0.11% to 0.12%. Longer cascodes (NMOS 32/2, PMOS 120/1.5) brought it under 0.1%.
-* The first cut split each pair's tail into two 5 uA sources, and fold PMOS devices of 2% mismatch at 15 uA were referred through the small gm of the degenerated pair. Its X-loop offset sigma was 10.8 mV over 30 samples, 2 mV at the amplifier input. One tail per pair with split degeneration, long fold sources and larger input devices cut it to 1.86 mV (0.37 mV at the input). The Z copy mismatch is 0.32 uA sigma.
-* Miller compensation of 0.29 pF with 20 kohm gave 52 to 59 deg. 0.39 pF with 25 kohm gives 62 to 70 deg over the corners; 10 x 10 um gave 44 deg, and a larger resistor alone lost margin.
-* 128 um² input devices with heavy degeneration and a large mirror moved the crossover onto the X stage poles and the margin fell to 4 deg. 96 um² devices, a 4/3 mirror and 0.29 pF with 20 kohm in series restored 52 deg to 59 deg over the corners in the stability bench (CI run of commit 270ea3c).
-* A sixth gain-mismatch pass degenerated the DDCC's X stage and Z copy with 2 kohm each and widened them to pfet 80/2, so that ``go`` keeps its headroom at ss_cold, with the cascode gate moved down by a replica of the drop. The DDCC's Z/X copy sigma fell from 0.56% to 0.28% and its Z offset current sigma from 322 nA to 170 nA (a copy of ``ddcc_zx`` that also prints the full-scale gain, 30 samples at tt, scratch), and the Z/X gain stayed flat over the X range at every corner. The gain over 30 samples still read 19.52 to 20.49 V/V with 49 of 450 values outside (62 before), because each sample spans 0.44 V/V over the common-mode range, and the bandwidth at ss_cold fell from 5.30 MHz to 5.21 MHz (scratch runs on commit c00e793), so the change was not kept. A first try with 4 kohm left ``go`` at 0.1 V at ss_cold and compressed X by 6%.
+* The first cut split each pair's tail into two 5 uA sources, and fold PMOS devices of 2% mismatch at 15 uA were referred through the small gm of the degenerated pair. Its X-loop offset sigma was 10.8 mV over 30 samples. One tail per pair with split degeneration cut it to 1.86 mV.
+* The Miller capacitor (0.39 pF with 25 kohm) returned to X, so the X stage supplied its current and the Z copy copied it. Z/X read 1.010 at 1 MHz, 1.19 at 10 MHz and 1.45 at 30 MHz at tt (scratch block deck on commit a030d57). The capacitor was moved to ``go``.
+* With only the ``go`` node capacitance the X loop had 15 deg at tt (scratch block deck). The fold cascodes carried only 5 uA, the 120/1.5 X cascode put 0.8 pF on its own source, and the 48/2 pair B gate loaded X, which put poles near the 22 MHz crossover. Fold sources of 35 uA on 35/4 devices, shorter X cascodes, 24/2 input devices and an 8/2 mirror raised the margin step by step to 52 deg at tt, and the source capacitors to 62 deg.
+* A 30 uA X stage had a 20.6 uA sink at ss_cold (design bench ``headroom``), because the bias is 22% low there, so at X = 0.72 V, with about 15 uA in R3, its PMOS was left with about 5 uA. The X stage and Z copy run at 50 uA, which leaves 19 uA there.
+* The X-stage PMOS was within 20 mV of saturation at X = 1.07 V at ss_cold. A lower cascode gate gave it 70 mV, but the 40/1 cascode then had 78 mV at ss_hot and Z/X rose 3.5% by 30 MHz at X = 1.07 V, because a cascode near triode couples its source capacitance to X. A wider cascode made it worse (60/1 gave 5.6%). The 36/0.5 and 6/0.5 cascodes, and the separate ``vcx`` bias, keep both devices saturated and Z/X within 2%.
+* The current source of ``vcp`` (an nb mirror) was 46 mV into triode at ss_hot under the lowered gate. It is a copy of the low-density tail bias (32/4 on ``nt``).
+* A 25 kohm resistor in series with ``xcc`` gave 3 deg to 4 deg more at ss_hot and ff_cold (scratch block deck). It was dropped, because the margin without it stays above 65 deg.
+* A sixth gain-mismatch pass on the former DDCC degenerated the X stage and Z copy with 2 kohm each. The Z/X copy sigma fell from 0.56% to 0.28%, but the gain over 30 samples still read 19.52 to 20.49 V/V and the bandwidth at ss_cold fell from 5.30 MHz to 5.21 MHz (scratch runs on commit c00e793), so the change was not kept.
 
 Output amplifier
 ----------------
 
-The output amplifier has a folded-cascode first stage with an nfet_01v8_lvt pair (6/0.5, 40 uA tail) and a pfet_01v8 output device (200/0.5) that runs in weak inversion, so it keeps its gain with 0.1 V across it at OUT = 1.6 V and VDD = 1.7 V. A 150 uA sink sets the falling slew into 2 pF. Miller compensation is 0.97 pF with a 3.3 kohm nulling resistor, which gives 65.7 to 74.2 deg over the corners in the stability bench (CI run of commit 9ea4782, extracted input stage). Open-loop gain was 95 dB to 103 dB at the output extremes at tt with the first pair (block scratch benches).
+The output amplifier has a folded-cascode first stage with an nfet_01v8_lvt pair (6/0.5) on a 60 uA tail and a pfet_01v8 output device (320/0.5) that runs in weak inversion, so it keeps some gain with 0.1 V across it at OUT = 1.6 V and VDD = 1.7 V. The tail has its own low-density bias (10 uA into a 16/2 diode), so its saturation voltage stays under the pair at ss_hot. A 190 uA sink sets the falling slew into 2 pF and C4. Miller compensation is 1.07 pF with a 2.4 kohm nulling resistor, so the tail slews the Miller capacitor at about 56 V/us. The output amplifier draws 309 uA at tt (block scratch bench ``current``, commit 2e40569).
+
+C4 (0.42 pF, 14.4 um square) across R4 sets the macro's bandwidth. Because the DDCC's Z output is a current source, the output loop's feedback factor is close to 1 at high frequency. At OUT = VREF the loop crosses over at 4.6 to 5.1 times the R4·C4 pole of the same corner. At the ends of the swing the crossover falls to 2.0 to 3.8 times, least at OUT = 1.6 V at ss_hot (14 MHz), where the output PMOS has 0.1 V across it.
+
+.. list-table:: R4·C4 pole and output loop on commit 2e40569 (pole from a scratch deck of the R4 unit and C4, margin from the ``stability`` bench with the extracted input stage, crossover from the scratch block deck with an ideal front end)
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - C4 (pF)
+     - 0.423
+     - 0.478
+     - 0.478
+     - 0.372
+     - 0.372
+   * - R4·C4 pole (MHz)
+     - 9.40
+     - 7.43
+     - 7.05
+     - 12.64
+     - 11.99
+   * - Output loop phase margin, opamp_pm_deg (deg)
+     - 76.2
+     - 81.6
+     - 82.8
+     - 69.6
+     - 70.7
+   * - Output loop crossover at OUT = 0.2 V, VREF, 1.6 V (MHz, scratch)
+     - 34, 44, 41
+     - 28, 34, 18
+     - 24, 36, 14
+     - 45, 58, 57
+     - 37, 60, 58
+   * - Bandwidth of DDCC, output amplifier, R4 and C4 with an ideal front end, OUT = 0.2 V to 1.6 V (MHz, scratch)
+     - 9.0 to 10.5
+     - 6.7 to 8.1
+     - 6.5 to 8.2
+     - 11.7 to 13.7
+     - 11.8 to 13.5
+
+The least margin of an inner device of the output amplifier is 74 mV at ss_cold and 56 mV at ss_hot (design bench ``headroom`` on commit 2e40569, schematic). The output PMOS at OUT = 1.6 V (-12 mV at ss_cold, -47 mV at ss_hot) and the sink at OUT = 0.2 V (51 mV at ss_cold, -22 mV at ss_hot) are short of saturation at 1.7 V by the locked swing, and are judged by the bandwidth at those output levels.
 
 Failures
 ~~~~~~~~
 
-* Plain Miller compensation with a 100 um wide output device put the second pole near 35 MHz and oscillated in the R4 ∥ C4 loop. A larger first-stage gm, a 200 um output device at 100 uA and a nulling resistor fixed it.
+* Plain Miller compensation with a 100 um wide output device put the second pole near 35 MHz and oscillated in the R4 ∥ C4 loop. A larger first-stage gm, a wider output device and a nulling resistor fixed it.
 * A cascode (Ahuja) compensation reached 63 deg in small signal but settled into a 60 MHz oscillation after large steps. It was dropped.
-* At ff_hot a falling step moved ``sum`` by 87 mV, beyond the linear range of a 16/0.5 pair, and the step overshot 38%. A 6/0.5 pair, 3.3 kohm, 0.97 pF and a 150 uA sink bring the top bench's overshoot to 11% or less with the conveyor's midpoint compensation.
-* A 60 uA tail starved the fold and gave 26 deg; it was reverted. C4 at 0.24 pF cut the overshoot further but cost 12% of bandwidth at ss_cold and was not taken.
-* A block bench with an assumed 0.3 pF on the inverting input read 61 deg, and later a bench with a real DDCC read 73 deg at the first 0 dB crossing, which lay in a notch of the loop gain. The stability bench, which opens the loop by double injection in the whole signal path, read 33 deg at tt. The real feedback factor is about 1 at high frequency because the DDCC Z output is a current source. A 4/1 mirror in the folded cascode (its pole was near 50 MHz) and 1.35 pF of Miller capacitance give 50 deg to 58 deg over the corners (CI run of commit 270ea3c).
+* At ff_hot a falling step moved ``sum`` by 87 mV, beyond the linear range of a 16/0.5 pair, and the step overshot 38%. The 6/0.5 pair has stayed since.
+* A 60 uA tail on the former 30 uA fold starved it and gave 26 deg. The fold now carries 40 uA, the pair half plus 10 uA.
+* With C4 at 0.16 pF the R4·C4 pole sat near 25 MHz, so the bandwidth followed the front end's crossover and spread from 5.3 MHz (ss_cold) to 30 MHz (ff_hot). C4 is now 0.42 pF.
+* The 40 uA tail slewed the 0.97 pF Miller capacitor at about 41 V/us, short of the 50 V/us to 60 V/us that a full-scale step in 250 ns needs, and the 150 uA sink left little for the currents of C4 and R4 on a falling step. The tail is 60 uA and the sink 190 uA.
+* A 0.58 pF Miller capacitor with the 60 uA tail crossed over at 100 MHz with 31 deg at ff_cold, and a 4.5 kohm nulling resistor with 1.07 pF gave 22 deg, because the loop gain flattens above its zero. 1.07 pF with 2.4 kohm gives 69.6 deg or more in the stability bench.
+* The 200/0.5 output device crossed over at 12.5 MHz at OUT = 1.6 V at ss_hot. A 320/0.5 device raised the block bandwidth there from 6.35 MHz to 6.57 MHz (scratch block deck). The output device is still short of saturation there.
+* The 60 uA tail on nb had 5 mV of margin at ss_hot with the input common mode at VREF, because its gate copies the nb density. The tail bias is a separate 16/2 diode at a fifth of that density.
+* The cascode bias of the folded mirror left 31 mV across the mirror at ss_cold. A 2/4 diode in place of 2/2 raised it to 74 mV.
+* A block bench with an assumed 0.3 pF on the inverting input read 61 deg, and a bench with a real DDCC read 73 deg at the first 0 dB crossing, which lay in a notch of the loop gain. The stability bench opens the loop by double injection in the whole signal path.
+
+Bandwidth and settling of the macro
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The macro's bandwidth with the present conveyors was read by a scratch copy of the ac bench with the differential input at -35 mV, 0 and +35 mV (OUT near 0.2 V, VREF and 1.6 V) and the common mode at 0.2 V, 0.9 V and VDD - 0.2 V. Full-scale steps (-35 mV to +35 mV and back) and 20 mV steps were run on the core in a scratch transient deck at common modes of 0.35 V, 0.9 V and 1.4 V. All of these simulate the extracted input stage and the other blocks from their schematics, on commit 2e40569.
+
+.. list-table:: Macro figures on commit 2e40569 (bandwidth and full-scale settling scratch, top bench as named)
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Bandwidth at OUT near 0.2 V (MHz)
+     - 5.24 to 5.85
+     - 3.72 to 3.95
+     - 4.33 to 4.43
+     - 7.27 to 8.37
+     - 8.40 to 9.06
+   * - Bandwidth at OUT near VREF (MHz)
+     - 5.41 to 5.97
+     - 3.95 to 4.15
+     - 4.31 to 4.43
+     - 7.50 to 8.53
+     - 8.04 to 8.72
+   * - Bandwidth at OUT near 1.6 V (MHz)
+     - 5.17 to 5.72
+     - 3.71 to 3.92
+     - 4.19 to 4.28
+     - 7.10 to 8.07
+     - 7.86 to 8.55
+   * - Full-scale step settling to 1% at 0.35 V common mode (ns)
+     - 146
+     - 204
+     - 178
+     - 107
+     - 94
+   * - Full-scale step settling to 1% at 1.4 V common mode (ns)
+     - 175
+     - 226
+     - 192
+     - 260
+     - 113
+   * - 20 mV step settling to 1%, top bench (ns)
+     - 95.5, 107.8
+     - not run
+     - 117.6, 122.2
+     - 84.9, 99.1
+     - not run
+   * - Overshoot of the 20 mV steps, top bench (%)
+     - 0.0, 0.0
+     - not run
+     - 0.03, 0.00
+     - 0.01, 0.00
+     - not run
+
+The top bench reads a supply current of 1.14 mA at tt in normal mode. The bandwidth misses the specification's 5 MHz at both slow corners, and the target of 5.5 MHz at those corners and at OUT near 1.6 V at tt, and it spreads by 2.4 times against R·C's 1.8 times. The DDCC, output amplifier, R4 and C4 alone give 6.5 MHz or more at every corner and output level (block table above), so the rest of the loss comes from the conveyors, whose loops are not yet placed at four times the R4·C4 pole. Every step at 0.35 V and 0.9 V common mode settles within 250 ns at every corner. At 1.4 V common mode the rising edges settle last (260 ns for the full-scale step and 346 ns for a 20 mV step at ff_cold), because OUT creeps by about 10 mV/us for microseconds after them. The DDCC's inputs sit within 87.5 mV of VREF whatever the input common mode, so a creep that appears at one common mode only comes from the conveyors.
 
 Test matrix
 -----------

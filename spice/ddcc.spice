@@ -6,9 +6,9 @@ xmbn1 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.
 xmbn2 vcp nt vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 10 uA, low vdsat under the low vcp
 xmbp2 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fold cascodes
 xmbn6 vcx nt vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 10 uA
-xmbp6 vcx vcx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ x and z cascodes, 0.1 V above vcp
+xmbp6 vcx vcx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ x and z cascodes, above vcp
 xmbp3 vcm pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA
-xmbn3 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.3 V under the md mirror
+xmbn3 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ more room under the md mirror at ss
 
 * tail and sink bias
 xmbp4 nt pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA
@@ -54,7 +54,7 @@ xmmb nbo md vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58
 cwgo go vss 5f $ wire load
 
 * x stage
-xmpx px go vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 50 uA at x = vref, 33 uA left at x = 0.72 V at ss_cold
+xmpx px go vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 50 uA at x = vref, 19 uA left at x = 0.72 V at ss_cold
 xmpcx xf vcx px vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 $ short, small drain load on x
 xmncx xf vcn nx vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ short, small drain load on x
 xmnx nx nt vss vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38 $ 50 uA, five times xmbn4
