@@ -296,7 +296,7 @@ The macro's bandwidth with the present conveyors was read by a scratch copy of t
      - 0.00, 0.00
      - 0.10, 0.00
      - 0.03, 0.00
-     - 0.01, 0.00
+     - 0.01, 0.01
      - 0.00, 0.00
 
 The top bench reads a supply current of 1.14 mA at tt in normal mode. The bandwidth misses the specification's 5 MHz at both slow corners, and the target of 5.5 MHz at those corners and at OUT near 1.6 V at tt, and it spreads by 2.4 times against R·C's 1.8 times. The DDCC, output amplifier, R4 and C4 alone give 6.5 MHz or more at every corner and output level (block table above), so the rest of the loss comes from the conveyors, whose loops are not yet placed at four times the R4·C4 pole. Every step at 0.35 V and 0.9 V common mode settles within 250 ns at every corner. At 1.4 V common mode the rising edges settle last (260 ns for the full-scale step and 346 ns for a 20 mV step at ff_cold), because OUT creeps by about 10 mV/us for microseconds after them. The DDCC's inputs sit within 87.5 mV of VREF whatever the input common mode, so a creep that appears at one common mode only comes from the conveyors.
