@@ -182,6 +182,10 @@ The first three passes are those of the first cut, recorded in the design notes 
      - follower back to 70 uA
      - every loop 57.7 deg or more, late gain -2.3 dB worst, cmstep 65.2 mV at tt, about 20 uA more per conveyor
      - commit 271984e, table above
+   * - 11
+     - MOP, MZP 100/1 and the control's MOP copy 12.5/1 in place of 200/0.5 and 25/0.5, so ``drive`` and ``sum`` sit about 0.1 V lower
+     - G1 4.951 to 4.968 at every corner (4.817 at ff_hot and 4.835 at ss_hot before, from a Y-to-X gain of 0.973 with ``xmp6`` 37 mV across it at ff_hot), common-mode margin 53.2 deg at ff_cold, late gain -2.5 dB worst, ``ccii_zx`` spread 0.69% at ss_cold
+     - scratch copy of ``g1`` and ``ccii_loop`` at ff_cold, ff_hot and ss_hot on the schematic, commit 60ccdb3
 
 Failures
 ~~~~~~~~

@@ -649,7 +649,7 @@ CONVEYOR_GROUPS = {
              + mos("nfet", 10, 0.5, single_row("M", 3, "fb1", "dl"), {"M": ("top", "vcn")})
              + mos("nfet", 10, 0.5, single_row("M", 3, "fb2", "sum"), {"M": ("top", "vcn")})
              + mos("nfet_lvt", 10, 0.5, single_row("M", 24, "drive", "vdd"), {"M": ("top", "sum")})),
-    "bias_nmos": ("p", "vss", mos("nfet", 7, 2, single_row("M", 4, "vss", "drive"), {"M": ("top", "nb")})
+    "bias_nmos": ("p", "vss", mos("nfet", 10, 2, single_row("M", 4, "vss", "drive"), {"M": ("top", "nb")})
                   + mos("nfet", 7, 2, single_row("M", 2, "vss", "sw"), {"M": ("top", "sw")})
                   + mos("nfet", 5.05, 2, single_row("M", 2, "vss", "tn"), {"M": ("top", "sw")})),
     "small_nmos": ("p", "vss", small("nfet", (1, 0.15, "sum", "pd", "vss"), (1, 0.15, "gn", "pd", "vss"),
@@ -658,10 +658,10 @@ CONVEYOR_GROUPS = {
                            (0.84, 2, "vzp", "nb", "vss"), (2, 2, "vpc", "nb", "vss"))
                    + small("nfet_lvt", (4, 1, "vsw", "vsw", "vss"))),
     "cascode_reference": ("isolated", "cr", small("nfet_lvt", (10, 1, "vdd", "vdd", "cr"))),
-    "compensation": ("p", "vss", resistors(("vss", "vss", UNIT_LENGTH), ("sum", "cz", UNIT_LENGTH), ("sum", "cx", 4),
+    "compensation": ("p", "vss", resistors(("vss", "vss", UNIT_LENGTH), ("sum", "cz", UNIT_LENGTH), ("sum", "cx", 8),
                                            ("vss", "vss", UNIT_LENGTH))),
 }
-CAPACITORS = {"miller": (48, 48, "cz", "vss"), "cross_miller": (41, 41, "cx", "xm"),
+CAPACITORS = {"miller": (48, 48, "cz", "vss"), "cross_miller": (44.5, 44.5, "cx", "xm"),
               "cascode_decoupling_p": (22, 22, "vpc", "vdd"), "cascode_decoupling_n": (22, 22, "vnc", "vss"),
               "class_ab_decoupling": (22, 22, "vab", "vss")}
 

@@ -44,12 +44,12 @@ xmb4 vcn pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58
 * resistance seen at sum above the miller range.
 xrz sum cz vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ 2 kohm, zero near 17 MHz
 xcc cz vss sky130_fd_pr__cap_mim_m3_1 w=48 l=48 $ 4.6 pF, sets the differential crossover
-xrx sum cx vss sky130_fd_pr__res_high_po w=2.85 l=4 $ 0.5 kohm, close to 1/gm of the output pair
-xcx cx xm sky130_fd_pr__cap_mim_m3_1 w=41 l=41 $ 3.4 pF, miller in common mode, each step copies its current into z
+xrx sum cx vss sky130_fd_pr__res_high_po w=2.85 l=8 $ 1 kohm, phase lead for the common-mode loop
+xcx cx xm sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 $ 4 pF, miller in common mode, each step copies its current into z
 
 * follower driving the output gates
 xmf vdd sum drive vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 nf=24 ad=63.8 as=66.7 pd=508.6 ps=541.4 $ weak inversion, low vgs under the folded cascode
-xmfs drive nb vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 $ 70 uA, keeps the common-mode loop gain near 90 MHz under -2 dB
+xmfs drive nb vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ 100 uA, drive pole well above the common-mode crossover
 
 * class-ab output and z copy
 * the output devices are cascoded, so their drains pa and na stay away from x

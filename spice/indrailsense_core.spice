@@ -47,7 +47,7 @@ xr4s r4r r4s vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
 xr4t r4s sum vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
 
 * c4 with r4 sets the bandwidth
-xc4 out sum sky130_fd_pr__cap_mim_m3_1 w=14.4 l=14.4 $ 0.42 pF, pole 9.4 MHz, 7.05 MHz at ss_hot
+xc4 out sum sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 0.32 pF, pole 8.3 MHz at ss_hot with the units' own capacitance
 
 * wire loads of the long nets
 cwzp zp vss 20f
