@@ -25,7 +25,7 @@ test: netlists gds flow routed
 	bash tools/check.sh
 
 design: netlists routed
-	$(SIGNOFF) sim benches/design.toml ccii_zx ddcc_zx ccii_loop cmrr_frequency bias_release test_matrix_step modes --samples 0 --out build/signoff/design
+	$(SIGNOFF) sim benches/design.toml ccii_zx ccii_zx_frequency ccii_class_ab ccii_handover ddcc_zx ccii_loop cmrr_frequency bias_release test_matrix_step modes --samples 0 --out build/signoff/design
 	$(SIGNOFF) sim benches/design.toml cmrr_breakdown --corner tt --samples 30 --out build/signoff/design_samples
 
 crossings: netlists

@@ -186,6 +186,10 @@ The first three passes are those of the first cut, recorded in the design notes 
      - MOP, MZP 100/1 and the control's MOP copy 12.5/1 in place of 200/0.5 and 25/0.5, so ``drive`` and ``sum`` sit about 0.1 V lower
      - G1 4.951 to 4.968 at every corner (4.817 at ff_hot and 4.835 at ss_hot before, from a Y-to-X gain of 0.973 with ``xmp6`` 37 mV across it at ff_hot), common-mode margin 53.2 deg at ff_cold, late gain -2.5 dB worst, ``ccii_zx`` spread 0.69% at ss_cold
      - scratch copy of ``g1`` and ``ccii_loop`` at ff_cold, ff_hot and ss_hot on the schematic, commit 60ccdb3
+   * - 12
+     - common-mode Miller capacitor 4 pF with 1 kohm, output-gate follower at 100 uA
+     - on the extracted leaves at ff_cold the common-mode margin rose from 41.4 deg to 52.5 deg, and the cmstep error at tt fell from 80.7 mV to 75.3 mV (68.6 mV at ss_cold)
+     - ``ccii_loop`` through a scratch configuration that simulates the extracted leaves, and ``cmstep``, commit 60ccdb3 with the change (scratch copies)
 
 Failures
 ~~~~~~~~
@@ -199,6 +203,9 @@ Failures
 * In power-down, ``vab`` held its charge on its decoupling capacitor and ``xmc`` conducted from VDD into the grounded MON gate: 50 uA in power-down at tt in ``modes``. ``vab`` is now pulled to VSS in power-down, and the bench reads 4.3 nA.
 * With the short MOP, ``drive`` and ``sum`` sit higher than with the 240/2 device, and at ss_hot ``sum`` reaches 1.44 V to 1.47 V. The PMOS cascode of the folded cascode (``xmp6``) is then 104 mV to 127 mV into triode (design bench ``headroom`` at ss_hot on commit 271984e), and ``xmp4`` kept 39 mV at ss_cold before ``xmb1`` was narrowed to 1/1 (85 mV after, and the conveyor's least margin at ss_cold is now 85 mV away from 0.2 V). Tying the follower's body to its source lowered ``sum`` by 0.14 V and gave ``xmp6`` 11 mV to 33 mV of margin, but the common-mode loop gain then came back to -0.5 dB at ff_cold and the margin fell to 53.7 deg at ff_hot (scratch), so that change was not kept.
 * The lvt pair's keep-alive tail ``xmnt`` and the steered lvt tail ``xmsm`` are in triode at 0.2 V in ``headroom``, where the lvt pair is off by design.
+* The drawn conveyor read 41.4 deg of common-mode margin at ff_cold in the stability bench, against 53.2 deg for the same netlist on the schematic (commit 60ccdb3 with C4 at 0.32 pF). Removing the wiring capacitance of ``drive``, ``sum``, ``gn`` with ``vab``, or the X pins one at a time in the extracted netlist gave back 0.5 deg to 2 deg each, and removing all of it 7.3 deg (scratch reruns of the extracted ``ccii_loop`` deck), so the loss is spread over the layout. Pass 12 buys the margin back with more Miller capacitance, a larger lead resistor and a stronger follower.
+* With MOP at 200/0.5, ``sum`` sat at 1.67 V at ff_hot, 37 mV below the fold source ``ft2``, so ``xmp6`` was in triode and the Y-to-X gain fell to 0.973 (G1 4.82). MOP at 100/1 keeps the same area with about 0.1 V more VSG.
+* The 100 mV common-mode step from 0.9 V to 0.8 V sets OUT ringing at about 25 MHz for about 100 ns (-61 mV and +58 mV at tt with pass 12), while the step back up moves OUT by 28 mV. The falling step ends at the upper edge of the handover, and the Miller current of both conveyors (4 pF at 10 mV/ns) lifts both Z nodes together, which the DDCC rejects only in part at 25 MHz.
 
 Still short
 ~~~~~~~~~~~

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any circuit was sized, by working concrete cases through it by hand, and the first cut was reviewed again by reading its netlists and the waveforms of its CI run (rows R1 to R6 and m1 to m4). A reading of the later work items against that circuit gave rows P1 to P5. Each finding below is kept with its failing case, its severity, the fix taken into the design, and the bench, row or design bench that covers it. Rows are those of the sign-off configuration ``signoff/indrailsense.toml``. A cover that names a part not built yet is listed in ``signoff/pending`` until that part exists.
+The plan was reviewed before any circuit was sized, by working concrete cases through it by hand, and the first cut was reviewed again by reading its netlists and the waveforms of its CI run (rows R1 to R6 and m1 to m4). A reading of the later work items against that circuit gave rows P1 to P5, and a review of the built specification (commit c044d17) and of the plan for its redesign gave rows E1 to E10 and F1 to F5. Each finding below is kept with its failing case, its severity, the fix taken into the design, and the bench, row or design bench that covers it. Rows are those of the sign-off configuration ``signoff/indrailsense.toml``. A cover that names a part not built yet is listed in ``signoff/pending`` until that part exists.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +145,7 @@ The plan was reviewed before any circuit was sized, by working concrete cases th
    * - P1
      - Force and sense are joined at R2 inside the drawn input stage, so the conveyor loop can no longer be opened by double injection there.
      - serious
-     - ccii_pm_deg comes from the closed-loop response H = V(X)/V(Y) to common-mode and differential Y drive, with loop gain H/(1 - H). The double-injection deck stays as a design bench on the schematic conveyor and agreed within 0.5 to 3.2 degrees, the closed-loop figure reading high, on the schematic of the cross-coupled version. On the final conveyor the closed-loop figure reads 1 to 27 degrees above double injection, most in common mode at ff_hot, which stays listed in signoff/pending.
+     - First the closed-loop response H = V(X)/V(Y) with loop gain H/(1 - H), which read up to 27 degrees above double injection. Since E7 the conveyor and the network are separate drawn leaves and the stability bench opens each conveyor at its sense pin by double injection on the extracted leaves.
      - ccii_stability row, design bench ccii_loop
    * - P2
      - A 0.2% copy sigma needs about 3,600 um2 per device, which would put 20 to 40 pF on drive.
@@ -167,3 +167,78 @@ The plan was reviewed before any circuit was sized, by working concrete cases th
      - serious
      - The model's common-mode gain has one zero fitted to CMRR against frequency.
      - model bench (``cm_gain``, ``cm_zero_khz``), load-step record of ``make record``
+   * - E1
+     - The ac bench held OUT at VREF. With ±35 mV at ss_cold the bandwidth was 4.19 to 4.75 MHz at OUT near 0.2 V and 1.6 V, because the DDCC X-stage PMOS had 18 mV of margin and the output PMOS was short of saturation at 1.6 V.
+     - serious
+     - DDCC X stage and Z copy at 50 uA with their own cascode bias, output PMOS 320/0.5, sink 190 uA. The ac bench runs every 0.1 V of common mode at OUT near VREF, 0.2 V and 1.6 V. The design bench headroom prints each device's margin with its class at both slow corners.
+     - bandwidth row (three output levels, five corners), design bench headroom
+   * - E2
+     - The DDCC's Miller capacitor returned to X, so its Z copy copied the compensation current (Z/X 1.20 at 10 MHz), and the bandwidth spread from 5.3 MHz to 30 MHz with the square of a weak-inversion current.
+     - serious
+     - The DDCC is compensated at its gain node ``go``, which drives the X stage and the Z copy alike. C4 with R4 sets the closed-loop pole, and the ac bench prints each corner's own R4 C4 pole beside the bandwidth.
+     - design bench ddcc_zx (Z/X to 30 MHz), bandwidth row, ac bench ``rc_pole_mhz``, model_bandwidth row at five corners
+   * - E3
+     - MON's quasi-floating gate carried half the signal above a 3 us corner, so OUT crept by more than 1% of a large step for microseconds.
+     - serious
+     - A DC-coupled translinear class-AB control drives MON from ``drive``. The coupling capacitor and the triode device are gone.
+     - fullscale_settling row (full-scale steps at 0.35 V and 1.4 V, each level held 3 us), design benches ccii_zx_frequency and ccii_class_ab
+   * - E4
+     - The copy drains sat near 0.55 V from their rails while the output drains ran over the X range, so Z/X ran from 0.988 to 1.001.
+     - serious
+     - Both output devices are cascoded like their copies, and each copy drain is held at its output device's drain by a diode replica.
+     - design bench ccii_zx, conveyor zx_gain row (``signoff/conveyor.toml``), gain and gain_mismatch rows
+   * - E5
+     - The 4.6 pF midpoint Miller capacitor's current was copied into both Z nodes during a 100 mV common-mode step (118 mV at OUT at ss_cold).
+     - serious
+     - The midpoint Miller capacitor is 3.4 pF with 0.5 kohm, and the faster class-AB output needs less of it.
+     - cm_step_error and cm_step_recovery rows at five corners
+   * - E6
+     - The PMOS pair still carried 3.3 uA at 0.9 V, so 7 of 30 samples fell below 50 dB of small-signal CMRR there while the DC row read 54.4 dB.
+     - serious
+     - The tail switch's gate is an lvt diode, so the handover runs from about 0.6 V to 0.8 V and follows the lvt threshold.
+     - cmrr_local row (1 kHz at 0.9 V, 30 samples), design bench ccii_handover
+   * - E7
+     - The conveyor margin came from the closed-loop estimate H/(1 - H), up to 27 degrees above double injection, and ff_cold was never run.
+     - serious
+     - The conveyor and the R1/R2 network are separate drawn leaves with X force and X sense as separate pins, and the stability bench opens both conveyors at their sense pins by double injection on the extracted leaves, in common and in differential mode. ff_cold is a locked corner.
+     - ccii_stability row at five corners, overshoot row, design bench ccii_loop
+   * - E8
+     - A model bench that could not compile under its pending row would end SIGNOFF OPEN, and CI did not check openvaf.
+     - minor
+     - .ci/run checks openvaf, the kit under PDK_ROOT and the flow's Makefile before the check runs.
+     - .ci/run
+   * - E9
+     - A pending row called signoff's wording a tool fault, and another listed a figure of the shared review.
+     - minor
+     - Both rows are gone. The README and the datasheet keep their own column for each figure's netlist.
+     - signoff/pending
+   * - E10
+     - ``make`` on a fresh clone stopped, because the top bench needs the drawn leaves and its target did not build them.
+     - minor
+     - The top target depends on every layout that the models configuration names.
+     - ``make`` on a clean clone
+   * - F1
+     - At ss_cold and 1.7 V a long MOP (240/2) needs a VSG of 1.148 V, which with an lvt MON leaves 15 mV between the gates, so a floating class-AB control would not fit.
+     - serious
+     - The control is a translinear loop of lvt devices that sinks a copy of the MOP current from the MON gate, so nothing stands between the two gates. MOP is 100/1. The design bench ccii_class_ab prints the gate-to-gate voltage and each control device's margin at both slow corners.
+     - design bench ccii_class_ab, fullscale_settling row
+   * - F2
+     - R4·C4 at 7 MHz to 8 MHz nominal falls to 5.3 MHz to 6.0 MHz at ss_hot, where the resistors are 17% and the MIM 13% high, and the other poles take about 0.8 of it.
+     - serious
+     - C4 is 0.32 pF, and the ac bench prints each corner's own R4 C4 pole, the units' own capacitance included, beside the bandwidth.
+     - bandwidth row at five corners, ac bench ``rc_pole_mhz``
+   * - F3
+     - A loop that closes inside a drawn cell can't be opened in its extracted netlist.
+     - serious
+     - The conveyor and the R1/R2 network are separate leaves, and the parent joins X force and sense on R2's terminal. The DDCC, the output amplifier and its feedback network are drawn later as leaves in the same way.
+     - stability bench on the extracted leaves, ``signoff/conveyor.toml``, ``signoff/input_network.toml``, ``signoff/input_stage.toml``
+   * - F4
+     - A fifth corner and the new benches would take CI past 30 minutes at the CPU time of commit c044d17.
+     - serious
+     - The top bench is 11.5 us long with the same writes and steps, the matrix bench's mode changes are 0.5 us apart, and the start-up bench's time step follows its supply ramp. The design notes keep a CPU budget for each bench.
+     - CI run time, design notes section CPU budget
+   * - F5
+     - A cascoded MOP at 1.5 V common mode has 182 mV for two saturation voltages, and the output PMOS has 100 mV at OUT = 1.6 V, so a 50 mV margin on every device can't hold.
+     - minor
+     - Inner devices keep 50 mV at both slow corners. The output cascodes, the output PMOS and the sink are rail devices judged by ccii_zx and by the ac bench at OUT near 0.2 V and 1.6 V. The lvt pair's tails at 0.2 V are off by design.
+     - design bench headroom, bandwidth row at three output levels

@@ -2,7 +2,7 @@
 
 IndRailSense is a current-mode instrumentation amplifier hard macro for per-rail current telemetry, built with SKY130 1.8 V devices. It is specified to amplify the drop across a core-rail shunt by +20 V/V with at least 5 MHz of bandwidth into the 2 pF sampling capacitor of the following ADC, over any input common mode from 0.2 V to VDD - 0.2 V. The results below show which of these rows the present design meets. A serial test register lets the production tester short the inputs, inject a known step, route an X node to the analog test bus or power the macro down.
 
-Two rail-to-rail CCII+ conveyors copy INP and INN onto their X nodes, so the differential input flows through R2 as a current. Each conveyor drives X from a class-AB pair, MOP from a follower and MON through a quasi-floating gate, inside a Miller loop whose capacitor returns to the R2 midpoint. Class-AB mirrors copy the X current to the Z nodes, where R1 returns it to VREF. The input stage (both conveyors, R1 and R2) is drawn, and every row simulates its extracted netlist. A DDCC forces the difference of the Z voltages across R3 and delivers the same current into the virtual ground of a two-stage Miller amplifier, whose feedback resistor R4 sets the output. The gain is the ratio of resistor unit counts, 2·R1/R2 · R4/R3 = 5 · 4.
+Two rail-to-rail CCII+ conveyors copy INP and INN onto their X nodes, so the differential input flows through R2 as a current. Each conveyor drives X from a cascoded class-AB pair, MOP from a follower and MON through a DC-coupled translinear control that holds the product of the two currents, inside a Miller loop whose capacitor returns to the R2 midpoint. Cascoded copies, whose drains are held at the output devices' drains, copy the X current to the Z nodes, where R1 returns it to VREF. The input stage is drawn as two leaf cells, the conveyor and the R1/R2 network, with each conveyor's X force and X sense as separate pins joined on R2's terminal, and every row simulates the extracted leaves. A DDCC forces the difference of the Z voltages across R3 and delivers the same current into the virtual ground of a two-stage Miller amplifier, whose feedback resistor R4 sets the output. The gain is the ratio of resistor unit counts, 2·R1/R2 · R4/R3 = 5 · 4.
 
 ```
             test_matrix                     input_stage
@@ -88,7 +88,7 @@ The project needs these tools on PATH: `signoff` (the sign-off command, which ju
 
 `make` synthesises the test register into sky130_fd_sc_hd cells, places and routes it with the kit's stock OpenROAD flow, writes the routed netlist out as a SPICE subcircuit, and runs the top bench (the whole macro on transistors with its register) at the typical corner. `make gds` draws the input stage's two leaf cells, the conveyor and the resistor network, into build/gds with `layout/input_stage.py`, and `make flow` and `make routed` run the register's flow and its SPICE netlist alone. `make test` runs the CI check: it builds all of these, then `signoff run` on each configuration in `signoff/`, the tests of the measurement scripts and of the netlist writer, and a listing of the open items in `signoff/pending`. `.ci/run` installs what the check needs and then calls `make test`. The datasheet is `doc/datasheet.rst` and the behavioural model is described in `doc/model.rst`.
 
-These targets are not part of CI: `make design` runs the design benches of `benches/design.toml` at the four corners, `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges and rewrites `doc/crossings.rst`, `make plots` runs the benches behind the datasheet's curves and redraws them with `tools/plots.py`, and `make record` runs the model's 1.2 ms load-step record with `tools/model_record.py`.
+These targets are not part of CI: `make design` runs the design benches of `benches/design.toml` at the five corners, `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges and rewrites `doc/crossings.rst`, `make plots` runs the benches behind the datasheet's curves and redraws them with `tools/plots.py`, and `make record` runs the model's 1.2 ms load-step record with `tools/model_record.py`.
 
 | Path | Contents |
 |---|---|
