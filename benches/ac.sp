@@ -32,7 +32,7 @@ xrc16 rc16 rc17 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xrc17 rc17 rc18 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xrc18 rc18 rc19 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xrc19 rc19 0 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-xc4 rc0 0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+xc4 rc0 0 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 
 .control
 op

@@ -60,7 +60,7 @@ xr416 r416 r417 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr417 r417 r418 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr418 r418 r419 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr419 r419 driveo 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-xc4 out driveo sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+xc4 out driveo sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 
 .control
 op

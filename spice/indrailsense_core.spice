@@ -46,8 +46,8 @@ xr4r r4q r4r vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
 xr4s r4r r4s vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
 xr4t r4s sum vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ same signal unit
 
-* c4 with r4 sets the bandwidth
-xc4 out sum sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 0.32 pF, pole 8.3 MHz at ss_hot with the units' own capacitance
+* c4 with r4 sets the last pole, above the front end's at the slow corners
+xc4 out sum sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ 0.22 pF, pole 11.7 MHz at ss_cold with the units' own capacitance
 
 * wire loads of the long nets
 cwzp zp vss 20f

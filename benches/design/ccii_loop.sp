@@ -56,7 +56,7 @@ xr416 r416 r417 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr417 r417 r418 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr418 r418 r419 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
 xr419 r419 sum 0 sky130_fd_pr__res_high_po w=2.85 l=16.3
-xc4 out sum sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+xc4 out sum sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 
 * common modes: pmos pair alone, both pairs, lvt pair alone, top of the range.
 * the differential mode drives the n side in antiphase.
