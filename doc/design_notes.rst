@@ -210,12 +210,14 @@ Failures
 Still short
 ~~~~~~~~~~~
 
-* Crossover at ss_hot is 9.7 MHz to 12.6 MHz against 28 MHz. The common-mode peak near 90 MHz sets how far the compensation can shrink, so a faster loop needs that peak moved first.
-* ``ccii_zx`` spread at ss_cold (0.52%) and ss_hot (0.26%) against 0.25%.
-* ``ccii_zx_frequency`` up to 30 MHz (27% to 64% against 2%), set by the input pairs' gate capacitance on X, which the offset target sizes.
-* The common-mode step error (65.2 mV at tt) is under the 70 mV limit but above the 63 mV aim. The Miller capacitor is 3.4 pF against 4.6 pF before.
-* ``xmp6`` in triode at ss_hot, as above, and the gain margin of the common-mode loop (2.3 dB at ff_hot).
-* The gain over mismatch (60 of 450 values outside at tt on commit 77122ae) and the offset, whose worst sample is inside the limit by less than 0.01 mV.
+The figures of this list come from the extracted leaves in ``signoff sim`` runs on commit 69ef2de unless another run is named.
+
+* The conveyor loops cross over at 5.7 MHz to 30 MHz at the slow corners (stability bench), below four times the R4 C4 pole, so the front end and not R4 C4 sets the bandwidth at ss_cold and low common mode. The bandwidth there is 5.18 MHz with C4 at 0.22 pF, and the spread between the lowest and the highest corner is 5.18 MHz to 18.4 MHz. A smaller grounded capacitor at ``sum`` (3.8 pF) gave 5.42 MHz at ss_cold but took the common-mode margin at ff_hot to 41.5 deg, and a 62 uA PMOS tail took it to 44.6 deg (scratch copies), so neither was kept.
+* The common-mode step error is 80 mV to 96 mV at every corner (cmstep, limit 70 mV), set by the Miller current that both conveyors copy into Z and by the ringing after the step to 0.8 V.
+* ``ccii_zx`` spread at ss_cold (0.69% on the schematic after pass 11) against 0.25%, and the conveyor's own Z/X of 0.9943 to 0.9969 against 0.995 to 1.005 (``signoff/conveyor.toml``).
+* ``ccii_zx_frequency`` up to 30 MHz (27% to 64% against 2% on commit 271984e), set by the input pairs' gate capacitance on X, which the offset target sizes.
+* The common-mode margin is 51.7 deg at ff_hot and 52.4 deg at ff_cold, against a 55 deg aim (the row's limit is 45 deg).
+* The gain over mismatch (19.60 V/V to 20.34 V/V, 22 of 450 values outside, signoff run on commit 0df95a4). The offset reads -5.22 mV to 5.35 mV over 30 samples in the same run, inside 6 mV.
 
 Input stage and layout
 ----------------------
@@ -631,10 +633,67 @@ Benches
 * The first stability bench opened both conveyors with an L-C break and injected into one at a time. The other conveyor's X was then open-loop, so each side saw R2 into a high-impedance node and read -89 deg to -4 deg. The loops are now opened by a series voltage source and a shunt current source at each sense gate, the two injections are combined, and the two conveyors are opened together, in phase for the common-mode loop and in antiphase for the differential loop.
 * Whole-amplifier DC sweeps that stepped the differential input inside the common-mode sweep needed about 1,100 Newton iterations a point. Sweeping the common mode inside the differential step halves that.
 * A DC sweep under signoff's settings restarts every point from gmin stepping, so the 71-point gain sweep took up to 330 s and the CMRR sweep 145 s a sample. dcgain, gain_mc and cmrr now ramp the common mode at 10 mV/us (25 mV/us for gain_mc) in a transient and read OUT at each common mode. The ramp gives the gain of the DC sweep within 0.03% at tt and 0.06% at ss_cold.
-* The conveyor loop of the drawn stage can no longer be opened, so the stability bench reads the closed-loop response H = V(X)/V(Y) and takes the loop gain as H/(1 - H). The double-injection deck stays as the design bench ``ccii_loop`` on the schematic conveyor. On the present conveyor the closed-loop figure reads 1 to 27 degrees high against it, most in common mode at ff_hot, because the input pairs couple Y to X directly at high frequency.
+* While the stage was one drawn cell, the stability bench read the conveyor loops from the closed-loop response H = V(X)/V(Y) as H/(1 - H), which read up to 27 degrees above double injection. With the conveyor and the network drawn as separate leaves, the bench opens both conveyors at their sense pins by double injection on the extracted leaves, in common and in differential mode. On the extracted leaves this costs about four times the simulation time of the closed-loop estimate, because every AC run solves its own operating point.
 * The DDCC and output-amplifier loops, whose inputs sit near VREF whatever the input common mode, and the conveyor with the test bus on, are read at both ends of the range and in the middle rather than at every 0.1 V.
 * Under the shared harness the noise figure halved, because vdiff is half the differential input. The bench prints twice the input noise.
 * The powerdown bench now drops the normal enable with power-down, as the register does.
+* The ac bench runs every common mode at OUT near VREF, 0.2 V and 1.6 V (vdiff of 0, -17.5 mV and +17.5 mV), and a copy of R4 and C4 alone beside the core prints that corner's own R4 C4 pole (``rc_pole_mhz``), the resistor units' own capacitance included. signoff runs each corner alone, so the ratio of the bandwidth between the highest and the lowest corner is read from the run's table.
+* The fullscale bench steps vdiff from -17.5 mV to +17.5 mV and back at 0.35 V and 1.4 V common mode and holds each level 3 us, so a tail after a large step shows in the settling figure, which ``tools/settling.py`` reads from both records.
+* The cmrr_ac bench reads the small-signal CMRR at 0.9 V and 1 kHz from two AC runs, one with the common mode driven and one with the differential input, in each mismatch sample.
+* The top bench was trimmed from 15 us to 11.5 us with the same supply ramp, writes and steps: power-down is written at 1.55 us, shorted mode at 2.55 us and normal mode at 6.55 us, and the 20 mV steps come at 8.5 us and 10 us. A 10 ns step limit in place of 2 ns saved only 6% (trtol=1 sets the steps), so the limit stays. The matrix bench's mode changes are 0.5 us apart (9.5 us in all), and the start-up bench limits its step to 20 ns plus a ten-thousandth of the ramp, which reads the same start times at ss_cold (3.41 us and 3.554 us against 3.41 us and 3.555 us) in a quarter of the time.
+
+CPU budget
+~~~~~~~~~~
+
+The budget below is the run time of each bench summed over its runs in the sign-off run of the models configuration on commit 0df95a4 (pass 12, C4 at 0.32 pF) (``signoff run``, eight runs at a time on eight cores, so each run is slower than alone). The whole run took 39 minutes, 31 of them for the rows and 8 for the three planted faults, which is over the 25 minutes aimed at. The analog configurations of the input stage's leaves take about a minute together.
+
+.. list-table:: Run time of each bench, five corners and 30 mismatch samples
+   :header-rows: 1
+
+   * - Bench
+     - Minutes
+     - Longest run
+   * - stability
+     - 39.5
+     - 8.7 min at ff_cold
+   * - top
+     - 37.3
+     - 8.7 min at ff_cold
+   * - offset (30 samples)
+     - 34.3
+     - 1.6 min
+   * - matrix
+     - 26.9
+     - 5.5 min at ss_cold
+   * - ac
+     - 24.3
+     - 5.9 min at ff_cold
+   * - cmrr (30 samples)
+     - 19.2
+     - 0.8 min
+   * - gain_mc (30 samples)
+     - 17.9
+     - 0.7 min
+   * - startup (two ramps)
+     - 12.0
+     - 2.0 min at ss_hot with the 1 ms ramp
+   * - fullscale
+     - 8.2
+     - 1.7 min at ss_hot
+   * - cmrr_ac (30 samples)
+     - 6.1
+     - 0.3 min
+   * - model
+     - 6.0
+     - 1.4 min at ff_cold
+   * - cmstep, dcgain, powerdown, inject, noise
+     - 14.2
+     - 1.0 min
+   * - total
+     - 246
+     -
+
+The offset bench solves six operating points a sample, each through gmin stepping on the extracted leaves, and the stability bench about 84 AC runs a corner, each with its own operating point. Those two are where the next minutes can come from.
 
 
 .. include:: crossings.rst
