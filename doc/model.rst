@@ -69,6 +69,50 @@ The block runs are built from the core's own netlist lines (``xbias``, ``xinput`
 Bench results
 -------------
 
+Model bench at every corner on the class-AB front end (``signoff sim signoff/indrailsense.toml model`` on commit 69ef2de, extracted conveyor and network leaves). Every figure except the core bandwidth comes from the model or its fit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - bw_error_pct (%)
+     - -1.73
+     - -2.79
+     - -2.15
+     - 0.80
+     - 2.75
+   * - model bandwidth (MHz)
+     - 8.51
+     - 5.68
+     - 5.93
+     - 13.60
+     - 13.86
+   * - core bandwidth (MHz)
+     - 8.66
+     - 5.84
+     - 6.06
+     - 13.50
+     - 13.49
+   * - pole 1, front end (MHz)
+     - 10.31
+     - 6.56
+     - 7.07
+     - 17.52
+     - 18.75
+   * - pole 2, output amplifier (MHz)
+     - 19.55
+     - 15.00
+     - 14.22
+     - 27.34
+     - 25.58
+
+With the DC-coupled class-AB conveyor and the DDCC compensated at its gain node, neither block peaks, and the two poles from the block runs give the core's -3 dB frequency within 2.8% at every corner, so model_bandwidth is met. The figures of the previous front end, on which the row was missed, follow.
+
 Model bench at every corner (the ``model`` bench of the CI run of commit 3390d2d, extracted input stage; ``signoff sim signoff/indrailsense.toml model`` on commit 6692a4e gave the same figures). Every figure except the core bandwidth and core noise comes from the model or its fit.
 
 .. list-table::
@@ -155,7 +199,7 @@ Model bench at every corner (the ``model`` bench of the CI run of commit 3390d2d
      - 0.969
      - 1.481
 
-The product of the two block responses lies within 2% of the core's -3 dB frequency at every corner in the same runs (read from the runs' AC files), so the two blocks carry the whole response. The model is low by 6% to 7% at tt and the slow corners because the output amplifier is flatter than one real pole below its -3 dB frequency (0.99 of its low-frequency value at 10 MHz at tt, against 0.93 for a pole at 25.2 MHz), so the two poles lose gain earlier than the two blocks. At ff_hot the front end rises again between 16 MHz and 32 MHz (0.84 to 0.90 of its low-frequency value) while its phase passes -180 degrees at 27 MHz, a resonance near 35 MHz, and one real pole at its 38.7 MHz -3 dB point takes too much gain there. model_bandwidth therefore stays open at ff_hot. A first version of the bench drove the output amplifier's summing node without the DDCC, which put the block product 5% to 12% under the core.
+The product of the two block responses lies within 2% of the core's -3 dB frequency at every corner in the same runs (read from the runs' AC files), so the two blocks carry the whole response. The model is low by 6% to 7% at tt and the slow corners because the output amplifier is flatter than one real pole below its -3 dB frequency (0.99 of its low-frequency value at 10 MHz at tt, against 0.93 for a pole at 25.2 MHz), so the two poles lose gain earlier than the two blocks. At ff_hot the front end rises again between 16 MHz and 32 MHz (0.84 to 0.90 of its low-frequency value) while its phase passes -180 degrees at 27 MHz, a resonance near 35 MHz, and one real pole at its 38.7 MHz -3 dB point takes too much gain there. model_bandwidth was therefore missed at ff_hot on that front end. A first version of the bench drove the output amplifier's summing node without the DDCC, which put the block product 5% to 12% under the core.
 
 Attempts at the bandwidth row
 -----------------------------
@@ -188,7 +232,7 @@ Attempts at the bandwidth row
      - -10.1
      - -8.5
 
-Attempt 1 was the first version of the bench, whose block product lay 5% to 12% under the core, so its model error was not kept. Attempts 2 and 3 use the block AC records of the model bench at every corner on commit f624d1b; attempt 3 was computed from those records outside the bench. Both blocks are flat well into their band and then fall steeply, and at ff_hot the front end dips and recovers before its -3 dB point. One real pole placed at the -3 dB point loses gain too early, and one fitted to the magnitude overshoots the flat part at tt, so no single-pole reading of the two blocks meets +/-10% at every corner. The row stays open. A front end better damped at ff_hot would need a conveyor pass and a new layout.
+Attempt 1 was the first version of the bench, whose block product lay 5% to 12% under the core, so its model error was not kept. Attempts 2 and 3 use the block AC records of the model bench at every corner on commit f624d1b; attempt 3 was computed from those records outside the bench. Both blocks are flat well into their band and then fall steeply, and at ff_hot the front end dips and recovers before its -3 dB point. One real pole placed at the -3 dB point loses gain too early, and one fitted to the magnitude overshoots the flat part at tt, so no single-pole reading of those two blocks met +/-10% at every corner. The row was met once the front end was redesigned (table above), with the bench's method of attempt 2 unchanged.
 
 Load-step record
 ----------------
@@ -218,4 +262,4 @@ The plot is generated by ``tools/model_record.py`` from the model run above. It 
 Left out of the model
 ---------------------
 
-The model has no slew limit, so a large step settles as the two poles allow. It leaves out the conveyor's slow tail after large steps and the low-frequency doublet it puts in the gain (about 2% between 10 kHz and 1 MHz), the test modes and the switching between them, the power-down and the bias start-up, and supply dependence (the swing limits and the supply current are those of the corner). It draws no current from VREF or the inputs. Its common-mode gain is the nominal circuit's, without mismatch, and its offset is the systematic offset of the nominal circuit. With mismatch the small-signal CMRR at 0.9 V falls to 41 dB in the worst of 30 samples (design notes, section Margins seen in the datasheet runs), a common-mode gain about 1,300 times the nominal one, so the record's common-mode figure is that of a nominal part. The front end's resonance near 30 MHz at ff_hot and the common-mode response above about 10 MHz, which peaks near 30 MHz, are not in the model. Noise is absent from transient runs, because ngspice devices are silent in transient.
+The model has no slew limit, so a large step settles as the two poles allow. It leaves out the test modes and the switching between them, the power-down and the bias start-up, and supply dependence (the swing limits and the supply current are those of the corner). It draws no current from VREF or the inputs. Its common-mode gain is the nominal circuit's, without mismatch, and its offset is the systematic offset of the nominal circuit. With mismatch the small-signal CMRR at 0.9 V falls to 60.4 dB in the worst of 30 samples (cmrr_local row), so the record's common-mode figure is that of a nominal part. The common-mode response above about 10 MHz, where the conveyors' common-mode loops ring after a fast step, is not in the model. Noise is absent from transient runs, because ngspice devices are silent in transient.
