@@ -3,7 +3,7 @@ IndRailSense datasheet
 
 IndRailSense is a current-mode instrumentation amplifier hard macro for per-rail current telemetry, built with SKY130 1.8 V devices. It amplifies the drop across a core-rail shunt by +20 V/V into the 2 pF sampling capacitor of the following ADC, with at least 5 MHz of bandwidth, over an input common mode from 0.2 V to VDD - 0.2 V. Two rail-to-rail CCII+ conveyors copy INP and INN onto their X nodes, so the differential input flows through R2 as a current. Class-AB mirrors copy that current to the Z nodes, where R1 returns it to VREF. A DDCC forces the difference of the two Z voltages across R3 and delivers the same current into the virtual ground of a two-stage Miller amplifier, whose feedback resistor R4 sets OUT. The gain is a ratio of res_high_po unit counts, 2·R1/R2 · R4/R3 = 5 · 4, and OUT rises when INP is above INN. A serial test register lets the production tester short the inputs, inject a known step, route an X node to the analog test bus (ATB) or power the macro down.
 
-Every figure below names the run that made it and says whether it comes from the extracted layout, the schematic or the model. In the sign-off configuration (``signoff/indrailsense.toml``) the input stage (both conveyors, R1 and R2) is simulated from its extracted netlist (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. The design benches (``benches/design.toml``) simulate every block from its schematic.
+Every figure below names the run that made it and says whether it comes from the extracted layout, the schematic or the model. In the sign-off configuration (``signoff/indrailsense.toml``) the input stage's two drawn leaves, the conveyor and the R1/R2 network, are simulated from their extracted netlists (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. The design benches (``benches/design.toml``) simulate every block from its schematic. The electrical characteristics, the supply current, the area of the input stage and the model figures come from runs of the present circuit, with its class-AB conveyor. The sections on wake-up, the test modes, the test bus, power-down, switch leakage, noise, CMRR against frequency, headroom and the typical curves give runs of the previous conveyor (quasi-floating MON gate, commit c044d17 and earlier), each named where it is given, and were not run again on the present one.
 
 Pins
 ----
@@ -45,7 +45,7 @@ Normal operation
 
 RESET_N must be held low while VDD ramps. Reset leaves the register in normal mode, powered up, with ATB off, so no register write is needed before use. The bias starts on its own once the supply is up, and an internal bias-good signal holds OUT clamped to VSS until every loop has settled. OUT is then VREF + 20·(V_INP - V_INN) and may be sampled.
 
-The macro draws about 1 mA from VDD at 1.8 V and tt (1.0025 mA in the top bench, CI run of commit 3390d2d, extracted input stage). The return currents of R1 and R3 flow in VREF, so the reference must hold its level against up to 30 uA. There is no DC servo and no trim. The tester can read the untrimmed offset and the gain through the shorted and injected modes below.
+The macro draws about 1.26 mA from VDD at 1.8 V and tt (1.2614 mA in the top bench, ``signoff sim`` on commit 69ef2de, extracted conveyor and network). The return currents of R1 and R3 flow in VREF, so the reference must hold its level against up to 30 uA. There is no DC servo and no trim. The tester can read the untrimmed offset and the gain through the shorted and injected modes below.
 
 Wake-up
 ~~~~~~~
@@ -647,8 +647,8 @@ Area
      - Area (um2)
      - Source
    * - input stage (both conveyors, R1, R2, Miller capacitors)
-     - 70,182
-     - drawn layout, 554 um x 127 um (``layout/input_stage.py``, DRC clean and LVS matched in ``signoff/input_stage.toml``, CI run of commit 3390d2d)
+     - 86,153
+     - drawn layout, 593.2 um x 145.2 um: two conveyor leaves (297.0 um x 145.2 um, 43,135 um2 each) beside the R1/R2 network leaf (69.2 um x 41.9 um, 2,899 um2), as printed by ``layout/input_stage.py`` on commit 69ef2de
    * - DDCC
      - 14,500
      - estimate
@@ -671,7 +671,7 @@ Area
      - 3,600
      - routed by the OpenROAD flow (60 um x 60 um die, 2,410 um2 core, 731 um2 of cells with the clock tree, hold and port buffers and taps), CI run of commit 3390d2d
 
-The estimates are those of the design notes (section Area), made by a script that was not kept. It takes a MOSFET as nf·(L + 0.58)·(W/nf + 0.36) um2 times 2.5, a res_high_po unit as (w + 1.4)·(l + 3) um2 times 1.3 and a MIM capacitor as (w + 1)·(l + 1) um2 times 1.2, from the schematic sizes. The blocks add up to about 104,000 um2, with no routing between them, and the macro's total waits for a floorplan. The wire resistance outside the Kelvin sense of R2 is about 1 ohm at each end by hand count (-0.05% of G1), which capacitance-only extraction does not show.
+The estimates are those of the design notes (section Area), made for the sizes of commit c044d17 by a script that was not kept, so those of the DDCC and the output amplifier, resized since, are out of date. It takes a MOSFET as nf·(L + 0.58)·(W/nf + 0.36) um2 times 2.5, a res_high_po unit as (w + 1.4)·(l + 3) um2 times 1.3 and a MIM capacitor as (w + 1)·(l + 1) um2 times 1.2, from the schematic sizes. The blocks add up to about 120,000 um2, with no routing between them, and the macro's total waits for a floorplan. The wire resistance outside the Kelvin sense of R2 is about 1 ohm at each end by hand count (-0.05% of G1), which capacitance-only extraction does not show.
 
 .. image:: input_stage.png
    :alt: layout of the input stage
@@ -696,31 +696,35 @@ The curves are drawn by ``tools/plots.py`` from the wrdata records of the runs t
 Behavioural model
 -----------------
 
-The Verilog-A model ``model/indrailsense.va`` (gain, two poles, common-mode gain with one zero, offset, input noise density and clipping) takes its parameters from block runs at each corner, described in `the model description <model.rst>`_ with what it leaves out. Its -3 dB frequency is compared with the whole core's at 0.9 V by the model bench (CI run of commit 3390d2d, input stage extracted):
+The Verilog-A model ``model/indrailsense.va`` (gain, two poles, common-mode gain with one zero, offset, input noise density and clipping) takes its parameters from block runs at each corner, described in `the model description <model.rst>`_ with what it leaves out. Its -3 dB frequency is compared with the whole core's at 0.9 V by the model bench (``signoff sim signoff/indrailsense.toml model`` on commit 69ef2de, extracted conveyor and network):
 
 .. list-table:: Model against the transistors
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 28 14 14 14 14 14
 
    * - Figure
      - tt
      - ss_cold
      - ss_hot
+     - ff_cold
      - ff_hot
    * - core bandwidth (MHz)
-     - 10.98
-     - 5.98
-     - 6.90
-     - 29.96
+     - 8.66
+     - 5.84
+     - 6.06
+     - 13.50
+     - 13.49
    * - model bandwidth (MHz)
-     - 10.28
-     - 5.58
-     - 6.38
-     - 23.04
+     - 8.51
+     - 5.68
+     - 5.93
+     - 13.60
+     - 13.86
    * - bw_error_pct (limit ±10%)
-     - -6.4
-     - -6.7
-     - -7.4
-     - -23.1
+     - -1.7
+     - -2.8
+     - -2.2
+     - 0.8
+     - 2.8
 
-The model agrees within 10% at tt and the slow corners and misses at ff_hot, where the front end is not a one-pole block. No other figure of this datasheet comes from the model.
+The model agrees within 3% at every corner. No other figure of this datasheet comes from the model.
