@@ -266,200 +266,179 @@ Positive currents flow into the pin. The worst case is the shorted mode at the t
 Electrical characteristics
 --------------------------
 
-The rows below are the specification's, with the project's own rows, from the CI run of commit 3390d2d (``.ci/run`` on a clean clone, 2026-12-25, repeated figure for figure by the CI runs of commits f124c35 and 7e5ddb7), which simulated the extracted input stage and the other blocks from their schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 100 C) and ff_hot (1.9 V, 100 C), with resistors and capacitors high at the slow corners and low at the fast one. Mismatch rows use 30 samples with fixed seeds at tt. Rows that are missed or not run stand in ``signoff/pending`` with their reasons.
+The rows below are the specification's, with the project's own rows, from the CI run of commit c544f4e (``.ci/run`` on a clean clone, 2026-12-25), which simulated the input stage's extracted leaves and the other blocks from their schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 100 C), ff_cold (1.9 V, 0 C) and ff_hot (1.9 V, 100 C), with resistors and capacitors high at the slow corners and low at the fast ones. Mismatch rows use 30 samples with fixed seeds at tt. Rows that are missed stand in ``signoff/pending`` with their reasons.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 13 13 10 16
+   :widths: 40 16 20 12 12
 
    * - Row
      - Limit
-     - Worst
+     - Worst (least to greatest)
      - Where
-     - Bench
      - Status
-   * - Gain, full scale, untrimmed, every 20 mV of common mode from 0.2 V to VDD - 0.2 V
-     - 19.7 to 20.3 V/V
-     - 19.746 V/V (19.746 to 20.251)
-     - ss_cold
-     - dcgain
+   * - Gain, full scale, untrimmed, at every common mode from 0.2 V to VDD-0.2 V; input stage extracted
+     - at least 19.7, at most 20.3 V/V
+     - 20.185 V/V (19.936 to 20.185)
+     - ff_hot
      - met
-   * - -3 dB bandwidth into 2 pF, every 0.1 V of common mode
+   * - -3 dB bandwidth into 2 pF at 0.2 V, 0.9 V and VDD-0.2 V common mode, with OUT near 0.2 V, VREF and 1.6 V; input stage extracted
      - at least 5 MHz
-     - 5.30 MHz (5.30 to 30.6)
+     - 5.1819 MHz (5.1819 to 18.43)
      - ss_cold
-     - ac
      - met
-   * - Settling to 1% after a 20 mV input step at 0.9 V, whole circuit
+   * - Settling to 1% after a 20 mV input step at 0.9 V common mode, whole circuit
      - at most 250 ns
-     - 103.0 ns (72.2 to 103.0)
+     - 156.36 ns (73.56 to 156.36)
      - ss_cold
-     - top
      - met
-   * - Overshoot of OUT after each 20 mV step, percent of the step
-     - at most 20%
-     - 16.17% (6.73 to 16.17)
-     - ff_hot
-     - top
-     - met
-   * - DC CMRR over 0.2 V to VDD - 0.2 V, worst of 30 samples
+   * - DC CMRR over 0.2 V to VDD-0.2 V, worst of the mismatch run
      - at least 50 dB
-     - 54.4 dB (54.4 to 79.6)
-     - tt sample 6
-     - cmrr
+     - 54.226 dB (54.226 to 82.016)
+     - tt sample 7
      - met
-   * - DC CMRR over the full range, worst of 30 samples (stretch)
-     - at least 60 dB
-     - 54.4 dB
-     - tt sample 6
-     - cmrr
-     - missed
-   * - Input offset at 0.9 V, untrimmed, worst of 30 samples
-     - ±6 mV
-     - 5.05 mV (-2.31 to 5.05)
-     - tt sample 29
-     - offset
+   * - Input offset at 0.9 V common mode, untrimmed, worst of the mismatch run
+     - at least -6, at most 6 mV
+     - 5.3473 mV (-5.2187 to 5.3473)
+     - tt sample 30
      - met
-   * - Shorted-input readback minus the offset, worst of 30 samples
-     - ±0.3 mV
-     - 0.0090 mV
-     - tt sample 29
-     - offset
+   * - Shorted-input readback minus the input offset, worst of the mismatch run
+     - at least -0.3, at most 0.3 mV
+     - 0.010423 mV (-0.0083799 to 0.010423)
+     - tt sample 30
      - met
-   * - Gain from the injected step against the normal-mode gain
-     - ±0.5%
-     - -0.062% (-0.062 to -0.044)
+   * - Gain read from the injected step against the normal-mode gain
+     - at least -0.5, at most 0.5 %
+     - -0.064877 % (-0.064877 to -0.046204)
      - ff_hot
-     - inject
      - met
-   * - Gain over 30 samples at every common mode, resistor ratios included
-     - 19.7 to 20.3 V/V
-     - 20.508 V/V (19.526 to 20.508)
-     - tt sample 5
-     - gain_mc
-     - missed
    * - Supply current in normal mode, from a transient
      - at most 1.6 mA
-     - 1.0025 mA
+     - 1.2614 mA (1.2614 to 1.2614)
      - tt
-     - top
      - met
-   * - Gain of the whole circuit after power-up and a register write
-     - 19.7 to 20.3 V/V
-     - 19.892 V/V
+   * - Gain of the whole circuit after power-up and a register write, typical corner
+     - at least 19.7, at most 20.3 V/V
+     - 19.999 V/V (19.999 to 19.999)
      - tt
-     - top
      - met
-   * - The same at every corner
-     - 19.7 to 20.3 V/V
-     - 19.892 V/V (19.892 to 20.016)
-     - tt
-     - top
+   * - Gain of the whole circuit after power-up and a register write, every corner
+     - at least 19.7, at most 20.3 V/V
+     - 19.937 V/V (19.937 to 20.017)
+     - ff_hot
      - met
    * - Phase margin of each conveyor's X loop
      - at least 45 deg
-     - 58.8 deg (58.8 to 95.4)
+     - 51.694 deg (51.694 to 85.849)
      - ff_hot
-     - stability
      - met
    * - Phase margin of the DDCC X loop
      - at least 45 deg
-     - 62.4 deg (62.4 to 69.6)
-     - ff_hot
-     - stability
+     - 64.82 deg (64.82 to 66.536)
+     - ff_cold
      - met
-   * - Phase margin of the output amplifier loop with its feedback and 2 pF
+   * - Phase margin of the output amplifier loop with its feedback network and 2 pF
      - at least 45 deg
-     - 65.7 deg (65.7 to 74.2)
-     - ff_hot
-     - stability
+     - 67.886 deg (67.886 to 80.356)
+     - ff_cold
      - met
-   * - Bias settling within 5% after the supply ramp and after power-down
+   * - Time for the bias current to settle within 5% after the supply ramp ends, and after power-down is released
      - at most 10 us
-     - 3.557 us (0 to 3.557)
-     - ss_cold, 1 us ramp
-     - startup
-     - met
-   * - Input-referred noise, 1 kHz to 5 MHz, rms, estimated from .noise (stretch)
-     - at most 100 uV
-     - 119.3 uV (96.6 to 119.3)
-     - ss_hot
-     - noise
-     - missed
-   * - Core supply current in power-down, tt
-     - at most 1 uA
-     - 0.0021 uA
-     - tt
-     - powerdown
-     - met
-   * - Core supply current in power-down, every corner (stretch)
-     - at most 1 uA
-     - 0.0068 uA
-     - ff_hot
-     - powerdown
-     - met
-   * - OUT in power-down, from full scale
-     - ±50 mV
-     - -0.00023 mV
-     - tt
-     - powerdown
-     - met
-   * - Peak OUT error after 100 mV common-mode steps in 10 ns and after a droop with a load step
-     - at most 70 mV
-     - 118.3 mV (38.5 to 118.3)
-     - ss_cold
-     - cmstep
-     - missed
-   * - Time for OUT to return within 1% after the common-mode steps and the droop
-     - at most 250 ns
-     - 194.8 ns (89.3 to 194.8)
-     - ss_cold
-     - cmstep
-     - met
-   * - Break before make of the test switches at every write, ATB change and reset, with the routed register
-     - at least 0 ns
-     - 4.04 ns (4.04 to 31.04)
-     - ff_hot
-     - matrix
+     - 3.545 us (0 to 3.545)
+     - ss_cold tramp=1e-06
      - met
    * - Model bandwidth against the transistors' at the same corner
-     - ±10%
-     - -23.1% (-23.1 to -6.4)
-     - ff_hot
-     - model
-     - missed
+     - at least -10, at most 10 %
+     - -2.7948 % (-2.7948 to 2.7524)
+     - ss_cold
+     - met
    * - Failures of the self-checking register bench
-     - 0
-     - 0
-     - RTL and netlist
-     - logic
+     - at most 0
+     - 0 (0 to 0)
+     - tt
      - met
    * - Outputs unknown after reset in Icarus
-     - 0
-     - 0
-     - RTL and netlist
-     - logic
+     - at most 0
+     - 0 (0 to 0)
+     - tt
      - met
    * - Routing violations after the OpenROAD flow
-     - 0
-     - 0
-     - routed
-     - flow
+     - at most 0
+     - 0 (0 to 0)
+     - tt
      - met
    * - Worst setup slack at the slow corner with a 5% derate
      - at least 0 ns
-     - 11.988 ns
-     - ss, 100 C, 1.60 V Liberty
-     - flow
+     - 11.988 ns (11.988 to 11.988)
+     - tt
      - met
    * - Worst hold slack at the fast corner with a 5% derate
      - at least 0 ns
-     - 0.186 ns
-     - ff, -40 C, 1.95 V Liberty
-     - flow
+     - 0.186 ns (0.186 to 0.186)
+     - tt
+     - met
+   * - DC CMRR over the full range, worst of the mismatch run
+     - at least 60 dB
+     - 54.226 dB (54.226 to 82.016)
+     - tt sample 7
+     - missed, stretch
+   * - Input-referred noise from 1 kHz to 5 MHz, rms, estimated from .noise
+     - at most 100 uV
+     - 141.47 uV (92.503 to 141.47)
+     - ss_hot
+     - missed, stretch
+   * - Gain at every common mode over the mismatch run, resistor ratios included
+     - at least 19.7, at most 20.3 V/V
+     - 19.601 V/V (19.601 to 20.336)
+     - tt sample 20
+     - missed
+   * - Small-signal CMRR at 0.9 V common mode and 1 kHz, worst of the mismatch run
+     - at least 50 dB
+     - 60.369 dB (60.369 to 105.21)
+     - tt sample 4
+     - met
+   * - Time from one test switch opening to the next one closing, at every write, ATB change and reset, with the routed register
+     - at least 0 ns
+     - 3.219 ns (3.219 to 31.041)
+     - ff_cold
+     - met
+   * - Overshoot of OUT after each 20 mV input step at 0.9 V common mode, percent of the step, whole circuit
+     - at most 20 %
+     - 0 % (0 to 0)
+     - tt
+     - met
+   * - Settling to 1% after full-scale steps (-35 mV to +35 mV and back) at 0.35 V and 1.4 V common mode, each level held 3 us
+     - at most 250 ns
+     - 186.04 ns (57.81 to 186.04)
+     - ss_cold
+     - met
+   * - Core supply current in power-down, averaged from 23 us to 28 us after the power-down edge
+     - at most 1 uA
+     - 0.0026779 uA (0.0026779 to 0.0026779)
+     - tt
+     - met
+   * - Core supply current in power-down at every corner, averaged from 23 us to 28 us after the power-down edge
+     - at most 1 uA
+     - 0.013217 uA (0.0025207 to 0.013217)
+     - ff_hot
+     - met, stretch
+   * - OUT in power-down, from full scale, averaged from 23 us to 28 us after the power-down edge
+     - at least -50, at most 50 mV
+     - 0.00026493 mV (6.1314e-05 to 0.00026493)
+     - ff_hot
+     - met
+   * - Peak OUT error after 100 mV common-mode steps in 10 ns at 0.9 V and 17.5 mV, and after a droop with a load step
+     - at most 70 mV
+     - 95.892 mV (28.111 to 95.892)
+     - ff_cold
+     - missed
+   * - Time for OUT to return within 1% after each common-mode step and after the droop with a load step
+     - at most 250 ns
+     - 166.64 ns (77.3 to 166.64)
+     - ss_cold
      - met
 
-The analog figures of this table come from the extracted input stage with the other blocks on their schematics, and the whole-circuit benches (top, matrix) simulate the register as routed. The model row compares the model with the transistors, the logic rows come from Icarus on the RTL and on the synthesised netlist with the kit's cell models, and the flow rows from the stock OpenROAD flow and OpenSTA on the routed register. The timing views of the flow are more pessimistic than the macro's range (1.60 V and -40 C). The mismatch gain row, the common-mode step error and the model bandwidth are missed rows, and their reasons and recorded attempts are kept in ``signoff/pending``. The runs of ``make plots`` on commit 1e4aea5 repeated the dcgain, ac and top figures at the corners they ran (dcgain at tt 19.811 to 20.249 V/V, bandwidth 5.3006 MHz at ss_cold, and at tt a top gain of 19.891 V/V, 90 ns of settling, 13.31% overshoot and 1.0023 mA, with the register netlist of that commit).
+The analog figures of this table come from the extracted conveyor and network leaves with the other blocks on their schematics, and the whole-circuit benches (top, matrix) simulate the register as routed. The model row compares the model with the transistors, the logic rows come from Icarus on the RTL and on the synthesised netlist with the kit's cell models, and the flow rows from the stock OpenROAD flow and OpenSTA on the routed register. The timing views of the flow are more pessimistic than the macro's range (1.60 V and -40 C). The mismatch gain row and the common-mode step error are missed rows, and their reasons and recorded attempts are kept in ``signoff/pending``. The bandwidth spreads from 5.18 MHz (ss_cold) to 18.4 MHz (ff_cold), 3.6 times, while each corner's own R4 C4 pole, which the ac bench prints, runs from 11.1 MHz (ss_hot) and 11.7 MHz (ss_cold) to 15.0 MHz (tt), 20.5 MHz (ff_cold) and 19.5 MHz (ff_hot), so the front end and not R4 C4 sets the bandwidth, most of all at the slow corners. The curves of ``make plots`` were not drawn again on the present circuit.
 
 Noise
 ~~~~~

@@ -645,7 +645,7 @@ Benches
 CPU budget
 ~~~~~~~~~~
 
-The budget below is the run time of each bench summed over its runs in the sign-off run of the models configuration on commit 0df95a4 (pass 12, C4 at 0.32 pF) (``signoff run``, eight runs at a time on eight cores, so each run is slower than alone). The whole run took 39 minutes, 31 of them for the rows and 8 for the three planted faults, which is over the 25 minutes aimed at. The analog configurations of the input stage's leaves take about a minute together.
+The budget below is the run time of each bench summed over its runs in the sign-off run of the models configuration on commit 0df95a4 (pass 12, C4 at 0.32 pF) (``signoff run``, eight runs at a time on eight cores, so each run is slower than alone). The whole run took 39 minutes, 31 of them for the rows and 8 for the three planted faults, which is over the 25 minutes aimed at. The CI run of commit c544f4e (C4 at 0.22 pF) took 39 minutes in all, 29 of them for the rows of the models configuration and 8 for its faults. The analog configurations of the input stage's leaves take about a minute together.
 
 .. list-table:: Run time of each bench, five corners and 30 mismatch samples
    :header-rows: 1
