@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes record how each block of IndRailSense was sized, the design benches that set the sizes, and every design failure met on the way with its cause and fix. The input stage (both conveyors with R1 and R2) is drawn, and every sign-off row simulates its extracted netlist (capacitance only); the other blocks are simulated from their schematics with junction areas and estimated wire loads. A figure that names a sign-off bench, a design bench of ``make design`` or a run can be made again from the repository. A figure marked scratch comes from a block-level deck run while sizing that is not kept, and is said to be so.
+These notes record how each block of IndRailSense was sized, the design benches that set the sizes, and every design failure met on the way with its cause and fix. The input stage is drawn as two leaf cells, the conveyor and the R1/R2 network, and every sign-off row simulates their extracted netlists (capacitance only); the other blocks are simulated from their schematics with junction areas and estimated wire loads. A figure that names a sign-off bench, a design bench of ``make design`` or a run can be made again from the repository. A figure marked scratch comes from a block-level deck run while sizing that is not kept, and is said to be so.
 
 Bias reference
 --------------
@@ -591,6 +591,8 @@ The design bench ``cmrr_breakdown`` prints, for every sample, each conveyor's Y-
 
 Margins seen in the datasheet runs
 ----------------------------------
+
+The items below were seen on the previous conveyor, with its quasi-floating MON gate. On the class-AB conveyor the small-signal CMRR at 0.9 V reads 60.4 dB in the worst of 30 samples (cmrr_local row, CI run of commit c544f4e), and the headroom of the DDCC and the output amplifier is given in their sections.
 
 * The small-signal CMRR at 0.9 V falls below 50 dB in 7 of 30 samples, 41.1 dB worst at 1 kHz and 35.6 dB at 5 MHz, against 112 dB without mismatch (design bench ``cmrr_frequency`` at tt with 30 samples on commit 1e4aea5, schematic). The DC CMRR row divides the span of the range by the spread of OUT over it and reads 54.4 dB worst, because the conveyors' offsets drift unevenly over the range. A droop near 0.9 V sees the local slope, so the datasheet gives both.
 * Three devices sit at the edge of saturation at 1.7 V (design bench ``headroom`` at ss_cold and ss_hot on commit 1e4aea5, schematic): the conveyor's PMOS tail keeps 2 mV of margin at ss_cold with the common mode at 1.5 V, the DDCC's X-stage PMOS 18 mV at ss_cold, and the output amplifier's sink is 22 mV into triode at ss_hot with OUT at 0.2 V. No row fails on them.
