@@ -255,7 +255,7 @@ The conveyor's groups are listed in one table, ``CONVEYOR_GROUPS``, and placed i
      - MN5, MN6, MF
    * - ``output_pmos``
      - MOP, MZP
-     - AB over BA, ten finger pairs of each
+     - ABBAA over BAABB, five finger pairs of each
      - MPR
    * - ``output_cascode_pmos``
      - MOPC, MZPC
@@ -270,11 +270,11 @@ The conveyor's groups are listed in one table, ``CONVEYOR_GROUPS``, and placed i
      - rows in the order ABBA, three fingers and then two
      - MCN, MRN
 
-The copy-drain replicas and the class-AB control devices stand in their own rows of the group that holds the devices they track, inside the same ring. MON and MZN have five finger pairs each, which two rows cannot share evenly, so their quad is centred across the rows and 0.2 rows apart in height. MONC and MZNC have five fingers each, and their ABBA rows leave a centroid offset of 0.2 rows.
+The copy-drain replicas and the class-AB control devices stand in their own rows of the group that holds the devices they track, inside the same ring. MOP with MZP and MON with MZN have five finger pairs each, which two rows cannot share evenly, so each quad is centred across the rows and 0.2 rows apart in height. MONC and MZNC have five fingers each, and their ABBA rows leave a centroid offset of 0.2 rows.
 
-MCR (nfet_01v8_lvt 10/1) has its body on its source ``cr`` and is drawn alone in ``cascode_reference``. The group's p-tap ring is ``cr``, and it stands in its own isolated p-well, a deep n-well whose n-well ring is tapped to VDD. The n-well ring reaches 0.45 um outside the deep n-well and 1.08 um inside it, and the cell's edge lies 3.9 um outside the deep n-well. With groups placed 2 um apart, no other group's n-well comes within the 4.5 um that Magic's rules ask. Magic extracts MCR's body on ``cr``, and LVS matches it. The compensation group holds XRZ as one 16.3 um unit and XRX as one 4 um unit between two dummy units.
+MCR (nfet_01v8_lvt 10/1) has its body on its source ``cr`` and is drawn alone in ``cascode_reference``. The group's p-tap ring is ``cr``, and it stands in its own isolated p-well, a deep n-well whose n-well ring is tapped to VDD. The n-well ring reaches 0.45 um outside the deep n-well and 1.08 um inside it, and the cell's edge lies 3.9 um outside the deep n-well. With groups placed 2 um apart, no other group's n-well comes within the 4.5 um that Magic's rules ask. Magic extracts MCR's body on ``cr``, and LVS matches it. The compensation group holds XRZ as one 16.3 um unit and XRX as one 8 um unit between two dummy units.
 
-.. list-table:: Cells of the input stage (bounding boxes printed by ``layout/input_stage.py`` on commit c96771e)
+.. list-table:: Cells of the input stage (bounding boxes printed by ``layout/input_stage.py`` on commit c544f4e, the same as on commit c96771e)
    :header-rows: 1
 
    * - Cell
@@ -294,7 +294,7 @@ MCR (nfet_01v8_lvt 10/1) has its body on its source ``cr`` and is drawn alone in
      - 593.2 x 145.2
      - 86,153
 
-The leaves' boxes overlap in the stage, because each conveyor's box contains the bay in which the network sits and the shared tracks run 0.4 um past the axis to meet their mirror. The network's box includes its risers into the channel. KLayout's deck finds no error in the whole stage either (scratch run on the ``make plots`` GDS of commit c96771e).
+The leaves' boxes overlap in the stage, because each conveyor's box contains the bay in which the network sits and the shared tracks run 0.4 um past the axis to meet their mirror. The network's box includes its risers into the channel. KLayout's deck found no error in the whole stage either (scratch run on the ``make plots`` GDS of commit c96771e, before MOP, the common-mode Miller capacitor and XRX were resized, which was not repeated).
 
 Each leaf is signed off alone by its own configuration of kind analog, and ``signoff/input_stage.toml`` lists both leaves and holds G1 on them together with ``benches/g1.sp``. The 1.5% gain budget is shared as 0.35% for the resistor ratios at 3 sigma, 0.5% for the conveyor's X-to-Z copy and 0.4% for the conveyor's X resistance, and each leaf's row takes its own share. The conveyor row (``benches/conveyor_zx.sp``) reads the Z/X current gain with Y at 0.9 V ± 17.5 mV and X returned to VREF through 2 kohm, half of R2, and the network row (``benches/network_ratio.sp``) reads (R1_P + R1_N)/R2 at full-scale levels.
 
@@ -335,6 +335,8 @@ Each leaf is signed off alone by its own configuration of kind analog, and ``sig
      - 4.8174
 
 DRC clean means no error in KLayout's deck or in Magic's rules. The network run ends SIGNOFF PASS. Its planted layout fault ``network_wire`` lands the r1p2 wire on unit 8 in place of unit 7, and LVS of the network catches it (five resistors against four after merging, and a resistor end too many on ``xm``). The conveyor and stage runs end SIGNOFF FAIL on their rows alone. The Z/X gain is below its limit at every corner, and G1 is below its limit at ss_hot and ff_hot. The schematic figures below are within 0.0003 of the extracted Z/X gains and 0.003 of the extracted G1, and on the schematic the Z/X gain misses its limit at every corner but ss_cold and G1 misses at ss_hot and ff_hot. The shortfall therefore lies in the class-AB netlist, not in the drawing.
+
+The conveyor was then changed twice more (passes 11 and 12 of the section Conveyor), and the drawing with it. In the CI run of commit c544f4e the conveyor's DRC and LVS are clean and its Z/X gain reads 0.9943 to 0.9969, still under its limit and listed in ``signoff/pending``, G1 reads 4.946 to 4.967 (met) and the network 5.000 with its fault caught, so ``signoff/input_stage.toml`` and ``signoff/input_network.toml`` end SIGNOFF PASS and ``signoff/conveyor.toml`` SIGNOFF OPEN.
 
 .. list-table:: The same rows on the schematic (scratch runs of both configurations with their layouts left out, commit c96771e)
    :header-rows: 1
