@@ -18,7 +18,7 @@ Two rail-to-rail CCII+ conveyors copy INP and INN onto their X nodes, so the dif
 
 ## Results
 
-The table is spec/table.md of the CI run (`.ci/run` on a clean clone of commit c544f4e with an empty HOME and a copy of the shared folder beside it, 2026-12-25, 39 minutes), with the source of each figure put in its status in place of signoff's own wording, which reads 'on the schematic' for every row whose bench also holds blocks that are not drawn. Every analog row simulates the input stage's two drawn leaves, the conveyor and the R1/R2 network, from their extracted netlists (capacitance only) and the other blocks from their schematics, and the whole-circuit benches (top, matrix) simulate the register as routed by the OpenROAD flow. In the same run `signoff/input_network.toml` and `signoff/input_stage.toml` ended SIGNOFF PASS (no DRC error, LVS matches, 2·R1/R2 of 5.000 and G1 of 4.946 to 4.967 on the extracted leaves, and the planted layout fault network_wire caught by LVS), and `signoff/conveyor.toml` ended SIGNOFF OPEN, with no DRC error and an LVS match but its Z/X row missed (0.9943 to 0.9969 against 0.995 to 1.005). The three planted faults of the models configuration were caught: divider_tap by inject_gain, ddcc_miller by bandwidth and atb_code_11 by logic_bench. The rows that are missed stand in `signoff/pending` with their reasons and recorded attempts, so the verdict of the models configuration is SIGNOFF OPEN. The datasheet, `doc/datasheet.rst`, gives every row with its corner and run.
+The table is spec/table.md of the CI run (`.ci/run` on a clean clone of commit c544f4e with an empty HOME and a copy of the shared folder beside it, 2026-12-25, 39 minutes), with the source of each figure put in its status in place of signoff's own wording, which reads 'on the schematic' for every row whose bench also holds blocks that are not drawn. Every analog row simulates the input stage's two drawn leaves, the conveyor and the R1/R2 network, from their extracted netlists (capacitance only) and the other blocks from their schematics, and the whole-circuit benches (top, matrix) simulate the register as routed by the OpenROAD flow. In the same run `signoff/input_network.toml` and `signoff/input_stage.toml` ended SIGNOFF PASS (no DRC error, LVS matches, 2·R1/R2 of 5.000 and G1 of 4.946 to 4.967 on the extracted leaves, and the planted layout fault network_wire caught by LVS), and `signoff/conveyor.toml` ended SIGNOFF OPEN, with no DRC error and an LVS match but its Z/X row missed (0.9943 to 0.9969 against 0.995 to 1.005). The three planted faults of the models configuration were caught: divider_tap by inject_gain (-39.2%), ddcc_miller by bandwidth (3.13 MHz at ss_cold) and atb_code_11 by logic_bench (7856 failures). The rows that are missed stand in `signoff/pending` with their reasons and recorded attempts, so the verdict of the models configuration is SIGNOFF OPEN. The datasheet, `doc/datasheet.rst`, gives every row with its corner and run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
