@@ -39,9 +39,9 @@ xmb4 vcn pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58
 
 * compensation
 * the miller capacitor returns to the r2 midpoint, which carries the x common
-* mode and no differential signal. its series resistor stays small, because
-* with cascoded outputs the common-mode loop gain flattens at gm1 times the
-* resistance seen at sum above the miller range.
+* mode and no differential signal. its series resistor is kept at 1 kohm,
+* because with cascoded outputs the common-mode loop gain flattens at gm1 times
+* the resistance seen at sum above the miller range.
 xrz sum cz vss sky130_fd_pr__res_high_po w=2.85 l=16.3 $ 2 kohm, zero near 17 MHz
 xcc cz vss sky130_fd_pr__cap_mim_m3_1 w=48 l=48 $ 4.6 pF, sets the differential crossover
 xrx sum cx vss sky130_fd_pr__res_high_po w=2.85 l=8 $ 1 kohm, phase lead for the common-mode loop

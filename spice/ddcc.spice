@@ -43,7 +43,7 @@ xcsa sa1 sa2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
 xcsb sb1 sb2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
 
 * folded cascode
-xmfa fa pf vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=4 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ 35 uA, 15 uA left in the cascode
+xmfa fa pf vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=4 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ 35 uA nominal, about 33 uA at tt and 24 uA at ss_cold
 xmfb fb pf vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=4 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ matched to xmfa
 xmca md vcp fa vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short, keeps 0.35 V across the fold
 xmcb go vcp fb vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xmca
