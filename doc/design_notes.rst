@@ -43,6 +43,8 @@ Bias-good reaches the clamp through a delay: a small copy of the unit current ch
 Every mode in turn
 ~~~~~~~~~~~~~~~~~~
 
+On the class-AB conveyor the same bench at tt (commit c3a1b57, schematic) reads OUT as 1.2520 V in normal mode, 0.9016 V shorted, 1.3019 V and 0.5022 V injected (19.99 V/V from the steps), 1.2882 V and 1.2167 V with X_P and X_N on ATB, 11 nV in power-down and 1.2520 V after the wake-up. Every change between normal, shorted and injected modes is within 0.02% of its final level 250 ns after the edge, so the tail described below is gone, and the ATB changes move OUT for under 1 us while the tester bus charges. The core draws 1.254 mA in every powered mode, with peaks of 1.57 mA to 1.72 mA at the mode changes, 2.09 mA at the power-down edge and 5.74 mA 0.21 us after the wake-up, above 1.6 mA for 0.27 us. OUT rises to 1.57 V at the power-down edge before the clamp takes it, and after the wake-up the clamp lets go 2.59 us after the release and OUT peaks at 1.38 V. The rest of this section describes the previous conveyor.
+
 The design bench ``modes`` steps the core through normal, shorted, inject +, inject -, X_P and X_N on ATB (with the normal switch on), 8 us of power-down and a wake-up, 4 us each, through the kit inverters of the bench harness, at 0.9 V and 17.5 mV of differential input. Its run at tt on commit 9d296b3 (schematic conveyors, the design configuration) read OUT as 1.2525 V in normal mode, 0.9034 V shorted, 1.3002 V and 0.5053 V injected (a gain of 19.87 from the steps), 1.2852 V and 1.2169 V with X_P and X_N on ATB, ATB at 0.8993 V and 0.8821 V, 1.3 uV in power-down and 1.2510 V after the wake-up. The core drew 0.956 mA to 0.969 mA in every mode that is powered up, and 3.9 nA in power-down. What the waveforms show beside those figures:
 
 * The core current peaks at 1.28 mA to 1.65 mA for 2 ns to 70 ns at each mode change and at 3.55 mA 0.21 us after the wake-up, above 1.5 mA for 1.8 us (design bench ``modes`` at tt on commit b51d901, schematic). The datasheet gives it as inrush.
