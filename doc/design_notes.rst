@@ -219,6 +219,7 @@ The figures of this list come from the extracted leaves in ``signoff sim`` runs 
 * ``ccii_zx`` spread at ss_cold (0.69% on the schematic after pass 11) against 0.25%, and the conveyor's own Z/X of 0.9943 to 0.9969 against 0.995 to 1.005 (``signoff/conveyor.toml``).
 * ``ccii_zx_frequency`` up to 30 MHz (27% to 64% against 2% on commit 271984e), set by the input pairs' gate capacitance on X, which the offset target sizes.
 * The common-mode margin is 51.7 deg at ff_hot and 52.4 deg at ff_cold, against a 55 deg aim (the row's limit is 45 deg).
+* Headroom at 1.7 V (design bench ``headroom`` with ``--schematic`` at ss_cold and ss_hot, commit c3a1b57): the fold cascode ``xmp6`` keeps 4 mV to 32 mV at ss_hot, saturated but short of the 50 mV aim (104 mV to 127 mV into triode before pass 11), and every other inner conveyor device keeps 84 mV or more at ss_cold. The lvt pair's tails are off at 0.2 V by design. The DDCC keeps 52 mV and 68 mV and the output amplifier 74 mV and 56 mV at ss_cold and ss_hot. The rail devices read -11 mV (output PMOS at 1.6 V) at ss_cold and -41 mV and -18 mV (output PMOS, sink at 0.2 V) at ss_hot, and the ac bench at those output levels holds 5 MHz.
 * The gain over mismatch (19.60 V/V to 20.34 V/V, 22 of 450 values outside, signoff run on commit 0df95a4). The offset reads -5.22 mV to 5.35 mV over 30 samples in the same run, inside 6 mV.
 
 Input stage and layout
