@@ -265,12 +265,12 @@ def beside(rows):
     return [("beside", rows)]
 
 
-def draw_mos(drawing, x, y, spec):
-    """a mos_row with its straps inside the fingers"""
+def draw_mos(drawing, x, y, spec, nets=None):
+    """a mos_row with its straps inside the fingers, in the order of nets where given"""
     _, kind, width, length, names, columns, gates = spec
     sides = {device: side for device, (side, _) in gates.items()}
     row = mos_row(drawing, kind, x, y + GATE_GAP + BAR, width, length, names, columns, sides)
-    nets = list(dict.fromkeys(columns))
+    nets = nets or list(dict.fromkeys(columns))
     pitch = width / len(nets)
     if pitch < 0.8:
         raise ValueError(f"{len(nets)} straps do not fit in fingers {width} wide")
@@ -289,11 +289,13 @@ def draw_beside(drawing, x, y, spec):
     """rows side by side with a tap column between each two, which keeps wide rows of tall fingers
     within 15 um of a tap (LU.2 and LU.3)"""
     straps, bars = [], []
+    # every strip puts each net's strap at the same height, since the straps run across all of them
+    nets = list(dict.fromkeys(net for part in spec[1] for net in part[5]))
     for n, part in enumerate(spec[1]):
         if n:
             tap_column(drawing, right + 1.0, y - 1.0, top + 1.0, "n" if part[1] == "pfet" else "p")
             x = right + 2.41
-        top, right, part_straps, part_bars = draw_mos(drawing, x, y, part)
+        top, right, part_straps, part_bars = draw_mos(drawing, x, y, part, nets)
         straps += [strap for strap in part_straps if strap not in straps]
         bars += part_bars
     return top, right, straps, bars
@@ -608,12 +610,13 @@ def input_network(layout):
 # conveyor, drawn for the p side and mirrored for the n side
 
 CONVEYOR_GROUPS = {
-    "input_nmos": ("p", "vss", mos("nfet_lvt", 15, 1, centroid_rows(("ABBA", "BAAB"), "tn", {"A": "ft1", "B": "ft2"}, 8),
+    "input_nmos": ("p", "vss", mos("nfet_lvt", 15, 2, centroid_rows(("ABBA", "BAAB"), "tn", {"A": "ft1", "B": "ft2"}, 8),
                                    {"A": ("top", "xs"), "B": ("bottom", "y")})),
     "input_pmos": ("n", "tp", mos("pfet", 28, 0.25, centroid_rows(("ABBA",), "tp", {"A": "fb1", "B": "fb2"}, 40),
                                   {"A": ("top", "xs"), "B": ("bottom", "y")})),
     "tail_switch": ("n", "tp", mos("pfet", 25, 0.25, single_row("M", 8, "tp", "sw"), {"M": ("top", "vsw")})),
-    "load": ("n", "vdd", beside(mos("pfet", 35, 2, centroid_rows(("ABBA", "ABBA"), "vdd", {"A": "ft1", "B": "ft2"}, 8),
+    # four narrow strips keep every finger of the long devices within reach of a tap
+    "load": ("n", "vdd", beside(mos("pfet", 49.5, 2.8, centroid_rows(("AB", "BA", "BA", "AB"), "vdd", {"A": "ft1", "B": "ft2"}, 4),
                                     {"A": ("top", "pb"), "B": ("bottom", "pb")}))),
     "output_pmos": ("n", "vdd", mos("pfet", 10, 1, centroid_rows(("ABBAA", "BAABB"), "vdd", {"A": "pa", "B": "zp"}, 10),
                                     {"A": ("top", "drive"), "B": ("bottom", "drive")})
@@ -630,15 +633,15 @@ CONVEYOR_GROUPS = {
                   + mos("pfet", 10, 1, chain("vdd", ("A", 2, "vab"), ("B", 1, "vnc")),
                         {"A": ("top", "pb"), "B": ("bottom", "pb")})),
     "small_pmos": ("n", "vdd", small("pfet", (1, 1, "vcp", "vcp", "vdd"), (2, 0.15, "drive", "pdb", "vdd"),
-                                     (4, 1, "vzn", "pb", "vdd"))),
+                                     (8, 2, "vzn", "pb", "vdd"))),
     # five finger pairs each cannot share two rows evenly, so this quad is centred across and 0.2 rows apart in height
-    "output_nmos": ("p", "vss", mos("nfet_lvt", 10, 1, centroid_rows(("ABBAA", "BAABB"), "vss", {"A": "na", "B": "zn"}, 10),
+    "output_nmos": ("p", "vss", mos("nfet", 10, 1, centroid_rows(("ABBAA", "BAABB"), "vss", {"A": "na", "B": "zn"}, 10),
                                     {"A": ("top", "gn"), "B": ("bottom", "gn")})
-                    + mos("nfet_lvt", 9, 1, single_row("M", 6, "gn", "vdd"), {"M": ("top", "vab")})
-                    + mos("nfet_lvt", 10, 1, chain("vta", ("A", 4, "vss"), ("B", 2, "vab")),
-                          {"A": ("top", "vta"), "B": ("bottom", "vab")})
+                    + mos("nfet_lvt", 9, 1, single_row("M", 12, "gn", "vdd"), {"M": ("top", "vab")})
+                    + mos("nfet", 10, 1, single_row("M", 4, "vss", "vta"), {"M": ("top", "vta")})
+                    + mos("nfet_lvt", 10, 1, single_row("M", 2, "vta", "vab"), {"M": ("top", "vab")})
                     + mos("nfet_lvt", 10, 1, single_row("M", 1, "vss", "cn"), {"M": ("top", "cn")})
-                    + mos("nfet", 2.5, 0.5, chain("vss", ("A", 8, "gn"), ("B", 1, "dab")),
+                    + mos("nfet", 2.5, 0.5, chain("vss", ("A", 16, "gn"), ("B", 1, "dab")),
                           {"A": ("top", "dab"), "B": ("bottom", "dab")})),
     "output_cascode_nmos": ("p", "vss", stacked("nfet", 10, 0.25, "ABBA",
                                                 {"A": (5, "na", "xf", "vnc"), "B": (5, "zn", "z", "vzn")})

@@ -3,8 +3,8 @@
 .subckt conveyor vdd vss y xf xs xm z vref nb pb pd pdb
 
 * lvt nmos input pair
-xmn1 ft1 xs tn vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 nf=8 ad=34.8 as=34.8 pd=244.64 ps=244.64 $ 120 um2 for 0.5 mV sigma, weak inversion
-xmn2 ft2 y tn vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 nf=8 ad=34.8 as=34.8 pd=244.64 ps=244.64 $ 120 um2 for 0.5 mV sigma, weak inversion
+xmn1 ft1 xs tn vss sky130_fd_pr__nfet_01v8_lvt w=120 l=2 nf=8 ad=34.8 as=34.8 pd=244.64 ps=244.64 $ 240 um2 for 0.35 mV sigma, weak inversion
+xmn2 ft2 y tn vss sky130_fd_pr__nfet_01v8_lvt w=120 l=2 nf=8 ad=34.8 as=34.8 pd=244.64 ps=244.64 $ 240 um2 for 0.35 mV sigma, weak inversion
 xmnt tn nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 uA keeps the pair alive
 
 * short pmos pair in its own well
@@ -22,8 +22,8 @@ xmvs vsw vsw vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd
 xmvb vsw pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA
 
 * folded cascode summing stage
-xmp3 ft1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=2 nf=8 ad=81.2 as=81.2 pd=564.6 ps=564.6 $ 52 uA, long for matching
-xmp4 ft2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=2 nf=8 ad=81.2 as=81.2 pd=564.6 ps=564.6 $ 52 uA, long for matching
+xmp3 ft1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=396 l=2.8 nf=8 ad=114.84 as=114.84 pd=796.64 ps=796.64 $ 52 uA, 1100 um2 for matching
+xmp4 ft2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=396 l=2.8 nf=8 ad=114.84 as=114.84 pd=796.64 ps=796.64 $ 52 uA, 1100 um2 for matching
 xmp5 dl vcp ft1 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ cascode, low vdsat under a high sum node
 xmp6 sum vcp ft2 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ cascode, low vdsat under a high sum node
 xmn5 dl vcn fb1 vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ cascode
@@ -59,9 +59,9 @@ xmop pa drive vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=29 as=29 pd=205
 xmopc xf vpc pa vdd sky130_fd_pr__pfet_01v8 w=100 l=0.25 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ cascode, triode at high x
 xmzp zp drive vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ copy of mop
 xmzpc z vzp zp vdd sky130_fd_pr__pfet_01v8 w=100 l=0.25 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ copy drain held at pa
-xmon na gn vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ 100 um2, lvt to track the translinear stack
+xmon na gn vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ 100 um2, standard vt for its lower mismatch
 xmonc xf vnc na vss sky130_fd_pr__nfet_01v8 w=50 l=0.25 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9 $ cascode, triode at low x
-xmzn zn gn vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ copy of mon
+xmzn zn gn vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ copy of mon
 xmznc z vzn zn vss sky130_fd_pr__nfet_01v8 w=50 l=0.25 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9 $ copy drain held at na
 
 * copy drain replicas
@@ -71,7 +71,7 @@ xmznc z vzn zn vss sky130_fd_pr__nfet_01v8 w=50 l=0.25 nf=5 ad=14.5 as=14.5 pd=1
 xmrp vzp vzp pa vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 nf=1 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ narrower than density, offsets the dibl of xmzpc at its lower vds
 xmrps vzp nb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=2 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2 uA
 xmrn vzn vzn na vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.25 nf=1 ad=1.33 as=1.33 pd=9.78 ps=9.78 $ density of xmznc at 2.5 uA
-xmrns vzn pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA
+xmrns vzn pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA, long so its mismatch moves zn little
 
 * output cascode biases
 * pa sits one lvt vgs below vdd and na one lvt vgs above vss, inside the z range
@@ -84,16 +84,17 @@ xmcnd cn cn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=2
 xmcns vnc pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA
 
 * class-ab control
-* an eighth-size mop copy, mirrored eight times, sinks the mop current from gn, and
-* the lvt follower xmc sets gn one vgs below vab. vab is two lvt vgs above vss,
-* so the vgs of xmc and mon add up to those of xmta and xmtb and the product
+* an eighth-size mop copy, mirrored sixteen times, sinks twice the mop current from gn, and
+* the lvt follower xmc sets gn one vgs below vab. vab is the vgs of xmta, a
+* standard device like mon, plus that of xmtb, an lvt device like xmc, so the vgs
+* of xmc and mon add up to those of xmtb and xmta and the product
 * of the mop and mon currents is held. the loop is dc coupled, so mon carries
 * the same share of the signal at every frequency below its 100 MHz pole.
 xmpr dab drive vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=1 nf=1 ad=3.63 as=3.63 pd=25.58 ps=25.58 $ eighth of mop, small load on drive
 xmdab dab dab vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ mirror input
-xmms gn dab vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=8 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ sinks the mop current
-xmc vdd vab gn vss sky130_fd_pr__nfet_01v8_lvt w=54 l=1 nf=6 ad=15.66 as=15.66 pd=111.48 ps=111.48 $ translinear with mon, fast gn pole
-xmta vta vta vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ density of mon
+xmms gn dab vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=16 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ sinks twice the mop current
+xmc vdd vab gn vss sky130_fd_pr__nfet_01v8_lvt w=108 l=1 nf=12 ad=31.32 as=31.32 pd=222.96 ps=222.96 $ density of xmtb at twice the mop current, gn pole fast under the larger input pair
+xmta vta vta vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ type and density of mon
 xmtb vab vab vta vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ density of xmc
 xmts vab pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ unit current
 

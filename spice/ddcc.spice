@@ -16,7 +16,7 @@ xmbn4 nt nt vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.
 
 * fold bias
 xmbn5 pf nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA
-xmbp5 pf pf vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ two sevenths of a fold device
+xmbp5 pf pf vdd vdd sky130_fd_pr__pfet_01v8 w=14.14 l=5.66 nf=2 ad=2.05 as=4.1 pd=14.96 ps=29.9 $ two sevenths of a fold device
 
 * tails
 xmta ta nt vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ 20 uA, twice xmbn4
@@ -43,14 +43,14 @@ xcsa sa1 sa2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
 xcsb sb1 sb2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
 
 * folded cascode
-xmfa fa pf vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=4 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ 35 uA nominal, about 33 uA at tt and 24 uA at ss_cold
-xmfb fb pf vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=4 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ matched to xmfa
+xmfa fa pf vdd vdd sky130_fd_pr__pfet_01v8 w=49.5 l=5.66 nf=7 ad=8.2 as=8.2 pd=59.3 ps=59.3 $ 35 uA nominal, 280 um2 because the degenerated pairs refer its mismatch up
+xmfb fb pf vdd vdd sky130_fd_pr__pfet_01v8 w=49.5 l=5.66 nf=7 ad=8.2 as=8.2 pd=59.3 ps=59.3 $ matched to xmfa
 xmca md vcp fa vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short, keeps 0.35 V across the fold
 xmcb go vcp fb vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xmca
 xmna md vcm na vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ low-voltage cascode, low vdsat at 15 uA
 xmnb go vcm nbo vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matched to xmna
-xmma na md vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ md pole above 300 MHz
-xmmb nbo md vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matched to xmma
+xmma na md vss vss sky130_fd_pr__nfet_01v8 w=11.3 l=2.83 nf=2 ad=1.64 as=3.28 pd=12.1 ps=24.2 $ 32 um2, a larger mirror slows md and costs x loop margin
+xmmb nbo md vss vss sky130_fd_pr__nfet_01v8 w=11.3 l=2.83 nf=2 ad=1.64 as=3.28 pd=12.1 ps=24.2 $ matched to xmma
 cwgo go vss 5f $ wire load
 
 * x stage
