@@ -52,6 +52,40 @@ def test_bandwidth_needs_rising_frequencies():
         model_fit.bandwidth(FREQUENCY[::-1], one_pole(8e6))
 
 
+# poles at the cascade's edge
+
+@pytest.mark.parametrize("poles", [(4e6, 30e6), (30e6, 4e6)])
+def test_edge_poles_recover_two_single_poles(poles):
+    first, second = one_pole(poles[0]), one_pole(poles[1], gain=1.0)
+    found_first, found_second, edge = model_fit.edge_poles(FREQUENCY, first, second)
+    assert found_first == pytest.approx(poles[0], rel=0.005)
+    assert found_second == pytest.approx(poles[1], rel=0.005)
+    assert edge == pytest.approx(model_fit.two_pole_bandwidth(*poles), rel=0.005)
+
+
+def test_edge_poles_of_a_shelved_block_reproduce_the_cascade():
+    # a pole at 8 MHz with a zero at 12 MHz, as a current copy that rises with its load's capacitance,
+    # whose own -3 dB point lies at 24 MHz
+    shelved = (1 + 1j * FREQUENCY / 12e6) / (1 + 1j * FREQUENCY / 8e6)
+    second = one_pole(25e6, gain=1.0)
+    first_pole, second_pole, edge = model_fit.edge_poles(FREQUENCY, shelved, second)
+    assert model_fit.bandwidth(FREQUENCY, shelved) == pytest.approx(24e6, rel=0.01)
+    assert model_fit.two_pole_bandwidth(first_pole, second_pole) == pytest.approx(edge, rel=0.005)
+    assert edge == pytest.approx(12.0e6, rel=0.01)
+    assert first_pole == pytest.approx(15.19e6, rel=0.01)
+    assert second_pole == pytest.approx(25e6, rel=0.005)
+
+
+def test_edge_poles_of_a_flat_block_fail():
+    with pytest.raises(MeasurementError):
+        model_fit.edge_poles(FREQUENCY, one_pole(5e6), numpy.ones(len(FREQUENCY)))
+
+
+def test_edge_poles_need_matching_lengths():
+    with pytest.raises(MeasurementError):
+        model_fit.edge_poles(FREQUENCY, one_pole(5e6), one_pole(20e6)[:-1])
+
+
 # swing, slope, error
 
 @pytest.mark.parametrize("order", [1, -1])

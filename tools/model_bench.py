@@ -221,13 +221,17 @@ def block_poles(folder, header, netlist):
     run_spice(folder, "front_end", deck("* front end from y to the ddcc z current",
                                         FRONT_END_DECK.format(lines=core_lines(FRONT_END)), header, netlist))
     frequency, current = model_fit.read_complex(folder / "front_end.txt", "frequency", "i(vsum)")
-    pole1 = model_fit.bandwidth(frequency, current)
 
     run_spice(folder, "output_amplifier", deck("* output amplifier with r4, c4 and 2 pF, from a current into sum",
                                                OUTPUT_AMPLIFIER_DECK.format(lines=core_lines(OUTPUT_AMPLIFIER)),
                                                header, netlist))
-    frequency, transimpedance = model_fit.read_complex(folder / "output_amplifier.txt", "frequency", "v(out)")
-    pole2 = model_fit.bandwidth(frequency, transimpedance)
+    output_frequency, transimpedance = model_fit.read_complex(folder / "output_amplifier.txt", "frequency", "v(out)")
+    if len(output_frequency) != len(frequency) or not np.allclose(output_frequency, frequency):
+        raise MeasurementError("the two block runs differ in frequency")
+
+    # the front end's z current rises with the capacitance on x above its first pole, so its own -3 dB point
+    # overstates that pole. each block's pole is taken from its magnitude where the two blocks together fall 3 dB.
+    pole1, pole2, _ = model_fit.edge_poles(frequency, current, transimpedance)
     _, impedance = model_fit.read_complex(folder / "output_impedance.txt", "frequency", "v(out)")
     return pole1, pole2, float(abs(impedance[0]))
 

@@ -143,6 +143,23 @@ def two_pole_bandwidth(first, second):
     return first * math.sqrt(x)
 
 
+def edge_poles(frequency, first, second):
+    """Two real poles, each giving its block's magnitude at the frequency where the cascade of both blocks
+    falls by 3 dB, and that frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    first, second = np.asarray(first), np.asarray(second)
+    if len(first) != len(frequency) or len(second) != len(frequency):
+        raise MeasurementError("both block responses need one value at each frequency")
+    edge = bandwidth(frequency, np.abs(first) * np.abs(second))
+    poles = []
+    for response in (first, second):
+        share = float(np.interp(edge, frequency, np.abs(response))) / abs(response[0])
+        if not 0 < share < 1:
+            raise MeasurementError(f"a block keeps {share:.3g} of its gain at the cascade's edge, so it has no real pole there")
+        poles.append(edge / math.sqrt(1 / share ** 2 - 1))
+    return poles[0], poles[1], edge
+
+
 def error_pct(model, reference):
     if reference <= 0:
         raise MeasurementError("the reference bandwidth is not positive")

@@ -31,7 +31,7 @@ foreach level 0.2 1.5
     op
     let gates = v(xdut.drive) - v(xdut.gn)
     let mop_ua = 1e6 * abs(@m.xdut.xmop.msky130_fd_pr__pfet_01v8[id])
-    let mon_ua = 1e6 * abs(@m.xdut.xmon.msky130_fd_pr__nfet_01v8_lvt[id])
+    let mon_ua = 1e6 * abs(@m.xdut.xmon.msky130_fd_pr__nfet_01v8[id])
     let x_v = v(x)
     echo "point: x $level V, load $load times the quiescent current, x at $&x_v V"
     echo "gate_to_gate_v = $&gates"
@@ -46,7 +46,7 @@ foreach level 0.2 1.5
         let least = margin
       end
     end
-    foreach device xmdab xmms
+    foreach device xmdab xmms xmta
       let margin = abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
       let margin_mv = 1000 * margin
       echo "device $device margin_mv $&margin_mv"
@@ -54,7 +54,7 @@ foreach level 0.2 1.5
         let least = margin
       end
     end
-    foreach device xmc xmta xmtb
+    foreach device xmc xmtb
       let margin = abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
       let margin_mv = 1000 * margin
       echo "device $device margin_mv $&margin_mv"

@@ -56,7 +56,7 @@ foreach level 0 1 2
           set worst = $device
         end
       end
-      foreach device xmznc xmn3 xmn4 xmn5 xmn6 xmfs xmsm xmnt xmms
+      foreach device xmon xmzn xmznc xmn3 xmn4 xmn5 xmn6 xmfs xmsm xmnt xmms
         let drop = abs(@m.xdut.xinput.xconv{$side}.{$device}.msky130_fd_pr__nfet_01v8[vds])
         let saturation = abs(@m.xdut.xinput.xconv{$side}.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
         let current_ua = 1e6 * abs(@m.xdut.xinput.xconv{$side}.{$device}.msky130_fd_pr__nfet_01v8[id])
@@ -67,7 +67,7 @@ foreach level 0 1 2
           set worst = $device
         end
       end
-      foreach device xmon xmzn xmc
+      foreach device xmc
         let drop = abs(@m.xdut.xinput.xconv{$side}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds])
         let saturation = abs(@m.xdut.xinput.xconv{$side}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
         let current_ua = 1e6 * abs(@m.xdut.xinput.xconv{$side}.{$device}.msky130_fd_pr__nfet_01v8_lvt[id])
