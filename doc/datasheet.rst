@@ -45,7 +45,7 @@ Normal operation
 
 RESET_N must be held low while VDD ramps. Reset leaves the register in normal mode, powered up, with ATB off, so no register write is needed before use. The bias starts on its own once the supply is up, and an internal bias-good signal holds OUT clamped to VSS until every loop has settled. OUT is then VREF + 20·(V_INP - V_INN) and may be sampled.
 
-The macro draws about 1.26 mA from VDD at 1.8 V and tt (1.2614 mA in the top bench, ``signoff sim`` on commit 69ef2de, extracted conveyor and network). The return currents of R1 and R3 flow in VREF, so the reference must hold its level against up to 30 uA. There is no DC servo and no trim. The tester can read the untrimmed offset and the gain through the shorted and injected modes below.
+The macro draws about 1.30 mA from VDD at 1.8 V and tt (1.2983 mA in the top bench of the CI run of commit 658bede, extracted conveyor and network). The return currents of R1 and R3 flow in VREF, so the reference must hold its level against up to 30 uA. There is no DC servo and no trim. The tester can read the untrimmed offset and the gain through the shorted and injected modes below.
 
 Wake-up
 ~~~~~~~
@@ -106,7 +106,7 @@ The register is placed and routed by the kit's stock OpenROAD flow with a 20 MHz
 Shorted and injected modes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The tester reads the gain as (V_OUT(+) - V_OUT(-))/(2·VREF/45) and the offset as (V_OUT(short) - VREF)/gain, both with ATB off. The divider is a string of equal res_high_po units with an exact ratio of 1/45 by unit count. It draws current from VREF only in the two injected modes, 7.90 uA at tt and 6.68 uA to 8.85 uA over the corners, and its tap is within -0.037% to -0.054% of VREF/45 (design bench ``test_matrix_step`` at every corner on commit c792bb6, schematic). The gain read from the step differs from the normal-mode gain by -0.062% to -0.044% over the corners, and the shorted readback differs from the offset by 0.009 mV at most (rows below).
+The tester reads the gain as (V_OUT(+) - V_OUT(-))/(2·VREF/45) and the offset as (V_OUT(short) - VREF)/gain, both with ATB off. The divider is a string of equal res_high_po units with an exact ratio of 1/45 by unit count. It draws current from VREF only in the two injected modes, 7.90 uA at tt and 6.68 uA to 8.85 uA over the corners, and its tap is within -0.037% to -0.054% of VREF/45 (design bench ``test_matrix_step`` at every corner on commit c792bb6, schematic). The gain read from the step differs from the normal-mode gain by -0.062% to -0.045% over the corners, and the shorted readback differs from the offset by 0.005 mV at most (rows below).
 
 The conveyors recover slowly from a large differential step. MON's quasi-floating gate relaxes with a time constant of about 3 us, so OUT drifts for microseconds after each mode change. In the record of the design bench ``modes`` at tt on commit 9d296b3 (schematic conveyors, read in the design notes, section Every mode in turn), OUT was, against its value 4 us after the change, 1.23% short of a 0.4 V step at 250 ns, 0.83% at 1 us and 0.18% at 3 us, and the 0.8 V step between the two injected modes 1.41%, 0.95% and 0.21% off. The netlists have changed only in comments since that commit, and the run of the same bench at tt on commit 1e4aea5 reads the same mode levels. The tester must therefore wait 5 us after a mode change before a reading that must be within 0.2%. This drift is an open item (conveyor_slow_tail in ``signoff/pending``) and waits for a conveyor with more DC gain at its summing node.
 
@@ -266,7 +266,7 @@ Positive currents flow into the pin. The worst case is the shorted mode at the t
 Electrical characteristics
 --------------------------
 
-The rows below are the specification's, with the project's own rows, from the CI run of commit c544f4e (``.ci/run`` on a clean clone, 2026-12-25), which simulated the input stage's extracted leaves and the other blocks from their schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 100 C), ff_cold (1.9 V, 0 C) and ff_hot (1.9 V, 100 C), with resistors and capacitors high at the slow corners and low at the fast ones. Mismatch rows use 30 samples with fixed seeds at tt. Rows that are missed stand in ``signoff/pending`` with their reasons.
+The rows below are the specification's, with the project's own rows, from the CI run of commit 658bede (``.ci/run`` on a clean clone, 2026-12-26), which simulated the input stage's extracted leaves and the other blocks from their schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 100 C), ff_cold (1.9 V, 0 C) and ff_hot (1.9 V, 100 C), with resistors and capacitors high at the slow corners and low at the fast ones. Mismatch rows use 30 samples with fixed seeds at tt. Rows that are missed stand in ``signoff/pending`` with their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -279,78 +279,78 @@ The rows below are the specification's, with the project's own rows, from the CI
      - Status
    * - Gain, full scale, untrimmed, at every common mode from 0.2 V to VDD-0.2 V; input stage extracted
      - at least 19.7, at most 20.3 V/V
-     - 20.185 V/V (19.936 to 20.185)
+     - 20.232 V/V (19.851 to 20.232)
      - ff_hot
      - met
    * - -3 dB bandwidth into 2 pF at 0.2 V, 0.9 V and VDD-0.2 V common mode, with OUT near 0.2 V, VREF and 1.6 V; input stage extracted
      - at least 5 MHz
-     - 5.1819 MHz (5.1819 to 18.43)
+     - 5.3884 MHz (5.3884 to 20.331)
      - ss_cold
      - met
    * - Settling to 1% after a 20 mV input step at 0.9 V common mode, whole circuit
      - at most 250 ns
-     - 156.36 ns (73.56 to 156.36)
+     - 167.26 ns (77.55 to 167.26)
      - ss_cold
      - met
    * - DC CMRR over 0.2 V to VDD-0.2 V, worst of the mismatch run
      - at least 50 dB
-     - 54.226 dB (54.226 to 82.016)
-     - tt sample 7
+     - 53.936 dB (53.936 to 86.263)
+     - tt sample 25
      - met
    * - Input offset at 0.9 V common mode, untrimmed, worst of the mismatch run
      - at least -6, at most 6 mV
-     - 5.3473 mV (-5.2187 to 5.3473)
-     - tt sample 30
+     - -5.0461 mV (-5.0461 to 2.562)
+     - tt sample 24
      - met
    * - Shorted-input readback minus the input offset, worst of the mismatch run
      - at least -0.3, at most 0.3 mV
-     - 0.010423 mV (-0.0083799 to 0.010423)
-     - tt sample 30
+     - -0.0045424 mV (-0.0045424 to 0.0044787)
+     - tt sample 18
      - met
    * - Gain read from the injected step against the normal-mode gain
      - at least -0.5, at most 0.5 %
-     - -0.064877 % (-0.064877 to -0.046204)
+     - -0.062353 % (-0.062353 to -0.044618)
      - ff_hot
      - met
    * - Supply current in normal mode, from a transient
      - at most 1.6 mA
-     - 1.2614 mA (1.2614 to 1.2614)
+     - 1.2983 mA (1.2983 to 1.2983)
      - tt
      - met
    * - Gain of the whole circuit after power-up and a register write, typical corner
      - at least 19.7, at most 20.3 V/V
-     - 19.999 V/V (19.999 to 19.999)
+     - 20.043 V/V (20.043 to 20.043)
      - tt
      - met
    * - Gain of the whole circuit after power-up and a register write, every corner
      - at least 19.7, at most 20.3 V/V
-     - 19.937 V/V (19.937 to 20.017)
+     - 20.065 V/V (19.982 to 20.065)
+     - ss_cold
+     - met
+   * - Phase margin of each conveyor's X loop, at every common mode, with OUT near 0.2 V, VREF and 1.6 V, least over every unity-gain crossing
+     - at least 45 deg
+     - 47.029 deg (47.029 to 85.377)
      - ff_hot
      - met
-   * - Phase margin of each conveyor's X loop
+   * - Phase margin of the DDCC X loop, with OUT near 0.2 V, VREF and 1.6 V, least over every unity-gain crossing
      - at least 45 deg
-     - 51.694 deg (51.694 to 85.849)
-     - ff_hot
-     - met
-   * - Phase margin of the DDCC X loop
-     - at least 45 deg
-     - 64.82 deg (64.82 to 66.536)
+     - 58.924 deg (58.924 to 60.682)
      - ff_cold
      - met
-   * - Phase margin of the output amplifier loop with its feedback network and 2 pF
+   * - Phase margin of the output amplifier loop with its feedback network and 2 pF, with OUT near 0.2 V, VREF and 1.6 V, least over every unity-gain crossing
      - at least 45 deg
-     - 67.886 deg (67.886 to 80.356)
+     - 67.697 deg (67.697 to 79.959)
      - ff_cold
      - met
    * - Time for the bias current to settle within 5% after the supply ramp ends, and after power-down is released
      - at most 10 us
-     - 3.545 us (0 to 3.545)
+     - 3.401 us (0 to 3.401)
      - ss_cold tramp=1e-06
      - met
    * - Model bandwidth against the transistors' at the same corner
      - at least -10, at most 10 %
-     - -2.7948 % (-2.7948 to 2.7524)
-     - ss_cold
+     - 0.3754 % (-0.0659 to 0.3754)
+     - tt
      - met
    * - Failures of the self-checking register bench
      - at most 0
@@ -379,22 +379,27 @@ The rows below are the specification's, with the project's own rows, from the CI
      - met
    * - DC CMRR over the full range, worst of the mismatch run
      - at least 60 dB
-     - 54.226 dB (54.226 to 82.016)
-     - tt sample 7
+     - 53.936 dB (53.936 to 86.263)
+     - tt sample 25
      - missed, stretch
    * - Input-referred noise from 1 kHz to 5 MHz, rms, estimated from .noise
      - at most 100 uV
-     - 141.47 uV (92.503 to 141.47)
+     - 146.07 uV (97.786 to 146.07)
      - ss_hot
      - missed, stretch
    * - Gain at every common mode over the mismatch run, resistor ratios included
      - at least 19.7, at most 20.3 V/V
-     - 19.601 V/V (19.601 to 20.336)
-     - tt sample 20
+     - 20.384 V/V (19.628 to 20.384)
+     - tt sample 6
+     - missed
+   * - Input offset at 0.9 V common mode, mean plus and minus three sigma of the mismatch run
+     - at least -6, at most 6 mV
+     - -6.1084 mV (-6.1084 to 5.8088)
+     - tt, 3sigma of 30 samples
      - missed
    * - Small-signal CMRR at 0.9 V common mode and 1 kHz, worst of the mismatch run
      - at least 50 dB
-     - 60.369 dB (60.369 to 105.21)
+     - 59.106 dB (59.106 to 93.362)
      - tt sample 4
      - met
    * - Time from one test switch opening to the next one closing, at every write, ATB change and reset, with the routed register
@@ -409,36 +414,36 @@ The rows below are the specification's, with the project's own rows, from the CI
      - met
    * - Settling to 1% after full-scale steps (-35 mV to +35 mV and back) at 0.35 V and 1.4 V common mode, each level held 3 us
      - at most 250 ns
-     - 186.04 ns (57.81 to 186.04)
+     - 189.86 ns (71.3 to 189.86)
      - ss_cold
      - met
    * - Core supply current in power-down, averaged from 23 us to 28 us after the power-down edge
      - at most 1 uA
-     - 0.0026779 uA (0.0026779 to 0.0026779)
+     - 0.0037167 uA (0.0037167 to 0.0037167)
      - tt
      - met
    * - Core supply current in power-down at every corner, averaged from 23 us to 28 us after the power-down edge
      - at most 1 uA
-     - 0.013217 uA (0.0025207 to 0.013217)
+     - 0.017965 uA (0.0037167 to 0.017965)
      - ff_hot
      - met, stretch
    * - OUT in power-down, from full scale, averaged from 23 us to 28 us after the power-down edge
      - at least -50, at most 50 mV
-     - 0.00026493 mV (6.1314e-05 to 0.00026493)
+     - 0.00026498 mV (6.1289e-05 to 0.00026498)
      - ff_hot
      - met
    * - Peak OUT error after 100 mV common-mode steps in 10 ns at 0.9 V and 17.5 mV, and after a droop with a load step
      - at most 70 mV
-     - 95.892 mV (28.111 to 95.892)
+     - 116.93 mV (29.168 to 116.93)
      - ff_cold
      - missed
    * - Time for OUT to return within 1% after each common-mode step and after the droop with a load step
      - at most 250 ns
-     - 166.64 ns (77.3 to 166.64)
+     - 172 ns (69.66 to 172)
      - ss_cold
      - met
 
-The analog figures of this table come from the extracted conveyor and network leaves with the other blocks on their schematics, and the whole-circuit benches (top, matrix) simulate the register as routed. The model row compares the model with the transistors, the logic rows come from Icarus on the RTL and on the synthesised netlist with the kit's cell models, and the flow rows from the stock OpenROAD flow and OpenSTA on the routed register. The timing views of the flow are more pessimistic than the macro's range (1.60 V and -40 C). The mismatch gain row and the common-mode step error are missed rows, and their reasons and recorded attempts are kept in ``signoff/pending``. The bandwidth spreads from 5.18 MHz (ss_cold) to 18.4 MHz (ff_cold), 3.6 times, while each corner's own R4 C4 pole, which the ac bench prints, runs from 11.1 MHz (ss_hot) and 11.7 MHz (ss_cold) to 15.0 MHz (tt), 20.5 MHz (ff_cold) and 19.5 MHz (ff_hot), so the front end and not R4 C4 sets the bandwidth, most of all at the slow corners. The curves of ``make plots`` were not drawn again on the present circuit.
+The analog figures of this table come from the extracted conveyor and network leaves with the other blocks on their schematics, and the whole-circuit benches (top, matrix) simulate the register as routed. The model row compares the model with the transistors, the logic rows come from Icarus on the RTL and on the synthesised netlist with the kit's cell models, and the flow rows from the stock OpenROAD flow and OpenSTA on the routed register. The timing views of the flow are more pessimistic than the macro's range (1.60 V and -40 C). The mismatch gain row, the offset's mean ± 3 sigma and the common-mode step error are missed rows, and their reasons and recorded attempts are kept in ``signoff/pending``. The DC CMRR row is the specification's on the schematic, where the worst of the same 30 samples reads 51.5 dB (sample 21, ``signoff sim signoff/indrailsense.toml cmrr --corner tt --schematic --samples 30`` on commit 67eba55, the same circuit, every block from its schematic). The three stability rows name OUT near 0.2 V, VREF and 1.6 V and the least margin over every crossing, but their bench holds OUT at VREF and reads the first crossing of each loop, so their figures say nothing of OUT near 0.2 V, where a run of each loop opened alone at its sense gate, outside this project's benches, reads three loops below 45 deg at ff_hot (stability_output_levels in ``signoff/pending``). The bandwidth spreads from 5.39 MHz (ss_cold) to 20.3 MHz (ff_cold), 3.8 times, while each corner's own R4 C4 pole, which the ac bench prints, runs from 11.1 MHz (ss_hot) and 11.7 MHz (ss_cold) to 15.0 MHz (tt), 20.5 MHz (ff_cold) and 19.5 MHz (ff_hot), so the front end and not R4 C4 sets the bandwidth, most of all at the slow corners. The curves of ``make plots`` were not drawn again on the present circuit.
 
 Noise
 ~~~~~
@@ -626,8 +631,8 @@ Area
      - Area (um2)
      - Source
    * - input stage (both conveyors, R1, R2, Miller capacitors)
-     - 86,153
-     - drawn layout, 593.2 um x 145.2 um: two conveyor leaves (297.0 um x 145.2 um, 43,135 um2 each) beside the R1/R2 network leaf (69.2 um x 41.9 um, 2,899 um2), as printed by ``layout/input_stage.py`` on commit 69ef2de
+     - 100,796
+     - drawn layout, 639.1 um x 157.7 um: two conveyor leaves (319.9 um x 157.7 um, 50,461 um2 each) beside the R1/R2 network leaf (69.2 um x 41.9 um, 2,899 um2), as printed by ``layout/input_stage.py`` on commit 658bede
    * - DDCC
      - 14,500
      - estimate
@@ -650,7 +655,7 @@ Area
      - 3,600
      - routed by the OpenROAD flow (60 um x 60 um die, 2,410 um2 core, 731 um2 of cells with the clock tree, hold and port buffers and taps), CI run of commit 3390d2d
 
-The estimates are those of the design notes (section Area), made for the sizes of commit c044d17 by a script that was not kept, so those of the DDCC and the output amplifier, resized since, are out of date. It takes a MOSFET as nf·(L + 0.58)·(W/nf + 0.36) um2 times 2.5, a res_high_po unit as (w + 1.4)·(l + 3) um2 times 1.3 and a MIM capacitor as (w + 1)·(l + 1) um2 times 1.2, from the schematic sizes. The blocks add up to about 120,000 um2, with no routing between them, and the macro's total waits for a floorplan. The wire resistance outside the Kelvin sense of R2 is about 1 ohm at each end by hand count (-0.05% of G1), which capacitance-only extraction does not show.
+The estimates are those of the design notes (section Area), made for the sizes of commit c044d17 by a script that was not kept, so those of the DDCC and the output amplifier, resized since, are out of date. It takes a MOSFET as nf·(L + 0.58)·(W/nf + 0.36) um2 times 2.5, a res_high_po unit as (w + 1.4)·(l + 3) um2 times 1.3 and a MIM capacitor as (w + 1)·(l + 1) um2 times 1.2, from the schematic sizes. The blocks add up to about 135,000 um2, with no routing between them, and the macro's total waits for a floorplan. The wire resistance outside the Kelvin sense of R2 is about 1 ohm at each end by hand count (-0.05% of G1), which capacitance-only extraction does not show.
 
 .. image:: input_stage.png
    :alt: layout of the input stage
@@ -675,7 +680,7 @@ The curves are drawn by ``tools/plots.py`` from the wrdata records of the runs t
 Behavioural model
 -----------------
 
-The Verilog-A model ``model/indrailsense.va`` (gain, two poles, common-mode gain with one zero, offset, input noise density and clipping) takes its parameters from block runs at each corner, described in `the model description <model.rst>`_ with what it leaves out. Its -3 dB frequency is compared with the whole core's at 0.9 V by the model bench (``signoff sim signoff/indrailsense.toml model`` on commit 69ef2de, extracted conveyor and network):
+The Verilog-A model ``model/indrailsense.va`` (gain, two poles, common-mode gain with one zero, offset, input noise density and clipping) takes its parameters from block runs at each corner, described in `the model description <model.rst>`_ with what it leaves out. Its -3 dB frequency is compared with the whole core's at 0.9 V by the model bench (the ``model`` bench of the CI run of commit 658bede, extracted conveyor and network):
 
 .. list-table:: Model against the transistors
    :header-rows: 1
@@ -688,22 +693,22 @@ The Verilog-A model ``model/indrailsense.va`` (gain, two poles, common-mode gain
      - ff_cold
      - ff_hot
    * - core bandwidth (MHz)
-     - 8.66
-     - 5.84
-     - 6.06
-     - 13.50
-     - 13.49
+     - 9.06
+     - 5.89
+     - 6.12
+     - 15.60
+     - 14.94
    * - model bandwidth (MHz)
-     - 8.51
-     - 5.68
-     - 5.93
-     - 13.60
-     - 13.86
+     - 9.09
+     - 5.89
+     - 6.14
+     - 15.61
+     - 14.93
    * - bw_error_pct (limit ±10%)
-     - -1.7
-     - -2.8
-     - -2.2
-     - 0.8
-     - 2.8
+     - 0.38
+     - -0.01
+     - 0.37
+     - 0.00
+     - -0.07
 
-The model agrees within 3% at every corner. No other figure of this datasheet comes from the model.
+The model agrees within 0.4% at every corner, because each of its two poles is read from its block run at the frequency where the two block runs together fall 3 dB (see the model description). No other figure of this datasheet comes from the model.

@@ -56,13 +56,13 @@ The design bench ``modes`` steps the core through normal, shorted, inject +, inj
 Conveyor
 --------
 
-Each conveyor is a rail-to-rail CCII+. An nfet_01v8_lvt pair (120/1) and a pfet_01v8 pair (560/0.25, in its own well tied to its sources) feed a folded-cascode summing node ``sum``. The PMOS pair runs on a 52 uA tail, which a tail switch steers into the lvt pair through a 0.72 mirror (38 uA) as the common mode rises. The switch gate is an lvt diode, so the handover runs from about 0.6 V to 0.8 V and follows the lvt threshold over the corners. An lvt source follower (240/0.5 at 70 uA) copies ``sum`` onto ``drive``, the gates of MOP and its Z copy MZP (pfet_01v8 200/0.5 each).
+Each conveyor is a rail-to-rail CCII+. An nfet_01v8_lvt pair (120/2) and a pfet_01v8 pair (560/0.25, in its own well tied to its sources) feed a folded-cascode summing node ``sum``. The PMOS pair runs on a 52 uA tail, which a tail switch steers into the lvt pair through a 0.72 mirror (38 uA) as the common mode rises. The switch gate is an lvt diode, so the handover runs from about 0.6 V to 0.8 V and follows the lvt threshold over the corners. An lvt source follower (240/0.5 at 100 uA) copies ``sum`` onto ``drive``, the gates of MOP and its Z copy MZP (pfet_01v8 100/1 each).
 
-MON and its copy MZN (nfet_01v8_lvt 100/1) are driven from ``drive`` through a DC-coupled translinear class-AB control. An eighth-size copy of MOP feeds a 1:8 NMOS mirror that sinks the MOP current from the MON gate ``gn``, and an lvt follower (``xmc``) from ``vab`` supplies it. ``vab`` is two lvt gate drops above VSS, so the gate drops of ``xmc`` and MON add up to those of the stack and the product of the MOP and MON currents is held. Both output devices carry about 25 uA at rest with a 10 uA unit current, and each can push or pull about ten times that while the other falls to a few percent of it. Because nothing in the path is AC coupled, MON carries the same share of the signal from DC up to the control's own poles near 80 MHz to 100 MHz (scratch).
+MON and its copy MZN (nfet_01v8 100/1) are driven from ``drive`` through a DC-coupled translinear class-AB control. An eighth-size copy of MOP feeds a 1:16 NMOS mirror that sinks twice the MOP current from the MON gate ``gn``, and an lvt follower (``xmc``, 108/1) from ``vab`` supplies it. ``vab`` is the gate drop of a standard device at MON's density (``xmta``) plus that of an lvt device at the density of ``xmc`` (``xmtb``), so the gate drops of ``xmc`` and MON add up to those of the stack and the product of the MOP and MON currents is held. MON and MZN are standard-threshold devices because their threshold mismatch lands in Z as an offset current (section Offset over mismatch). Both output devices carry about 26 uA at rest with a 10 uA unit current, and each can push or pull about ten times that while the other falls to a few percent of it. Because nothing in the path is AC coupled, MON carries the same share of the signal from DC up to the control's own poles, which lay near 80 MHz to 100 MHz with the earlier 54/1 follower (scratch).
 
 Both output devices are cascoded (``xmopc``, ``xmonc``), so their drains ``pa`` and ``na`` sit at fixed levels inside the Z range: ``pa`` one lvt gate drop below VDD and ``na`` one above VSS. Near its own rail each cascode runs in triode and its output device's drain follows X. The Z copies are cascoded in the same way, and each copy cascode gate comes from a diode replica hung from ``pa`` or ``na`` at the copy cascode's current density, so the copy drains sit at the output devices' drains over the whole X range. The replica currents are constant and leave only a constant offset in Z. ``xmcr``, the lvt diode that sets ``pa``, needs its own isolated p-well with its body at its source.
 
-The loop is compensated at ``sum``. A 3.4 pF MIM with 0.5 kohm returns to the R2 midpoint, which carries the X common mode and no differential signal, so it is a Miller capacitor for the common-mode loop and a grounded one for the differential loop. A 4.6 pF MIM with 2 kohm to VSS sets the differential crossover. The cascode gates and ``vab`` are decoupled with 1 pF each. In power-down ``sum`` and ``gn`` go to VSS, ``drive`` to VDD, and ``vab`` to VSS, so the control follower is off as well.
+The loop is compensated at ``sum``. A 4 pF MIM with 1 kohm returns to the R2 midpoint, which carries the X common mode and no differential signal, so it is a Miller capacitor for the common-mode loop and a grounded one for the differential loop. A 4.6 pF MIM with 2 kohm to VSS sets the differential crossover. The cascode gates and ``vab`` are decoupled with 1 pF each. In power-down ``sum`` and ``gn`` go to VSS, ``drive`` to VDD, and ``vab`` to VSS, so the control follower is off as well.
 
 Design benches
 ~~~~~~~~~~~~~~
@@ -127,11 +127,11 @@ Every figure below is from the schematic on commit 271984e, through ``signoff si
      - 1.3
      - 1.0
 
-``ccii_loop`` opens both conveyors at their sense ports by double injection at 0.2 V (PMOS pair alone), 0.7 V (both pairs), 0.9 V (lvt pair alone) and VDD - 0.2 V. The class-AB room bench ``ccii_class_ab`` holds X at 0.2 V and 1.5 V and loads it with zero and with plus and minus nine times the quiescent current. At ss_cold the gate-to-gate voltage is 0.15 V to 0.24 V and every control device keeps at least 214 mV beyond its saturation voltage, and at ss_hot 0.40 V to 0.49 V and 62 mV. MOP and MON each reach 225 uA to 237 uA while the other falls to 0.7 uA to 2.8 uA.
+``ccii_loop`` opens both conveyors at their sense ports by double injection at 0.2 V (PMOS pair alone), 0.7 V (both pairs), 0.9 V (lvt pair alone) and VDD - 0.2 V. The class-AB room bench ``ccii_class_ab`` holds X at 0.2 V and 1.5 V and loads it with zero and with plus and minus nine times the quiescent current. With MON and ``xmta`` standard devices (``signoff sim benches/design.toml ccii_class_ab --corner ss_cold,ss_hot --schematic`` on commit 67eba55 with the bench's device types corrected), the gate-to-gate voltage is -0.13 V to 0.04 V at ss_cold and every control device keeps at least 301 mV beyond its saturation voltage, and at ss_hot 0.06 V to 0.27 V and 102 mV. MOP and MON each reach 241 uA to 243 uA while the other falls to 0.6 uA to 1.1 uA.
 
 The whole-macro benches on the schematic conveyors give a common-mode step error of 65.2 mV at tt and 62.4 mV at ss_cold (``cmstep``, limit 70 mV, against 98.5 mV at tt for the previous conveyor in the same setting), and 53.5 mV at ss_hot and 68.3 mV at ff_cold with the follower at 50 uA and the earlier cascode bias (scratch). The -3 dB bandwidth is 20.6 MHz at tt and 10.2 MHz at ss_hot (``ac``, against 8.9 MHz and 6.8 MHz for the previous conveyor). The ``modes`` bench reads 1.048 mA in normal mode and 4.3 nA in power-down at tt. One conveyor draws about 355 uA at tt with a 10 uA unit current (scratch operating-point deck), or about 340 uA at the 9.6 uA that the bias gives at tt.
 
-Over 30 mismatch samples at tt the input offset reads -6.00 mV to 4.08 mV (sigma 2.64 mV, ``offset``, limit 6 mV). On commit 77122ae, with the follower at 50 uA, the gain over the common-mode range read 19.37 V/V to 20.29 V/V with 60 of 450 values outside 19.7 V/V to 20.3 V/V (``gain_mc``), against 19.53 V/V to 20.51 V/V in the CI run of commit 3390d2d on the extracted previous conveyor.
+The input offset over mismatch is given in the section Offset over mismatch. On commit 77122ae, with the follower at 50 uA, the gain over the common-mode range read 19.37 V/V to 20.29 V/V with 60 of 450 values outside 19.7 V/V to 20.3 V/V (``gain_mc``), against 19.53 V/V to 20.51 V/V in the CI run of commit 3390d2d on the extracted previous conveyor.
 
 Z/X current gain
 ~~~~~~~~~~~~~~~~
@@ -139,6 +139,57 @@ Z/X current gain
 The design bench ``ccii_zx`` sweeps Y, and with it X, from 0.18 V to VDD - 0.18 V with Z held at 0.9 V, and loads X with 4 kohm to Y ± 35 mV. Its spread figure is the largest deviation from the gain at X = 0.9 V. What remains of it is the copy drain offset: the replica diodes run at a drain voltage near 0.8 V and the copy cascodes near 0.3 V, so drain-induced barrier lowering leaves ``zp`` 5 mV to 11 mV away from ``pa`` (ss_cold, scratch operating point), which is the likely cause of the 0.5% at ss_cold, because MOP at 0.5 um has a high output conductance and the offset changes where the top of the X sweep pushes ``pa`` up. The absolute gain of 0.990 to 0.996 is centred by the DDCC's Z copy, as before.
 
 The frequency bench ``ccii_zx_frequency`` drives Y at 0.3 V, 0.9 V and 1.5 V with X returned through 4 kohm. Up to 1 MHz the ratio stays within 0.075%, because MON's share no longer changes with frequency. Above a few MHz the X pin current falls behind the output current, which the Z copy follows: about 0.9 pF of gate capacitance of the two input pairs sits on X (scratch operating point at tt), and 2·pi·f·C·R reaches about 0.7 at 30 MHz with 4 kohm.
+
+Offset over mismatch
+~~~~~~~~~~~~~~~~~~~~
+
+The kit's mismatch model gives every MOSFET one threshold shift, of 3.36 mV·um (nfet_01v8), 5.46 mV·um (nfet_01v8_lvt) or 5.86 mV·um (pfet_01v8) over the square root of its gate area, and nothing else. The input offset of a sample is then the sum over the devices of each shift times the offset that a 1 mV step on that device's gate gives at 0.9 V. A scratch deck steps every gate of the conveyors, the DDCC, the output amplifier and the bias in turn (tt, schematic), and with the shifts that the offset bench drew for each device, printed from the same sample decks, it reproduces the bench's 30 offsets with a correlation of 0.998 and 0.11 mV rms. The table gives each group's share as one sigma at the input.
+
+.. list-table:: Offset sigma at the input from each group (scratch sensitivity deck, tt, schematic)
+   :header-rows: 1
+
+   * - Group, each conveyor
+     - Gate step to input offset
+     - Commit a9b04b2 (mV)
+     - This circuit (mV)
+   * - MON and MZN
+     - 1.1
+     - 0.91
+     - 0.52
+   * - MOP and MZP
+     - 0.8
+     - 0.65
+     - 0.64
+   * - lvt input pair
+     - 1.0
+     - 0.69
+     - 0.49
+   * - fold sinks MN3, MN4
+     - 1.05
+     - 0.66
+     - 0.67
+   * - fold loads MP3, MP4
+     - 1.7
+     - 0.58
+     - 0.42
+   * - one conveyor
+     -
+     - 1.60
+     - 1.25
+   * - DDCC (mirror, X and Z PMOS, fold, sinks, pairs)
+     -
+     - 1.08
+     - 0.93
+   * - output amplifier
+     -
+     - 0.24
+     - 0.24
+   * - macro
+     -
+     - 2.51
+     - 2.01
+
+An output device and its Z copy matter because any difference between them at the 26 uA quiescent current is a Z current that R2/2 refers to the input, so the gate step reaches the input as gm times 2 kohm. The fold sinks and loads reach it as their gm over the input pair's. MON and MZN are therefore standard nfet_01v8 100/1 rather than lvt, the input pair is 120/2, the fold loads 396/2.8, the DDCC's fold sources 49.5/5.66 and its mirror 11.3/2.83. In the CI run of commit 658bede the offset reads -5.05 mV to 2.56 mV over 30 samples at tt with a sigma of 1.99 mV, so mean ± 3 sigma spans -6.11 mV to 5.81 mV, 0.11 mV outside the offset_spread row, which stays open. The DC CMRR reads 53.9 dB worst in the same run on the extracted leaves, and 51.5 dB worst on the schematic (``signoff sim signoff/indrailsense.toml cmrr --corner tt --schematic --samples 30`` on commit 67eba55, sample 21), where the specification holds it.
 
 Sizing passes
 ~~~~~~~~~~~~~
@@ -209,18 +260,25 @@ Failures
 * With MOP at 200/0.5, ``sum`` sat at 1.67 V at ff_hot, 37 mV below the fold source ``ft2``, so ``xmp6`` was in triode and the Y-to-X gain fell to 0.973 (G1 4.82). MOP at 100/1 keeps the same area with about 0.1 V more VSG.
 * The 100 mV common-mode step from 0.9 V to 0.8 V sets OUT ringing at about 25 MHz for about 100 ns (-61 mV and +58 mV at tt with pass 12), while the step back up moves OUT by 28 mV. The falling step ends at the upper edge of the handover, and the Miller current of both conveyors (4 pF at 10 mV/ns) lifts both Z nodes together, which the DDCC rejects only in part at 25 MHz.
 
+* The offset row passed by chance. Its sigma was 2.84 mV (-5.22 mV to 5.35 mV, ``signoff sim`` of the offset bench on commit a9b04b2, the CI draw), so +/-6 mV sat near 2.1 sigma, and the allocation of review finding S4 (about 1.5 mV) had not been checked against a sensitivity run. The offset_spread row (mean +/- 3 sigma) shows it. Three passes were tried on scratch copies of commit a9b04b2, read with the stability bench at ff_cold and the ac bench at ss_cold on the schematic, where that commit gives 64.1 deg and 5.10 MHz. The drawn conveyor loses 11 deg to 14 deg of margin against its schematic, so the schematic margin has to stay near 58 deg.
+
+  1. Every large contributor at twice the area (input pair 240/1, sinks 56/4, loads 396/2.8, MON and MZN standard 100/2, MOP and MZP 100/2, DDCC mirror 16/4 and fold sources 49.5/5.66) predicted 1.52 mV, but the common-mode margin fell to 16.7 deg and the DDCC's to 53.1 deg. One change at a time cost 1.7 deg (MON standard 100/1), 2.3 deg (loads), 8.9 deg (pair 240/1), 12.3 deg (sinks 56/4), 11.7 deg (MON 100/2), 14.0 deg (MOP 100/2) and 10.0 deg of the DDCC's margin (mirror 16/4). Changes of 3 deg to 9 deg each fell to 2.0 deg and 36.0 deg together, with the common-mode crossover pushed up to 28 MHz to 43 MHz. A follower at 150 uA gave back 0.2 deg and a doubled ``xmc`` 2.4 deg. Quiescent current at 0.7 and 0.5 times read 4.13 MHz and 3.04 MHz, a 30 uA DDCC X stage 3.67 MHz at full scale, the DDCC's X and Z PMOS at twice the area 4.20 MHz to 4.30 MHz, and DDCC degeneration of 5 kohm with 0.5 pF to 0.8 pF at ``go`` a DDCC margin of 40.7 deg to 44.9 deg.
+  2. R2 halved to 2 kohm and R1 to 5 kohm quarters the copies' share, but needs half the differential compensation. With the 4.6 pF grounded capacitor kept the bandwidth was 2.74 MHz, and with 2.3 pF it was 3.81 MHz at 42.9 deg. With 0.24 pF to 2.3 pF grounded beside a 2 pF to 4 pF Miller capacitor (0.5 kohm to 1 kohm) the common-mode loop had negative margin (-154 deg to -1 deg), because the grounded branch damps that loop above the Miller range.
+  3. Kept: MON, MZN and ``xmta`` standard, the pair 120/2, the loads 396/2.8, the doubled ``xmc``, the Z replica source 8/2 and the DDCC's fold sources and mirror at twice the area. It predicts 2.01 mV and reads 58.2 deg at ff_cold on the schematic. The drawn figures are in the section Offset over mismatch and the list below.
+
 Still short
 ~~~~~~~~~~~
 
-The figures of this list come from the extracted leaves in ``signoff sim`` runs on commit 69ef2de unless another run is named.
+The figures of this list come from the CI run of commit 658bede (extracted leaves) unless another run is named.
 
-* The conveyor loops cross over at 5.7 MHz to 30 MHz at the slow corners (stability bench), below four times the R4 C4 pole, so the front end and not R4 C4 sets the bandwidth at ss_cold and low common mode. The bandwidth there is 5.18 MHz with C4 at 0.22 pF, and the spread between the lowest and the highest corner is 5.18 MHz to 18.4 MHz. A smaller grounded capacitor at ``sum`` (3.8 pF) gave 5.42 MHz at ss_cold but took the common-mode margin at ff_hot to 41.5 deg, and a 62 uA PMOS tail took it to 44.6 deg (scratch copies), so neither was kept.
-* The common-mode step error is 80 mV to 96 mV at every corner (cmstep, limit 70 mV), set by the Miller current that both conveyors copy into Z and by the ringing after the step to 0.8 V.
-* ``ccii_zx`` spread at ss_cold (0.69% on the schematic after pass 11) against 0.25%, and the conveyor's own Z/X of 0.9943 to 0.9969 against 0.995 to 1.005 (``signoff/conveyor.toml``).
-* ``ccii_zx_frequency`` up to 30 MHz (27% to 64% against 2% on commit 271984e), set by the input pairs' gate capacitance on X, which the offset target sizes.
-* The common-mode margin is 51.7 deg at ff_hot and 52.4 deg at ff_cold, against a 55 deg aim (the row's limit is 45 deg).
-* Headroom at 1.7 V (design bench ``headroom`` with ``--schematic`` at ss_cold and ss_hot, commit c3a1b57): the fold cascode ``xmp6`` keeps 4 mV to 32 mV at ss_hot, saturated but short of the 50 mV aim (104 mV to 127 mV into triode before pass 11), and every other inner conveyor device keeps 84 mV or more at ss_cold. The lvt pair's tails are off at 0.2 V by design. The DDCC keeps 52 mV and 68 mV and the output amplifier 74 mV and 56 mV at ss_cold and ss_hot. The rail devices read -11 mV (output PMOS at 1.6 V) at ss_cold and -41 mV and -18 mV (output PMOS, sink at 0.2 V) at ss_hot, and the ac bench at those output levels holds 5 MHz.
-* The gain over mismatch (19.60 V/V to 20.34 V/V, 22 of 450 values outside, signoff run on commit 0df95a4). The offset reads -5.22 mV to 5.35 mV over 30 samples in the same run, inside 6 mV.
+* The conveyor loops cross over at 5.7 MHz to 30 MHz at the slow corners (stability bench), below four times the R4 C4 pole, so the front end and not R4 C4 sets the bandwidth at ss_cold and low common mode. The bandwidth there is 5.39 MHz with C4 at 0.22 pF, and the spread between the lowest and the highest corner is 5.39 MHz to 20.3 MHz. A smaller grounded capacitor at ``sum`` (3.8 pF) gave 5.42 MHz at ss_cold on commit 69ef2de but took the common-mode margin at ff_hot to 41.5 deg, and a 62 uA PMOS tail took it to 44.6 deg (scratch copies), so neither was kept.
+* The common-mode step error is 29 mV to 117 mV, 10 of 15 figures above the 70 mV limit and 117 mV at ff_cold (96 mV before the offset pass), set by the Miller current that both conveyors copy into Z and by the ringing after the step to 0.8 V, which the lower common-mode margin lengthens.
+* The input offset's mean ± 3 sigma (-6.11 mV to 5.81 mV against ±6 mV), for the reasons in the section Offset over mismatch.
+* ``ccii_zx`` spread at ss_cold (0.69% on the schematic after pass 11, not run again since) against 0.25%. The conveyor's own Z/X row (``signoff/conveyor.toml``) is met, at 0.9956 to 0.9984.
+* ``ccii_zx_frequency`` up to 30 MHz (27% to 64% against 2% on commit 271984e, not run again since), set by the input pairs' gate capacitance on X, which the offset target sizes.
+* The common-mode margin is 47.0 deg at ff_hot and 47.5 deg at ff_cold, against a 55 deg aim (the row's limit is 45 deg).
+* Headroom at 1.7 V (design bench ``headroom`` with ``--schematic`` at ss_cold and ss_hot, commit 67eba55 with the bench's device types corrected): the fold cascode ``xmp6`` keeps 1 mV to 34 mV at ss_hot, saturated but short of the 50 mV aim, and the fold sinks keep 53 mV at 0.2 V at ss_cold and 47 mV at ss_hot, where they carry the PMOS pair's current. The lvt pair's tails are off at 0.2 V by design. The DDCC keeps 52 mV and 68 mV and the output amplifier 74 mV and 56 mV at ss_cold and ss_hot. The rail devices read -13 mV (output PMOS at 1.6 V) at ss_cold and -43 mV and -20 mV (output PMOS, sink at 0.2 V) at ss_hot, and the ac bench at those output levels holds 5 MHz.
+* The gain over mismatch (19.63 V/V to 20.38 V/V, 22 of 450 values outside).
 
 Input stage and layout
 ----------------------
@@ -250,7 +308,7 @@ The conveyor's groups are listed in one table, ``CONVEYOR_GROUPS``, and placed i
      -
    * - ``load``
      - MP3, MP4
-     - ABBA in two strips side by side
+     - AB, BA, BA and AB in four strips side by side, two finger pairs each
      -
    * - ``sink``
      - MN3, MN4
@@ -277,7 +335,7 @@ The copy-drain replicas and the class-AB control devices stand in their own rows
 
 MCR (nfet_01v8_lvt 10/1) has its body on its source ``cr`` and is drawn alone in ``cascode_reference``. The group's p-tap ring is ``cr``, and it stands in its own isolated p-well, a deep n-well whose n-well ring is tapped to VDD. The n-well ring reaches 0.45 um outside the deep n-well and 1.08 um inside it, and the cell's edge lies 3.9 um outside the deep n-well. With groups placed 2 um apart, no other group's n-well comes within the 4.5 um that Magic's rules ask. Magic extracts MCR's body on ``cr``, and LVS matches it. The compensation group holds XRZ as one 16.3 um unit and XRX as one 8 um unit between two dummy units.
 
-.. list-table:: Cells of the input stage (bounding boxes printed by ``layout/input_stage.py`` on commit c544f4e, the same as on commit c96771e)
+.. list-table:: Cells of the input stage (bounding boxes printed by ``layout/input_stage.py`` on commit 67eba55)
    :header-rows: 1
 
    * - Cell
@@ -286,22 +344,22 @@ MCR (nfet_01v8_lvt 10/1) has its body on its source ``cr`` and is drawn alone in
      - Area (um2)
    * - conveyor
      - vdd vss y xf xs xm z vref nb pb pd pdb
-     - 297.0 x 145.2
-     - 43,135
+     - 319.9 x 157.7
+     - 50,461
    * - input_network
      - vss zp zn xp xn vref xm
      - 69.2 x 41.9
      - 2,899
    * - input_stage
      - vdd vss yp yn zp zn xp xn vref nb pb pd pdb
-     - 593.2 x 145.2
-     - 86,153
+     - 639.1 x 157.7
+     - 100,796
 
 The leaves' boxes overlap in the stage, because each conveyor's box contains the bay in which the network sits and the shared tracks run 0.4 um past the axis to meet their mirror. The network's box includes its risers into the channel. KLayout's deck found no error in the whole stage either (scratch run on the ``make plots`` GDS of commit c96771e, before MOP, the common-mode Miller capacitor and XRX were resized, which was not repeated).
 
 Each leaf is signed off alone by its own configuration of kind analog, and ``signoff/input_stage.toml`` lists both leaves and holds G1 on them together with ``benches/g1.sp``. The 1.5% gain budget is shared as 0.35% for the resistor ratios at 3 sigma, 0.5% for the conveyor's X-to-Z copy and 0.4% for the conveyor's X resistance, and each leaf's row takes its own share. The conveyor row (``benches/conveyor_zx.sp``) reads the Z/X current gain with Y at 0.9 V ± 17.5 mV and X returned to VREF through 2 kohm, half of R2, and the network row (``benches/network_ratio.sp``) reads (R1_P + R1_N)/R2 at full-scale levels.
 
-.. list-table:: Sign-off of the input stage, ``signoff run`` on commit c96771e, extracted layouts (capacitance only)
+.. list-table:: Sign-off of the input stage, CI run of commit 658bede, extracted layouts (capacitance only)
    :header-rows: 1
 
    * - Configuration
@@ -313,13 +371,13 @@ Each leaf is signed off alone by its own configuration of kind analog, and ``sig
      - ff_cold
      - ff_hot
    * - ``signoff/conveyor.toml``
-     - DRC clean, LVS 61 devices and 12 ports, 3,473 fF of wiring
+     - DRC clean, LVS 61 devices and 12 ports, 3,886 fF of wiring
      - Z/X current gain, 0.995 to 1.005
-     - 0.99238
-     - 0.99482
-     - 0.99242
-     - 0.99250
-     - 0.99323
+     - 0.99567
+     - 0.99843
+     - 0.99562
+     - 0.99557
+     - 0.99564
    * - ``signoff/input_network.toml``
      - DRC clean, LVS 18 devices and 7 ports, 91 fF of wiring
      - (R1_P + R1_N)/R2, 4.9825 to 5.0175
@@ -331,45 +389,22 @@ Each leaf is signed off alone by its own configuration of kind analog, and ``sig
    * - ``signoff/input_stage.toml``
      - both leaves as above
      - G1, 4.925 to 5.075
-     - 4.9467
-     - 4.9541
-     - 4.8347
-     - 4.9491
-     - 4.8174
+     - 4.9720
+     - 4.9776
+     - 4.9651
+     - 4.9718
+     - 4.9554
 
-DRC clean means no error in KLayout's deck or in Magic's rules. The network run ends SIGNOFF PASS. Its planted layout fault ``network_wire`` lands the r1p2 wire on unit 8 in place of unit 7, and LVS of the network catches it (five resistors against four after merging, and a resistor end too many on ``xm``). The conveyor and stage runs end SIGNOFF FAIL on their rows alone. The Z/X gain is below its limit at every corner, and G1 is below its limit at ss_hot and ff_hot. The schematic figures below are within 0.0003 of the extracted Z/X gains and 0.003 of the extracted G1, and on the schematic the Z/X gain misses its limit at every corner but ss_cold and G1 misses at ss_hot and ff_hot. The shortfall therefore lies in the class-AB netlist, not in the drawing.
+DRC clean means no error in KLayout's deck or in Magic's rules. All three runs end SIGNOFF PASS. The network's planted layout fault ``network_wire`` lands the r1p2 wire on unit 8 in place of unit 7, and LVS of the network catches it (five resistors against four after merging, and a resistor end too many on ``xm``). The schematic of the leaves was not run through these two configurations on the present circuit.
 
-The conveyor was then changed twice more (passes 11 and 12 of the section Conveyor), and the drawing with it. In the CI run of commit c544f4e the conveyor's DRC and LVS are clean and its Z/X gain reads 0.9943 to 0.9969, still under its limit and listed in ``signoff/pending``, G1 reads 4.946 to 4.967 (met) and the network 5.000 with its fault caught, so ``signoff/input_stage.toml`` and ``signoff/input_network.toml`` end SIGNOFF PASS and ``signoff/conveyor.toml`` SIGNOFF OPEN.
-
-.. list-table:: The same rows on the schematic (scratch runs of both configurations with their layouts left out, commit c96771e)
-   :header-rows: 1
-
-   * - Row
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - Z/X current gain
-     - 0.99238
-     - 0.99511
-     - 0.99260
-     - 0.99230
-     - 0.99304
-   * - G1
-     - 4.9467
-     - 4.9555
-     - 4.8325
-     - 4.9480
-     - 4.8199
-
-The whole-macro benches simulate the same leaves. ``signoff sim signoff/indrailsense.toml dcgain --corner tt`` on commit c96771e simulates the conveyor and the network as extracted by Magic and reads a gain of 19.893 to 19.932 over its 71 levels. What the leaves leave out is the capacitance between shapes of different leaves, which is not extracted. The wire resistance outside the Kelvin sense is about 1 ohm at each end of R2 by hand count (-0.05% of G1), which capacitance-only extraction does not show.
+The whole-macro benches simulate the same leaves. In the same CI run the dcgain row reads a gain of 19.851 V/V to 20.232 V/V over its levels and corners with the conveyor and the network as extracted by Magic. What the leaves leave out is the capacitance between shapes of different leaves, which is not extracted. The wire resistance outside the Kelvin sense is about 1 ohm at each end of R2 by hand count (-0.05% of G1), which capacitance-only extraction does not show.
 
 Failures
 ~~~~~~~~
 
 * Vias at strap ends had 0.055 um of enclosure on every side, against 0.085 um on two adjacent sides. Straps now run 0.16 um past their last via.
-* P diffusion 33 um wide was more than 15 um from an n-tap (latch-up rule). Tap strips now run between rows, and the 35 um fingers of the fold sources sit in two strips with a tap column between them.
+* P diffusion 33 um wide was more than 15 um from an n-tap (latch-up rule). Tap strips now run between rows, and the tall fingers of the fold sources sit in narrow strips with a tap column between each two.
+* The fold sources' strips first had AB and BA rows whose straps took their nets in the order each row met them, so the ft1 strap of one strip ran at the height of the ft2 strap of the next and shorted them (LVS, one PMOS short). A group drawn in strips now puts each net's strap at one height in every strip.
 * A riser slot count rounded down put the vdd and pd risers on one x, which DRC passed and LVS caught as a short.
 * Gate bars that covered only their own device's fingers left gates open, and five fingers per letter put drains on the wrong columns. Bars span all fingers, and every letter has an even count.
 * Dummy devices are dropped by LVS only with every terminal on one net, so resistor dummies tie both heads to VSS and transistor dummies tie to a neighbouring net.
@@ -379,7 +414,7 @@ Failures
 DDCC
 ----
 
-Pair A (Y1, Y2) and pair B (Y3, X) are nfet_01v8_lvt devices of 48 um² (24/2), each pair on one 20 uA tail with 10 kohm of degeneration in each source leg and a 0.1 pF MIM capacitor between the two sources. Both pairs fold into one load of 35 uA PMOS sources, PMOS cascodes and a cascoded 8/2 NMOS mirror, whose output ``go`` drives the X stage and the Z copy. The X stage and the Z copy are identical cascoded stages at 50 uA (PMOS 80/2 under a 36/0.5 cascode, NMOS 160/4 under a 6/0.5 cascode), and the Z copy is 0.75% larger in both halves, so the quiescent Z current stays zero and the macro's gain is centred over the common-mode range. The X and Z cascodes have their own gate bias (``vcx``), above the fold cascodes' ``vcp``, which shares the 0.62 V between VDD and the highest X (1.08 V) between the PMOS and its cascode. Each lvt input device has its body tied to its own source, because pair B follows X while pair A stays at VREF and a grounded body gives a square-law X error near 1%. A drawn DDCC must therefore place each of these devices in its own isolated p-well.
+Pair A (Y1, Y2) and pair B (Y3, X) are nfet_01v8_lvt devices of 48 um² (24/2), each pair on one 20 uA tail with 10 kohm of degeneration in each source leg and a 0.1 pF MIM capacitor between the two sources. Both pairs fold into one load of 35 uA PMOS sources (49.5/5.66), PMOS cascodes and a cascoded 11.3/2.83 NMOS mirror, whose output ``go`` drives the X stage and the Z copy. The X stage and the Z copy are identical cascoded stages at 50 uA (PMOS 80/2 under a 36/0.5 cascode, NMOS 160/4 under a 6/0.5 cascode), and the Z copy is 0.75% larger in both halves, so the quiescent Z current stays zero and the macro's gain is centred over the common-mode range. The X and Z cascodes have their own gate bias (``vcx``), above the fold cascodes' ``vcp``, which shares the 0.62 V between VDD and the highest X (1.08 V) between the PMOS and its cascode. Each lvt input device has its body tied to its own source, because pair B follows X while pair A stays at VREF and a grounded body gives a square-law X error near 1%. A drawn DDCC must therefore place each of these devices in its own isolated p-well.
 
 The DDCC's compensation is taken at ``go``, the only high-impedance node of its loop. ``go`` drives the X stage and the Z copy alike, so its capacitance (1.6 pF of the two PMOS gates and the 0.2 pF MIM capacitor ``xcc`` to VDD) sets the dominant pole without putting any current into X that the Z copy does not also deliver. No capacitor is placed on X. The source capacitors add a zero near 80 MHz to each pair's transconductance, which leads the X node pole of R3 with the drain loads of X. Both pairs carry them, so Y and X see the same transconductance at every frequency. The DDCC draws 208 uA at tt (block scratch bench ``current``, commit 2e40569).
 
@@ -597,7 +632,7 @@ The design bench ``cmrr_breakdown`` prints, for every sample, each conveyor's Y-
 Margins seen in the datasheet runs
 ----------------------------------
 
-The items below were seen on the previous conveyor, with its quasi-floating MON gate. On the class-AB conveyor the small-signal CMRR at 0.9 V reads 60.4 dB in the worst of 30 samples (cmrr_local row, CI run of commit c544f4e), and the headroom of the DDCC and the output amplifier is given in their sections.
+The items below were seen on the previous conveyor, with its quasi-floating MON gate. On the class-AB conveyor the small-signal CMRR at 0.9 V reads 59.1 dB in the worst of 30 samples (cmrr_local row, CI run of commit 658bede), and the headroom of the DDCC and the output amplifier is given in their sections.
 
 * The small-signal CMRR at 0.9 V falls below 50 dB in 7 of 30 samples, 41.1 dB worst at 1 kHz and 35.6 dB at 5 MHz, against 112 dB without mismatch (design bench ``cmrr_frequency`` at tt with 30 samples on commit 1e4aea5, schematic). The DC CMRR row divides the span of the range by the spread of OUT over it and reads 54.4 dB worst, because the conveyors' offsets drift unevenly over the range. A droop near 0.9 V sees the local slope, so the datasheet gives both.
 * Three devices sit at the edge of saturation at 1.7 V (design bench ``headroom`` at ss_cold and ss_hot on commit 1e4aea5, schematic): the conveyor's PMOS tail keeps 2 mV of margin at ss_cold with the common mode at 1.5 V, the DDCC's X-stage PMOS 18 mV at ss_cold, and the output amplifier's sink is 22 mV into triode at ss_hot with OUT at 0.2 V. No row fails on them.
@@ -652,7 +687,7 @@ Benches
 CPU budget
 ~~~~~~~~~~
 
-The budget below is the run time of each bench summed over its runs in the sign-off run of the models configuration on commit 0df95a4 (pass 12, C4 at 0.32 pF) (``signoff run``, eight runs at a time on eight cores, so each run is slower than alone). The whole run took 39 minutes, 31 of them for the rows and 8 for the three planted faults, which is over the 25 minutes aimed at. The CI run of commit c544f4e (C4 at 0.22 pF) took 39 minutes in all, 29 of them for the rows of the models configuration and 8 for its faults. The analog configurations of the input stage's leaves take about a minute together.
+The budget below is the run time of each bench summed over its runs in the sign-off run of the models configuration on commit 0df95a4 (pass 12, C4 at 0.32 pF) (``signoff run``, eight runs at a time on eight cores, so each run is slower than alone). The whole run took 39 minutes, 31 of them for the rows and 8 for the three planted faults, which is over the 25 minutes aimed at. The CI run of commit 658bede took 47 minutes in all, 32 of them for the rows of the models configuration and 12 for its faults. The analog configurations of the input stage's leaves take about a minute together.
 
 .. list-table:: Run time of each bench, five corners and 30 mismatch samples
    :header-rows: 1

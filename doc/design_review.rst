@@ -220,7 +220,7 @@ The plan was reviewed before any circuit was sized, by working concrete cases th
    * - F1
      - At ss_cold and 1.7 V a long MOP (240/2) needs a VSG of 1.148 V, which with an lvt MON leaves 15 mV between the gates, so a floating class-AB control would not fit.
      - serious
-     - The control is a translinear loop of lvt devices that sinks a copy of the MOP current from the MON gate, so nothing stands between the two gates. MOP is 100/1. The design bench ccii_class_ab prints the gate-to-gate voltage and each control device's margin at both slow corners.
+     - The control is a translinear loop that sinks a copy of the MOP current from the MON gate, so nothing stands between the two gates. MOP is 100/1. The design bench ccii_class_ab prints the gate-to-gate voltage and each control device's margin at both slow corners.
      - design bench ccii_class_ab, fullscale_settling row
    * - F2
      - R4·C4 at 7 MHz to 8 MHz nominal falls to 5.3 MHz to 6.0 MHz at ss_hot, where the resistors are 17% and the MIM 13% high, and the other poles take about 0.8 of it.
@@ -242,3 +242,8 @@ The plan was reviewed before any circuit was sized, by working concrete cases th
      - minor
      - Inner devices keep 50 mV at both slow corners. The output cascodes, the output PMOS and the sink are rail devices judged by ccii_zx and by the ac bench at OUT near 0.2 V and 1.6 V. The lvt pair's tails at 0.2 V are off by design.
      - design bench headroom, bandwidth row at three output levels
+   * - G1
+     - An offset sigma of 2.5 mV to 2.8 mV put the +/-6 mV limit near 2.1 to 2.4 sigma.
+     - serious
+     - Standard-vt MON and MZN, a longer input pair, larger fold loads and DDCC mirror give 2.0 mV, which leaves offset_spread open.
+     - offset, offset_spread

@@ -46,9 +46,9 @@ Parameters
    * - Parameter
      - Source at each corner
    * - ``pole1_hz``
-     - -3 dB frequency of the front end, from Y (both conveyor inputs, 0.9 V common mode) to the DDCC's Z current, with Z held at VREF by a bench source. The run holds the core's bias, input stage (extracted), DDCC, R3 and wire loads.
+     - the single real pole that gives the magnitude of the front end, from Y (both conveyor inputs, 0.9 V common mode) to the DDCC's Z current with Z held at VREF by a bench source, in a run that holds the core's bias, input stage (extracted), DDCC, R3 and wire loads, at the frequency where the front-end and output-amplifier runs in cascade fall 3 dB
    * - ``pole2_hz``
-     - -3 dB frequency of the output amplifier with R4, C4 and 2 pF, driven by an AC current into its summing node. The DDCC stays on the summing node with its Y inputs at VREF, because the capacitance of its Z copy loads the output loop.
+     - the single real pole that gives, at that frequency, the magnitude of the output amplifier with R4, C4 and 2 pF driven by an AC current into its summing node, with the DDCC left on the summing node and its Y inputs at VREF because the capacitance of its Z copy loads the output loop
    * - ``out_resistance``
      - output impedance of the same run at 10 kHz
    * - ``gain``, ``offset``
@@ -64,12 +64,12 @@ Parameters
    * - ``supply_current``
      - operating point of the core
 
-The block runs are built from the core's own netlist lines (``xbias``, ``xinput``, ``xddcc``, R3, R4, C4, ``xopamp`` and the wire loads), so a change to the core reaches them. The bench prints ``bw_error_pct`` = 100 (f\ :sub:`model` - f\ :sub:`core`)/f\ :sub:`core`, which the row model_bandwidth holds to +/-10%, and the other figures below, which no row judges.
+The two poles reproduce the -3 dB point of the two block runs in cascade, so the model row shows that those two runs compose to the core. The block runs are built from the core's own netlist lines (``xbias``, ``xinput``, ``xddcc``, R3, R4, C4, ``xopamp`` and the wire loads), so a change to the core reaches them. The bench prints ``bw_error_pct`` = 100 (f\ :sub:`model` - f\ :sub:`core`)/f\ :sub:`core`, which the row model_bandwidth holds to +/-10%, and the other figures below, which no row judges.
 
 Bench results
 -------------
 
-Model bench at every corner on the class-AB front end (``signoff sim signoff/indrailsense.toml model`` on commit 69ef2de, extracted conveyor and network leaves). Every figure except the core bandwidth comes from the model or its fit.
+Model bench at every corner on the present circuit (the ``model`` bench of the CI run of commit 658bede, extracted conveyor and network leaves). Every figure except the core bandwidth comes from the model or its fit.
 
 .. list-table::
    :header-rows: 1
@@ -81,37 +81,57 @@ Model bench at every corner on the class-AB front end (``signoff sim signoff/ind
      - ff_cold
      - ff_hot
    * - bw_error_pct (%)
-     - -1.73
-     - -2.79
-     - -2.15
-     - 0.80
-     - 2.75
+     - 0.38
+     - -0.01
+     - 0.37
+     - 0.00
+     - -0.07
    * - model bandwidth (MHz)
-     - 8.51
-     - 5.68
-     - 5.93
-     - 13.60
-     - 13.86
+     - 9.09
+     - 5.89
+     - 6.14
+     - 15.61
+     - 14.93
    * - core bandwidth (MHz)
-     - 8.66
-     - 5.84
-     - 6.06
-     - 13.50
-     - 13.49
+     - 9.06
+     - 5.89
+     - 6.12
+     - 15.60
+     - 14.94
    * - pole 1, front end (MHz)
-     - 10.31
-     - 6.56
-     - 7.07
-     - 17.52
-     - 18.75
+     - 10.51
+     - 6.47
+     - 6.93
+     - 20.07
+     - 19.56
    * - pole 2, output amplifier (MHz)
-     - 19.55
-     - 15.00
-     - 14.22
-     - 27.34
-     - 25.58
+     - 23.99
+     - 19.38
+     - 17.70
+     - 31.44
+     - 29.10
+   * - gain (V/V)
+     - 20.058
+     - 20.083
+     - 20.035
+     - 20.056
+     - 20.002
+   * - offset, no mismatch (mV)
+     - 0.074
+     - 0.102
+     - 0.084
+     - 0.062
+     - 0.098
+   * - supply current (mA)
+     - 1.296
+     - 0.993
+     - 1.301
+     - 1.507
+     - 1.993
 
-With the DC-coupled class-AB conveyor and the DDCC compensated at its gain node, neither block peaks, and the two poles from the block runs give the core's -3 dB frequency within 2.8% at every corner, so model_bandwidth is met. The figures of the previous front end, on which the row was missed, follow.
+The front end's Z current follows the conveyors' output current, which includes what charges the X nodes, so above its first pole the front end's magnitude falls slowly while its phase keeps falling, and a pole placed at its own -3 dB frequency lies well above the one that shapes the core's edge. The model's offset is the nominal circuit's systematic offset. The spread over mismatch is the offset row's (sigma 1.99 mV at tt in the CI run of commit 658bede).
+
+The figures of the previous front end, on which the row was missed, follow.
 
 Model bench at every corner (the ``model`` bench of the CI run of commit 3390d2d, extracted input stage; ``signoff sim signoff/indrailsense.toml model`` on commit 6692a4e gave the same figures). Every figure except the core bandwidth and core noise comes from the model or its fit.
 
@@ -232,7 +252,7 @@ Attempts at the bandwidth row
      - -10.1
      - -8.5
 
-Attempt 1 was the first version of the bench, whose block product lay 5% to 12% under the core, so its model error was not kept. Attempts 2 and 3 use the block AC records of the model bench at every corner on commit f624d1b; attempt 3 was computed from those records outside the bench. Both blocks are flat well into their band and then fall steeply, and at ff_hot the front end dips and recovers before its -3 dB point. One real pole placed at the -3 dB point loses gain too early, and one fitted to the magnitude overshoots the flat part at tt, so no single-pole reading of those two blocks met +/-10% at every corner. The row was met once the front end was redesigned (table above), with the bench's method of attempt 2 unchanged.
+Attempt 1 was the first version of the bench, whose block product lay 5% to 12% under the core, so its model error was not kept. Attempts 2 and 3 use the block AC records of the model bench at every corner on commit f624d1b; attempt 3 was computed from those records outside the bench. Both blocks are flat well into their band and then fall steeply, and at ff_hot the front end dips and recovers before its -3 dB point. One real pole placed at the -3 dB point loses gain too early, and one fitted to the magnitude overshoots the flat part at tt, so no single-pole reading of those two blocks met +/-10% at every corner. The class-AB front end then met the row with the method of attempt 2 (within 2.8% in the CI run of commit c544f4e), until the longer input pair of the offset pass took it to 11.5% at ff_cold and 17.2% at ff_hot (CI run of commit 67eba55), because that front end's own -3 dB frequency lies well above the one that shapes the core's edge. Each block's magnitude at the -3 dB frequency of the two blocks together, the bench's method now, gives -0.07% to 0.38% (table above).
 
 Load-step record
 ----------------
@@ -262,4 +282,4 @@ The plot is generated by ``tools/model_record.py`` from the model run above. It 
 Left out of the model
 ---------------------
 
-The model has no slew limit, so a large step settles as the two poles allow. It leaves out the test modes and the switching between them, the power-down and the bias start-up, and supply dependence (the swing limits and the supply current are those of the corner). It draws no current from VREF or the inputs. Its common-mode gain is the nominal circuit's, without mismatch, and its offset is the systematic offset of the nominal circuit. With mismatch the small-signal CMRR at 0.9 V falls to 60.4 dB in the worst of 30 samples (cmrr_local row), so the record's common-mode figure is that of a nominal part. The common-mode response above about 10 MHz, where the conveyors' common-mode loops ring after a fast step, is not in the model. Noise is absent from transient runs, because ngspice devices are silent in transient.
+The model has no slew limit, so a large step settles as the two poles allow. It leaves out the test modes and the switching between them, the power-down and the bias start-up, and supply dependence (the swing limits and the supply current are those of the corner). It draws no current from VREF or the inputs. Its common-mode gain is the nominal circuit's, without mismatch, and its offset is the systematic offset of the nominal circuit. With mismatch the small-signal CMRR at 0.9 V falls to 59.1 dB in the worst of 30 samples (cmrr_local row), so the record's common-mode figure is that of a nominal part. The common-mode response above about 10 MHz, where the conveyors' common-mode loops ring after a fast step, is not in the model. Noise is absent from transient runs, because ngspice devices are silent in transient.

@@ -18,42 +18,43 @@ Two rail-to-rail CCII+ conveyors copy INP and INN onto their X nodes, so the dif
 
 ## Results
 
-The table is spec/table.md of the CI run (`.ci/run` on a clean clone of commit c544f4e with an empty HOME and a copy of the shared folder beside it, 2026-12-25, 39 minutes), with the source of each figure put in its status in place of signoff's own wording, which reads 'on the schematic' for every row whose bench also holds blocks that are not drawn. Every analog row simulates the input stage's two drawn leaves, the conveyor and the R1/R2 network, from their extracted netlists (capacitance only) and the other blocks from their schematics, and the whole-circuit benches (top, matrix) simulate the register as routed by the OpenROAD flow. In the same run `signoff/input_network.toml` and `signoff/input_stage.toml` ended SIGNOFF PASS (no DRC error, LVS matches, 2·R1/R2 of 5.000 and G1 of 4.946 to 4.967 on the extracted leaves, and the planted layout fault network_wire caught by LVS), and `signoff/conveyor.toml` ended SIGNOFF OPEN, with no DRC error and an LVS match but its Z/X row missed (0.9943 to 0.9969 against 0.995 to 1.005). The three planted faults of the models configuration were caught: divider_tap by inject_gain (-39.2%), ddcc_miller by bandwidth (3.13 MHz at ss_cold) and atb_code_11 by logic_bench (7856 failures). The rows that are missed stand in `signoff/pending` with their reasons and recorded attempts, so the verdict of the models configuration is SIGNOFF OPEN. The datasheet, `doc/datasheet.rst`, gives every row with its corner and run.
+The table is spec/table.md of the CI run (`.ci/run` on a clean clone of commit 658bede with an empty HOME and a copy of the shared folder beside it, 2026-12-26, 47 minutes), with the source of each figure put in its status in place of signoff's own wording, which reads 'on the schematic' for every row whose bench also holds blocks that are not drawn. Every analog row simulates the input stage's two drawn leaves, the conveyor and the R1/R2 network, from their extracted netlists (capacitance only) and the other blocks from their schematics, and the whole-circuit benches (top, matrix) simulate the register as routed by the OpenROAD flow. In the same run `signoff/conveyor.toml`, `signoff/input_network.toml` and `signoff/input_stage.toml` ended SIGNOFF PASS (no DRC error, LVS matches, the conveyor's Z/X current gain 0.9956 to 0.9984, 2·R1/R2 of 5.000 and G1 of 4.955 to 4.978 on the extracted leaves, and the planted layout fault network_wire caught by LVS). The three planted faults of the models configuration were caught: divider_tap by inject_gain (-39.2%), ddcc_miller by bandwidth (3.18 MHz at ss_cold) and atb_code_11 by logic_bench (7856 failures). The specification holds the DC CMRR on the schematic, where the worst of 30 samples at tt reads 51.5 dB (sample 21, `signoff sim signoff/indrailsense.toml cmrr --corner tt --schematic --samples 30` on commit 67eba55, whose circuit is that of commit 658bede, all blocks from their schematics); the table's 53.9 dB comes from the extracted leaves. The offset row holds every sample within 6 mV, but the project's own row offset_spread, the mean ± 3 sigma of the same samples, reaches -6.11 mV. The three stability rows name OUT near 0.2 V, VREF and 1.6 V and the least margin over every crossing, but their bench holds OUT at VREF and reads the first crossing of each loop, so their 'met' says nothing of OUT near 0.2 V, where a run of each loop opened alone at its sense gate, outside this project's benches, reads three loops below 45 deg at ff_hot; `signoff/pending` lists this as stability_output_levels. The rows that are missed stand in `signoff/pending` with their reasons and recorded attempts, so the verdict of the models configuration is SIGNOFF OPEN. The datasheet, `doc/datasheet.rst`, gives every row with its corner and run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain, full scale, untrimmed, at every common mode from 0.2 V to VDD-0.2 V; input stage extracted | at least 19.7, at most 20.3 | 20.185 | V/V | ff_hot | 19.936 | 20.185 | met (extracted conveyor and network leaves, other blocks schematic) |
-| -3 dB bandwidth into 2 pF at 0.2 V, 0.9 V and VDD-0.2 V common mode, with OUT near 0.2 V, VREF and 1.6 V; input stage extracted | at least 5 | 5.1819 | MHz | ss_cold | 5.1819 | 18.43 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Settling to 1% after a 20 mV input step at 0.9 V common mode, whole circuit | at most 250 | 156.36 | ns | ss_cold | 73.56 | 156.36 | met (extracted conveyor and network leaves, other blocks schematic) |
-| DC CMRR over 0.2 V to VDD-0.2 V, worst of the mismatch run | at least 50 | 54.226 | dB | tt sample 7 | 54.226 | 82.016 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Input offset at 0.9 V common mode, untrimmed, worst of the mismatch run | at least -6, at most 6 | 5.3473 | mV | tt sample 30 | -5.2187 | 5.3473 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Shorted-input readback minus the input offset, worst of the mismatch run | at least -0.3, at most 0.3 | 0.010423 | mV | tt sample 30 | -0.0083799 | 0.010423 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Gain read from the injected step against the normal-mode gain | at least -0.5, at most 0.5 | -0.064877 | % | ff_hot | -0.064877 | -0.046204 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Supply current in normal mode, from a transient | at most 1.6 | 1.2614 | mA | tt | 1.2614 | 1.2614 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Gain of the whole circuit after power-up and a register write, typical corner | at least 19.7, at most 20.3 | 19.999 | V/V | tt | 19.999 | 19.999 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Gain of the whole circuit after power-up and a register write, every corner | at least 19.7, at most 20.3 | 19.937 | V/V | ff_hot | 19.937 | 20.017 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Phase margin of each conveyor's X loop | at least 45 | 51.694 | deg | ff_hot | 51.694 | 85.849 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Phase margin of the DDCC X loop | at least 45 | 64.82 | deg | ff_cold | 64.82 | 66.536 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Phase margin of the output amplifier loop with its feedback network and 2 pF | at least 45 | 67.886 | deg | ff_cold | 67.886 | 80.356 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Time for the bias current to settle within 5% after the supply ramp ends, and after power-down is released | at most 10 | 3.545 | us | ss_cold tramp=1e-06 | 0 | 3.545 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Model bandwidth against the transistors' at the same corner | at least -10, at most 10 | -2.7948 | % | ss_cold | -2.7948 | 2.7524 | met (model against the core with its extracted leaves) |
+| Gain, full scale, untrimmed, at every common mode from 0.2 V to VDD-0.2 V; input stage extracted | at least 19.7, at most 20.3 | 20.232 | V/V | ff_hot | 19.851 | 20.232 | met (extracted conveyor and network leaves, other blocks schematic) |
+| -3 dB bandwidth into 2 pF at 0.2 V, 0.9 V and VDD-0.2 V common mode, with OUT near 0.2 V, VREF and 1.6 V; input stage extracted | at least 5 | 5.3884 | MHz | ss_cold | 5.3884 | 20.331 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Settling to 1% after a 20 mV input step at 0.9 V common mode, whole circuit | at most 250 | 167.26 | ns | ss_cold | 77.55 | 167.26 | met (extracted conveyor and network leaves, other blocks schematic) |
+| DC CMRR over 0.2 V to VDD-0.2 V, worst of the mismatch run | at least 50 | 53.936 | dB | tt sample 25 | 53.936 | 86.263 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Input offset at 0.9 V common mode, untrimmed, worst of the mismatch run | at least -6, at most 6 | -5.0461 | mV | tt sample 24 | -5.0461 | 2.562 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Shorted-input readback minus the input offset, worst of the mismatch run | at least -0.3, at most 0.3 | -0.0045424 | mV | tt sample 18 | -0.0045424 | 0.0044787 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Gain read from the injected step against the normal-mode gain | at least -0.5, at most 0.5 | -0.062353 | % | ff_hot | -0.062353 | -0.044618 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Supply current in normal mode, from a transient | at most 1.6 | 1.2983 | mA | tt | 1.2983 | 1.2983 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Gain of the whole circuit after power-up and a register write, typical corner | at least 19.7, at most 20.3 | 20.043 | V/V | tt | 20.043 | 20.043 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Gain of the whole circuit after power-up and a register write, every corner | at least 19.7, at most 20.3 | 20.065 | V/V | ss_cold | 19.982 | 20.065 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Phase margin of each conveyor's X loop, at every common mode, with OUT near 0.2 V, VREF and 1.6 V, least over every unity-gain crossing | at least 45 | 47.029 | deg | ff_hot | 47.029 | 85.377 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Phase margin of the DDCC X loop, with OUT near 0.2 V, VREF and 1.6 V, least over every unity-gain crossing | at least 45 | 58.924 | deg | ff_cold | 58.924 | 60.682 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Phase margin of the output amplifier loop with its feedback network and 2 pF, with OUT near 0.2 V, VREF and 1.6 V, least over every unity-gain crossing | at least 45 | 67.697 | deg | ff_cold | 67.697 | 79.959 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Time for the bias current to settle within 5% after the supply ramp ends, and after power-down is released | at most 10 | 3.401 | us | ss_cold tramp=1e-06 | 0 | 3.401 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Model bandwidth against the transistors' at the same corner | at least -10, at most 10 | 0.3754 | % | tt | -0.0659 | 0.3754 | met (model against the core with its extracted leaves) |
 | Failures of the self-checking register bench | at most 0 | 0 |  | tt | 0 | 0 | met (RTL and synthesised netlist in Icarus) |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met (RTL and synthesised netlist in Icarus) |
 | Routing violations after the OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met (routed register, OpenROAD flow and OpenSTA) |
 | Worst setup slack at the slow corner with a 5% derate | at least 0 | 11.988 | ns | tt | 11.988 | 11.988 | met (routed register, OpenROAD flow and OpenSTA) |
 | Worst hold slack at the fast corner with a 5% derate | at least 0 | 0.186 | ns | tt | 0.186 | 0.186 | met (routed register, OpenROAD flow and OpenSTA) |
-| DC CMRR over the full range, worst of the mismatch run | at least 60 | 54.226 | dB | tt sample 7 | 54.226 | 82.016 | missed (extracted conveyor and network leaves, other blocks schematic) (stretch) |
-| Input-referred noise from 1 kHz to 5 MHz, rms, estimated from .noise | at most 100 | 141.47 | uV | ss_hot | 92.503 | 141.47 | missed (extracted conveyor and network leaves, other blocks schematic) (stretch) |
-| Gain at every common mode over the mismatch run, resistor ratios included | at least 19.7, at most 20.3 | 19.601 | V/V | tt sample 20 | 19.601 | 20.336 | missed (extracted conveyor and network leaves, other blocks schematic) |
-| Small-signal CMRR at 0.9 V common mode and 1 kHz, worst of the mismatch run | at least 50 | 60.369 | dB | tt sample 4 | 60.369 | 105.21 | met (extracted conveyor and network leaves, other blocks schematic) |
+| DC CMRR over the full range, worst of the mismatch run | at least 60 | 53.936 | dB | tt sample 25 | 53.936 | 86.263 | missed (extracted conveyor and network leaves, other blocks schematic) (stretch) |
+| Input-referred noise from 1 kHz to 5 MHz, rms, estimated from .noise | at most 100 | 146.07 | uV | ss_hot | 97.786 | 146.07 | missed (extracted conveyor and network leaves, other blocks schematic) (stretch) |
+| Gain at every common mode over the mismatch run, resistor ratios included | at least 19.7, at most 20.3 | 20.384 | V/V | tt sample 6 | 19.628 | 20.384 | missed (extracted conveyor and network leaves, other blocks schematic) |
+| Input offset at 0.9 V common mode, mean plus and minus three sigma of the mismatch run | at least -6, at most 6 | -6.1084 | mV | tt, 3sigma of 30 samples | -6.1084 | 5.8088 | missed (extracted conveyor and network leaves, other blocks schematic) |
+| Small-signal CMRR at 0.9 V common mode and 1 kHz, worst of the mismatch run | at least 50 | 59.106 | dB | tt sample 4 | 59.106 | 93.362 | met (extracted conveyor and network leaves, other blocks schematic) |
 | Time from one test switch opening to the next one closing, at every write, ATB change and reset, with the routed register | at least 0 | 3.219 | ns | ff_cold | 3.219 | 31.041 | met (extracted conveyor and network leaves, other blocks schematic) |
 | Overshoot of OUT after each 20 mV input step at 0.9 V common mode, percent of the step, whole circuit | at most 20 | 0 | % | tt | 0 | 0 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Settling to 1% after full-scale steps (-35 mV to +35 mV and back) at 0.35 V and 1.4 V common mode, each level held 3 us | at most 250 | 186.04 | ns | ss_cold | 57.81 | 186.04 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Core supply current in power-down, averaged from 23 us to 28 us after the power-down edge | at most 1 | 0.0026779 | uA | tt | 0.0026779 | 0.0026779 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Core supply current in power-down at every corner, averaged from 23 us to 28 us after the power-down edge | at most 1 | 0.013217 | uA | ff_hot | 0.0025207 | 0.013217 | met (extracted conveyor and network leaves, other blocks schematic) (stretch) |
-| OUT in power-down, from full scale, averaged from 23 us to 28 us after the power-down edge | at least -50, at most 50 | 0.00026493 | mV | ff_hot | 6.1314e-05 | 0.00026493 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Peak OUT error after 100 mV common-mode steps in 10 ns at 0.9 V and 17.5 mV, and after a droop with a load step | at most 70 | 95.892 | mV | ff_cold | 28.111 | 95.892 | missed (extracted conveyor and network leaves, other blocks schematic) |
-| Time for OUT to return within 1% after each common-mode step and after the droop with a load step | at most 250 | 166.64 | ns | ss_cold | 77.3 | 166.64 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Settling to 1% after full-scale steps (-35 mV to +35 mV and back) at 0.35 V and 1.4 V common mode, each level held 3 us | at most 250 | 189.86 | ns | ss_cold | 71.3 | 189.86 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Core supply current in power-down, averaged from 23 us to 28 us after the power-down edge | at most 1 | 0.0037167 | uA | tt | 0.0037167 | 0.0037167 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Core supply current in power-down at every corner, averaged from 23 us to 28 us after the power-down edge | at most 1 | 0.017965 | uA | ff_hot | 0.0037167 | 0.017965 | met (extracted conveyor and network leaves, other blocks schematic) (stretch) |
+| OUT in power-down, from full scale, averaged from 23 us to 28 us after the power-down edge | at least -50, at most 50 | 0.00026498 | mV | ff_hot | 6.1289e-05 | 0.00026498 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Peak OUT error after 100 mV common-mode steps in 10 ns at 0.9 V and 17.5 mV, and after a droop with a load step | at most 70 | 116.93 | mV | ff_cold | 29.168 | 116.93 | missed (extracted conveyor and network leaves, other blocks schematic) |
+| Time for OUT to return within 1% after each common-mode step and after the droop with a load step | at most 250 | 172 | ns | ss_cold | 69.66 | 172 | met (extracted conveyor and network leaves, other blocks schematic) |
 
 ## Pins
 
