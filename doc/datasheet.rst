@@ -3,7 +3,7 @@ IndRailSense datasheet
 
 IndRailSense is a current-mode instrumentation amplifier hard macro for per-rail current telemetry, built with SKY130 1.8 V devices. It amplifies the drop across a core-rail shunt by +20 V/V into the 2 pF sampling capacitor of the following ADC, with at least 5 MHz of bandwidth, over an input common mode from 0.2 V to VDD - 0.2 V. Two rail-to-rail CCII+ conveyors copy INP and INN onto their X nodes, so the differential input flows through R2 as a current. Class-AB mirrors copy that current to the Z nodes, where R1 returns it to VREF. A DDCC forces the difference of the two Z voltages across R3 and delivers the same current into the virtual ground of a two-stage Miller amplifier, whose feedback resistor R4 sets OUT. The gain is a ratio of res_high_po unit counts, 2·R1/R2 · R4/R3 = 5 · 4, and OUT rises when INP is above INN. A serial test register lets the production tester short the inputs, inject a known step, route an X node to the analog test bus (ATB) or power the macro down.
 
-Every figure below names the run that made it and says whether it comes from the extracted layout, the schematic or the model. In the sign-off configuration (``signoff/indrailsense.toml``) the input stage's two drawn leaves, the conveyor and the R1/R2 network, are simulated from their extracted netlists (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. The design benches (``benches/design.toml``) simulate every block from its schematic. The electrical characteristics, the supply current, the area of the input stage and the model figures come from runs of the present circuit, with its class-AB conveyor. The sections on wake-up, the test modes, the test bus, power-down, switch leakage, noise, CMRR against frequency, headroom and the typical curves give runs of the previous conveyor (quasi-floating MON gate, commit c044d17 and earlier), each named where it is given, and were not run again on the present one.
+Every figure below names the run that made it and says whether it comes from the extracted layout, the schematic or the model. In the sign-off configuration (``signoff/indrailsense.toml``) the input stage's two drawn leaves, the conveyor and the R1/R2 network, are simulated from their extracted netlists (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. The design benches (``benches/design.toml``) simulate every block from its schematic. The electrical characteristics, the supply current, the area of the input stage and the model figures come from runs of the present circuit, with its class-AB conveyor. The sections on wake-up, the test modes, the test bus, power-down, switch leakage, noise, CMRR against frequency, headroom and the typical curves give runs of the previous conveyor (quasi-floating MON gate, commit c044d17 and earlier), each named where it is given, and were not run again on the present one, except the supply current across the mode changes and the wake-up, which the modes bench gives at tt on the present circuit.
 
 Pins
 ----
@@ -59,9 +59,9 @@ Wake-up
      - Where
      - Run
    * - Bias current within 5% after the supply ramp ends, or after power-down is released (startup bench, ramps of 1 us and 1 ms)
-     - 3.557 us worst, limit 10 us
+     - 3.401 us worst, limit 10 us
      - ss_cold, 1 us ramp
-     - CI run of commit 3390d2d, input stage extracted
+     - CI run of commit 658bede, extracted conveyor and network
    * - Clamp release (bias-good) after the supply ramp and after power-down
      - 1.60 us to 3.16 us after the ramp, 1.77 us to 3.32 us after power-down (2.36 us and 2.52 us at tt)
      - ss_cold worst, ff_hot least
@@ -159,7 +159,7 @@ The same design bench, run at every corner on commit 1e4aea5 (schematic), holds 
 
 The supply current of this bench is averaged over the last microsecond of each mode, 4 us after the change. At ss_cold and ss_hot the highest figure is the one after the wake-up (4.8% and 6.9% above normal mode), because MON's quasi-floating gate recovers from VSS slowly.
 
-The supply current is not steady across a mode change. In the same bench at tt on commit b51d901 (schematic), each mode change drew a peak of 1.28 mA to 1.65 mA, above 1.1 mA for 2 ns to 6 ns (70 ns when X_P is switched onto ATB). At the wake-up from power-down the core drew up to 3.55 mA, 0.21 us after the release, and stayed above 1.5 mA for 1.8 us while the loops and their capacitors charged, with a brief 0.28 mA back into VDD at the release edge. The supply of the macro must hold its level against this inrush, which is above the 1.6 mA of the normal-mode row.
+The supply current is not steady across a mode change. In the design bench ``modes`` at tt (``signoff sim benches/design.toml modes --corner tt`` on commit 3eacd3c, schematic), each change between the powered modes draws a peak of 1.60 mA to 1.76 mA, and the power-down edge 2.11 mA. At the wake-up from power-down the core draws up to 8.5 mA, 0.28 us after the release and above 4 mA for about 35 ns, then carries a ringing near 85 MHz of up to 1.5 mA peak to peak that dies out within about 0.4 us, and stays above 1.6 mA for 0.45 us in all while the loops and their capacitors charge. OUT is clamped to VSS all the while. The supply of the macro must hold its level against this inrush, which is far above the 1.6 mA of the normal-mode row. The other corners were not run on the present circuit.
 
 Analog test bus
 ~~~~~~~~~~~~~~~

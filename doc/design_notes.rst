@@ -43,7 +43,7 @@ Bias-good reaches the clamp through a delay: a small copy of the unit current ch
 Every mode in turn
 ~~~~~~~~~~~~~~~~~~
 
-On the class-AB conveyor the same bench at tt (commit c3a1b57, schematic) reads OUT as 1.2520 V in normal mode, 0.9016 V shorted, 1.3019 V and 0.5022 V injected (19.99 V/V from the steps), 1.2882 V and 1.2167 V with X_P and X_N on ATB, 11 nV in power-down and 1.2520 V after the wake-up. Every change between normal, shorted and injected modes is within 0.02% of its final level 250 ns after the edge, so the tail described below is gone, and the ATB changes move OUT for under 1 us while the tester bus charges. The core draws 1.254 mA in every powered mode, with peaks of 1.57 mA to 1.72 mA at the mode changes, 2.09 mA at the power-down edge and 5.74 mA 0.21 us after the wake-up, above 1.6 mA for 0.27 us. OUT rises to 1.57 V at the power-down edge before the clamp takes it, and after the wake-up the clamp lets go 2.59 us after the release and OUT peaks at 1.38 V. The rest of this section describes the previous conveyor.
+On the present class-AB conveyor the same bench at tt (``signoff sim benches/design.toml modes --corner tt`` on commit 3eacd3c, schematic) reads OUT as 1.2527 V in normal mode, 0.9015 V shorted, 1.3027 V and 0.5012 V injected (20.04 V/V from the steps), 1.2889 V and 1.2173 V with X_P and X_N on ATB, 11 nV in power-down and 1.2527 V after the wake-up. Every change between normal, shorted and injected modes is within 0.025% of its final level 250 ns after the edge, and switching X_P onto ATB holds OUT above 1.7 V for 0.29 us while the tester bus charges. The core draws 1.291 mA to 1.301 mA in every powered mode and 4.4 nA in power-down, with peaks of 1.60 mA to 1.76 mA at the mode changes and 2.11 mA at the power-down edge, where OUT rises to 1.56 V before the clamp takes it. At the wake-up the core current peaks at 8.5 mA 0.28 us after the release, then rings near 85 MHz with up to 1.5 mA peak to peak for about 0.4 us, and is above 1.6 mA for 0.45 us in all; on commit c3a1b57 the same bench read a 5.74 mA peak. Which loop rings while the bias comes up was not traced. The clamp holds OUT at VSS through it and lets go 2.48 us after the release, and OUT peaks at 1.38 V. The rest of this section describes the previous conveyor.
 
 The design bench ``modes`` steps the core through normal, shorted, inject +, inject -, X_P and X_N on ATB (with the normal switch on), 8 us of power-down and a wake-up, 4 us each, through the kit inverters of the bench harness, at 0.9 V and 17.5 mV of differential input. Its run at tt on commit 9d296b3 (schematic conveyors, the design configuration) read OUT as 1.2525 V in normal mode, 0.9034 V shorted, 1.3002 V and 0.5053 V injected (a gain of 19.87 from the steps), 1.2852 V and 1.2169 V with X_P and X_N on ATB, ATB at 0.8993 V and 0.8821 V, 1.3 uV in power-down and 1.2510 V after the wake-up. The core drew 0.956 mA to 0.969 mA in every mode that is powered up, and 3.9 nA in power-down. What the waveforms show beside those figures:
 
@@ -272,7 +272,7 @@ Still short
 The figures of this list come from the CI run of commit 658bede (extracted leaves) unless another run is named.
 
 * The conveyor loops cross over at 5.7 MHz to 30 MHz at the slow corners (stability bench), below four times the R4 C4 pole, so the front end and not R4 C4 sets the bandwidth at ss_cold and low common mode. The bandwidth there is 5.39 MHz with C4 at 0.22 pF, and the spread between the lowest and the highest corner is 5.39 MHz to 20.3 MHz. A smaller grounded capacitor at ``sum`` (3.8 pF) gave 5.42 MHz at ss_cold on commit 69ef2de but took the common-mode margin at ff_hot to 41.5 deg, and a 62 uA PMOS tail took it to 44.6 deg (scratch copies), so neither was kept.
-* The common-mode step error is 29 mV to 117 mV, 10 of 15 figures above the 70 mV limit and 117 mV at ff_cold (96 mV before the offset pass), set by the Miller current that both conveyors copy into Z and by the ringing after the step to 0.8 V, which the lower common-mode margin lengthens.
+* The common-mode step error is 29 mV to 117 mV, 10 of 15 figures above the 70 mV limit and 117 mV at ff_cold (96 mV before the offset pass), set by the Miller current that both conveyors copy into Z and by the ringing after the step to 0.8 V. In the OUT record of the same run that step moves OUT by -80 mV and +117 mV at ff_cold and -78 mV and +102 mV at tt, ringing at about 33 MHz and 28 MHz for about 100 ns.
 * The input offset's mean ± 3 sigma (-6.11 mV to 5.81 mV against ±6 mV), for the reasons in the section Offset over mismatch.
 * ``ccii_zx`` spread at ss_cold (0.69% on the schematic after pass 11, not run again since) against 0.25%. The conveyor's own Z/X row (``signoff/conveyor.toml``) is met, at 0.9956 to 0.9984.
 * ``ccii_zx_frequency`` up to 30 MHz (27% to 64% against 2% on commit 271984e, not run again since), set by the input pairs' gate capacitance on X, which the offset target sizes.
