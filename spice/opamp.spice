@@ -11,6 +11,13 @@ xmbn2 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.
 xmbp3 nt pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA
 xmbn3 nt nt vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ low density
 
+* sink bias
+* the sink has a leg of its own at a fifth of the nb density, so its vdsat
+* stays under 0.2 V at every corner, and out at the bottom of its swing reaches
+* no bias that the conveyors and the ddcc share
+xmbp4 ns pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA
+xmbn4 ns ns vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ a fifth of the nb density, sink ratio 20
+
 * input pair
 xmt tail nt vss vss sky130_fd_pr__nfet_01v8 w=96 l=2 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ 60 uA, slew of the miller capacitor
 xm1 fo inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ moderate inversion, wide linear range for fast steps on sum
@@ -29,7 +36,7 @@ cwo1 o1 vss 5f $ wire load
 
 * output stage
 xmo out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86 $ weak inversion, gain at 0.1 V vsd
-xmsink out nb vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 190 uA, falling slew into 2 pF and c4
+xmsink out ns vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 $ 190 uA, falling slew into 2 pF and c4; vdsat 0.13 V at ff_hot, saturated at out = 0.2 V
 cwout out vss 10f $ wire load
 
 * miller compensation
