@@ -45,7 +45,7 @@ Normal operation
 
 RESET_N must be held low while VDD ramps. Reset leaves the register in normal mode, powered up, with ATB off, so no register write is needed before use. The bias starts on its own once the supply is up, and an internal bias-good signal holds OUT clamped to VSS until every loop has settled. OUT is then VREF + 20·(V_INP - V_INN) and may be sampled.
 
-The macro draws about 1.30 mA from VDD at 1.8 V and tt (1.2983 mA in the top bench of the CI run of commit 658bede, extracted conveyor and network). The return currents of R1 and R3 flow in VREF, so the reference must hold its level against up to 30 uA. There is no DC servo and no trim. The tester can read the untrimmed offset and the gain through the shorted and injected modes below.
+The macro draws about 1.29 mA from VDD at 1.8 V and tt (1.2869 mA in the top bench of the ``signoff run`` of commit eee9177, extracted conveyor and network). The return currents of R1 and R3 flow in VREF, so the reference must hold its level against up to 30 uA. There is no DC servo and no trim. The tester can read the untrimmed offset and the gain through the shorted and injected modes below.
 
 Wake-up
 ~~~~~~~
@@ -59,9 +59,9 @@ Wake-up
      - Where
      - Run
    * - Bias current within 5% after the supply ramp ends, or after power-down is released (startup bench, ramps of 1 us and 1 ms)
-     - 3.401 us worst, limit 10 us
+     - 3.49 us worst, limit 10 us
      - ss_cold, 1 us ramp
-     - CI run of commit 658bede, extracted conveyor and network
+     - ``signoff run`` of commit eee9177, extracted conveyor and network
    * - Clamp release (bias-good) after the supply ramp and after power-down
      - 1.60 us to 3.16 us after the ramp, 1.77 us to 3.32 us after power-down (2.36 us and 2.52 us at tt)
      - ss_cold worst, ff_hot least
@@ -266,7 +266,7 @@ Positive currents flow into the pin. The worst case is the shorted mode at the t
 Electrical characteristics
 --------------------------
 
-The rows below are the specification's, with the project's own rows, from the CI run of commit 658bede (``.ci/run`` on a clean clone, 2026-12-26), which simulated the input stage's extracted leaves and the other blocks from their schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 100 C), ff_cold (1.9 V, 0 C) and ff_hot (1.9 V, 100 C), with resistors and capacitors high at the slow corners and low at the fast ones. Mismatch rows use 30 samples with fixed seeds at tt. Rows that are missed stand in ``signoff/pending`` with their reasons.
+The rows below are the specification's, with the project's own rows, from ``signoff run signoff/indrailsense.toml`` on commit eee9177 (2026-12-26), which simulated the input stage's extracted leaves and the other blocks from their schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 100 C), ff_cold (1.9 V, 0 C) and ff_hot (1.9 V, 100 C), with resistors and capacitors high at the slow corners and low at the fast ones. Mismatch rows use 30 samples with fixed seeds at tt. Rows that are missed stand in ``signoff/pending`` with their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -284,12 +284,12 @@ The rows below are the specification's, with the project's own rows, from the CI
      - met
    * - -3 dB bandwidth into 2 pF at 0.2 V, 0.9 V and VDD-0.2 V common mode, with OUT near 0.2 V, VREF and 1.6 V; input stage extracted
      - at least 5 MHz
-     - 5.3884 MHz (5.3884 to 20.331)
+     - 5.3498 MHz (5.3498 to 19.123)
      - ss_cold
      - met
    * - Settling to 1% after a 20 mV input step at 0.9 V common mode, whole circuit
      - at most 250 ns
-     - 167.26 ns (77.55 to 167.26)
+     - 166.66 ns (79.66 to 166.66)
      - ss_cold
      - met
    * - DC CMRR over 0.2 V to VDD-0.2 V, worst of the mismatch run
@@ -299,13 +299,13 @@ The rows below are the specification's, with the project's own rows, from the CI
      - met
    * - Input offset at 0.9 V common mode, untrimmed, worst of the mismatch run
      - at least -6, at most 6 mV
-     - -5.0461 mV (-5.0461 to 2.562)
-     - tt sample 24
+     - -4.3617 mV (-4.3617 to 2.9952)
+     - tt sample 19
      - met
    * - Shorted-input readback minus the input offset, worst of the mismatch run
      - at least -0.3, at most 0.3 mV
-     - -0.0045424 mV (-0.0045424 to 0.0044787)
-     - tt sample 18
+     - 0.006046 mV (-0.0057044 to 0.006046)
+     - tt sample 4
      - met
    * - Gain read from the injected step against the normal-mode gain
      - at least -0.5, at most 0.5 %
@@ -314,12 +314,12 @@ The rows below are the specification's, with the project's own rows, from the CI
      - met
    * - Supply current in normal mode, from a transient
      - at most 1.6 mA
-     - 1.2983 mA (1.2983 to 1.2983)
+     - 1.2869 mA (1.2869 to 1.2869)
      - tt
      - met
    * - Gain of the whole circuit after power-up and a register write, typical corner
      - at least 19.7, at most 20.3 V/V
-     - 20.043 V/V (20.043 to 20.043)
+     - 20.044 V/V (20.044 to 20.044)
      - tt
      - met
    * - Gain of the whole circuit after power-up and a register write, every corner
@@ -329,28 +329,28 @@ The rows below are the specification's, with the project's own rows, from the CI
      - met
    * - Phase margin of each conveyor's X loop, at every common mode, with OUT near 0.2 V, VREF and 1.6 V, least over every unity-gain crossing
      - at least 45 deg
-     - 47.029 deg (47.029 to 85.377)
+     - 46.841 deg (46.841 to 87.742)
      - ff_hot
      - met
    * - Phase margin of the DDCC X loop, with OUT near 0.2 V, VREF and 1.6 V, least over every unity-gain crossing
      - at least 45 deg
-     - 58.924 deg (58.924 to 60.682)
-     - ff_cold
+     - 58.219 deg (58.219 to 67.581)
+     - ff_hot
      - met
    * - Phase margin of the output amplifier loop with its feedback network and 2 pF, with OUT near 0.2 V, VREF and 1.6 V, least over every unity-gain crossing
      - at least 45 deg
-     - 67.697 deg (67.697 to 79.959)
+     - 62.952 deg (62.952 to 77.395)
      - ff_cold
      - met
    * - Time for the bias current to settle within 5% after the supply ramp ends, and after power-down is released
      - at most 10 us
-     - 3.401 us (0 to 3.401)
+     - 3.49 us (0 to 3.49)
      - ss_cold tramp=1e-06
      - met
    * - Model bandwidth against the transistors' at the same corner
      - at least -10, at most 10 %
-     - 0.3754 % (-0.0659 to 0.3754)
-     - tt
+     - -1.6796 % (-1.6796 to -0.9562)
+     - ff_cold
      - met
    * - Failures of the self-checking register bench
      - at most 0
@@ -384,17 +384,17 @@ The rows below are the specification's, with the project's own rows, from the CI
      - missed, stretch
    * - Input-referred noise from 1 kHz to 5 MHz, rms, estimated from .noise
      - at most 100 uV
-     - 146.07 uV (97.786 to 146.07)
+     - 146.08 uV (97.79 to 146.08)
      - ss_hot
      - missed, stretch
    * - Gain at every common mode over the mismatch run, resistor ratios included
      - at least 19.7, at most 20.3 V/V
-     - 20.384 V/V (19.628 to 20.384)
+     - 20.381 V/V (19.626 to 20.381)
      - tt sample 6
      - missed
    * - Input offset at 0.9 V common mode, mean plus and minus three sigma of the mismatch run
      - at least -6, at most 6 mV
-     - -6.1084 mV (-6.1084 to 5.8088)
+     - -6.1193 mV (-6.1193 to 6.0052)
      - tt, 3sigma of 30 samples
      - missed
    * - Small-signal CMRR at 0.9 V common mode and 1 kHz, worst of the mismatch run
@@ -409,41 +409,41 @@ The rows below are the specification's, with the project's own rows, from the CI
      - met
    * - Overshoot of OUT after each 20 mV input step at 0.9 V common mode, percent of the step, whole circuit
      - at most 20 %
-     - 0 % (0 to 0)
-     - tt
+     - 0.01 % (0 to 0.01)
+     - ff_cold
      - met
    * - Settling to 1% after full-scale steps (-35 mV to +35 mV and back) at 0.35 V and 1.4 V common mode, each level held 3 us
      - at most 250 ns
-     - 189.86 ns (71.3 to 189.86)
+     - 173.08 ns (73.89 to 173.08)
      - ss_cold
      - met
    * - Core supply current in power-down, averaged from 23 us to 28 us after the power-down edge
      - at most 1 uA
-     - 0.0037167 uA (0.0037167 to 0.0037167)
+     - 0.0037325 uA (0.0037325 to 0.0037325)
      - tt
      - met
    * - Core supply current in power-down at every corner, averaged from 23 us to 28 us after the power-down edge
      - at most 1 uA
-     - 0.017965 uA (0.0037167 to 0.017965)
+     - 0.018004 uA (0.0037325 to 0.018004)
      - ff_hot
      - met, stretch
    * - OUT in power-down, from full scale, averaged from 23 us to 28 us after the power-down edge
      - at least -50, at most 50 mV
-     - 0.00026498 mV (6.1289e-05 to 0.00026498)
-     - ff_hot
+     - -0.0060736 mV (-0.0060736 to -0.002281)
+     - ss_hot
      - met
    * - Peak OUT error after 100 mV common-mode steps in 10 ns at 0.9 V and 17.5 mV, and after a droop with a load step
      - at most 70 mV
-     - 116.93 mV (29.168 to 116.93)
+     - 117.77 mV (29.311 to 117.77)
      - ff_cold
      - missed
    * - Time for OUT to return within 1% after each common-mode step and after the droop with a load step
      - at most 250 ns
-     - 172 ns (69.66 to 172)
+     - 172.51 ns (69.75 to 172.51)
      - ss_cold
      - met
 
-The analog figures of this table come from the extracted conveyor and network leaves with the other blocks on their schematics, and the whole-circuit benches (top, matrix) simulate the register as routed. The model row compares the model with the transistors, the logic rows come from Icarus on the RTL and on the synthesised netlist with the kit's cell models, and the flow rows from the stock OpenROAD flow and OpenSTA on the routed register. The timing views of the flow are more pessimistic than the macro's range (1.60 V and -40 C). The mismatch gain row, the offset's mean ± 3 sigma and the common-mode step error are missed rows, and their reasons and recorded attempts are kept in ``signoff/pending``. The DC CMRR row is the specification's on the schematic, where the worst of the same 30 samples reads 51.5 dB (sample 21, ``signoff sim signoff/indrailsense.toml cmrr --corner tt --schematic --samples 30`` on commit 67eba55, the same circuit, every block from its schematic). The three stability rows name OUT near 0.2 V, VREF and 1.6 V and the least margin over every crossing, but their bench holds OUT at VREF and reads the first crossing of each loop, so their figures say nothing of OUT near 0.2 V, where a run of each loop opened alone at its sense gate, outside this project's benches, reads three loops below 45 deg at ff_hot (stability_output_levels in ``signoff/pending``). The bandwidth spreads from 5.39 MHz (ss_cold) to 20.3 MHz (ff_cold), 3.8 times, while each corner's own R4 C4 pole, which the ac bench prints, runs from 11.1 MHz (ss_hot) and 11.7 MHz (ss_cold) to 15.0 MHz (tt), 20.5 MHz (ff_cold) and 19.5 MHz (ff_hot), so the front end and not R4 C4 sets the bandwidth, most of all at the slow corners. The curves of ``make plots`` were not drawn again on the present circuit.
+The analog figures of this table come from the extracted conveyor and network leaves with the other blocks on their schematics, and the whole-circuit benches (top, matrix) simulate the register as routed. The model row compares the model with the transistors, the logic rows come from Icarus on the RTL and on the synthesised netlist with the kit's cell models, and the flow rows from the stock OpenROAD flow and OpenSTA on the routed register. The timing views of the flow are more pessimistic than the macro's range (1.60 V and -40 C). The mismatch gain row, the offset's mean ± 3 sigma and the common-mode step error are missed rows, and their reasons and recorded attempts are kept in ``signoff/pending``. The DC CMRR row is the specification's on the schematic, where the worst of the same 30 samples reads 51.5 dB (sample 21, ``signoff sim signoff/indrailsense.toml cmrr --corner tt --schematic --samples 30`` on commit 67eba55, every block from its schematic, before the output sink had its own bias leg, and not run again since; the extracted figure reads 53.9 dB on both circuits). The stability bench reads every loop with OUT near 0.2 V, VREF and 1.6 V at 0.2 V, 0.9 V and VDD - 0.2 V of common mode, opens each conveyor on its own side at full scale, and takes the least margin over every unity-gain crossing. The bandwidth spreads from 5.35 MHz (ss_cold) to 19.1 MHz (ff_cold), 3.6 times, while each corner's own R4 C4 pole, which the ac bench prints, runs from 11.1 MHz (ss_hot) and 11.7 MHz (ss_cold) to 15.0 MHz (tt), 20.5 MHz (ff_cold) and 19.5 MHz (ff_hot), so the front end and not R4 C4 sets the bandwidth, most of all at the slow corners. The curves of ``make plots`` were not drawn again on the present circuit.
 
 Noise
 ~~~~~
@@ -602,12 +602,12 @@ The design bench ``headroom`` takes the operating point of the core at 0.2 V, 0.
      - 31
      - 17
    * - output amplifier
-     - output sink (xmsink)
-     - OUT at 0.203 V
-     - 0.203
-     - 0.152
-     - 51
-     - -22
+     - output sink (xmsink), on its own bias leg, commit eee9177
+     - OUT at 0.202 V
+     - 0.202
+     - 0.076
+     - 126
+     - 91
    * - bias
      - degenerated NMOS (xmn2)
      - any
@@ -618,7 +618,7 @@ The design bench ``headroom`` takes the operating point of the core at 0.2 V, 0.
 
 Node voltages at ss_cold against their limits: the conveyors' summing node stays at 1.157 V or more (at least 0.4 V above VSS is required), the X nodes reach 0.183 V to 1.518 V (the full range is 0.1825 V to 1.5175 V), the DDCC X node stays within 0.725 V to 1.073 V (0.72 V to 1.08 V allowed) and OUT reaches 0.203 V to 1.605 V.
 
-The lvt pair tails of the conveyors (xmsm, xmnt) read negative margins at 0.2 V only because that pair is cut off there by design. The PMOS pair tail has 2 mV at 1.5 V, where its current is steered into the lvt pair through the tail switch, and 7 mV at 0.9 V. The output PMOS of the amplifier runs in weak inversion with 94 mV across it at 1.6 V, as planned, and the cascoded first stage keeps the loop gain (the gain row is met at every corner). At ss_hot and OUT = 0.2 V the output sink is 22 mV short of its VDSAT at 137 uA, so the falling slew is then set by a device at the edge of saturation.
+The lvt pair tails of the conveyors (xmsm, xmnt) read negative margins at 0.2 V only because that pair is cut off there by design. The PMOS pair tail has 2 mV at 1.5 V, where its current is steered into the lvt pair through the tail switch, and 7 mV at 0.9 V. The output PMOS of the amplifier runs in weak inversion with 94 mV across it at 1.6 V, as planned, and the cascoded first stage keeps the loop gain (the gain row is met at every corner). The output sink runs at a fifth of the nb density from a bias leg of its own, so it stays saturated at OUT = 0.2 V at both slow corners; its row comes from the same bench on commit eee9177 (schematic), and the other rows are those of commit 1e4aea5.
 
 Area
 ----
@@ -680,7 +680,7 @@ The curves are drawn by ``tools/plots.py`` from the wrdata records of the runs t
 Behavioural model
 -----------------
 
-The Verilog-A model ``model/indrailsense.va`` (gain, two poles, common-mode gain with one zero, offset, input noise density and clipping) takes its parameters from block runs at each corner, described in `the model description <model.rst>`_ with what it leaves out. Its -3 dB frequency is compared with the whole core's at 0.9 V by the model bench (the ``model`` bench of the CI run of commit 658bede, extracted conveyor and network):
+The Verilog-A model ``model/indrailsense.va`` (gain, two poles, common-mode gain with one zero, offset, input noise density and clipping) takes its parameters from block runs at each corner, described in `the model description <model.rst>`_ with what it leaves out. Its -3 dB frequency is compared with the whole core's at 0.9 V by the model bench (the ``model`` bench of the ``signoff run`` of commit eee9177, extracted conveyor and network):
 
 .. list-table:: Model against the transistors
    :header-rows: 1
@@ -693,22 +693,22 @@ The Verilog-A model ``model/indrailsense.va`` (gain, two poles, common-mode gain
      - ff_cold
      - ff_hot
    * - core bandwidth (MHz)
-     - 9.06
-     - 5.89
-     - 6.12
-     - 15.60
-     - 14.94
-   * - model bandwidth (MHz)
      - 9.09
-     - 5.89
-     - 6.14
-     - 15.61
-     - 14.93
+     - 5.90
+     - 6.12
+     - 15.86
+     - 15.12
+   * - model bandwidth (MHz)
+     - 8.99
+     - 5.82
+     - 6.06
+     - 15.59
+     - 14.89
    * - bw_error_pct (limit ±10%)
-     - 0.38
-     - -0.01
-     - 0.37
-     - 0.00
-     - -0.07
+     - -1.11
+     - -1.28
+     - -0.96
+     - -1.68
+     - -1.51
 
-The model agrees within 0.4% at every corner, because each of its two poles is read from its block run at the frequency where the two block runs together fall 3 dB (see the model description). No other figure of this datasheet comes from the model.
+The model lies 0.96% to 1.68% under the transistors at every corner; each of its two poles is read from its block run at the frequency where the two block runs together fall 3 dB (see the model description). No other figure of this datasheet comes from the model.

@@ -189,7 +189,7 @@ The kit's mismatch model gives every MOSFET one threshold shift, of 3.36 mV·um 
      - 2.51
      - 2.01
 
-An output device and its Z copy matter because any difference between them at the 26 uA quiescent current is a Z current that R2/2 refers to the input, so the gate step reaches the input as gm times 2 kohm. The fold sinks and loads reach it as their gm over the input pair's. MON and MZN are therefore standard nfet_01v8 100/1 rather than lvt, the input pair is 120/2, the fold loads 396/2.8, the DDCC's fold sources 49.5/5.66 and its mirror 11.3/2.83. In the CI run of commit 658bede the offset reads -5.05 mV to 2.56 mV over 30 samples at tt with a sigma of 1.99 mV, so mean ± 3 sigma spans -6.11 mV to 5.81 mV, 0.11 mV outside the offset_spread row, which stays open. The DC CMRR reads 53.9 dB worst in the same run on the extracted leaves, and 51.5 dB worst on the schematic (``signoff sim signoff/indrailsense.toml cmrr --corner tt --schematic --samples 30`` on commit 67eba55, sample 21), where the specification holds it.
+An output device and its Z copy matter because any difference between them at the 26 uA quiescent current is a Z current that R2/2 refers to the input, so the gate step reaches the input as gm times 2 kohm. The fold sinks and loads reach it as their gm over the input pair's. MON and MZN are therefore standard nfet_01v8 100/1 rather than lvt, the input pair is 120/2, the fold loads 396/2.8, the DDCC's fold sources 49.5/5.66 and its mirror 11.3/2.83. In the ``signoff run`` of commit eee9177 the offset reads -4.36 mV to 3.00 mV over 30 samples at tt with a sigma of 2.02 mV, so mean ± 3 sigma spans -6.12 mV to 6.01 mV, 0.12 mV outside the offset_spread row, which stays open (-6.11 mV to 5.81 mV in the CI run of commit 658bede; the draws of the same seeds moved when the output amplifier gained two devices). The DC CMRR reads 53.9 dB worst in the same run on the extracted leaves, and 51.5 dB worst on the schematic (``signoff sim signoff/indrailsense.toml cmrr --corner tt --schematic --samples 30`` on commit 67eba55, sample 21, before the sink's bias leg, not run again), where the specification holds it.
 
 Sizing passes
 ~~~~~~~~~~~~~
@@ -271,14 +271,14 @@ Still short
 
 The figures of this list come from the CI run of commit 658bede (extracted leaves) unless another run is named.
 
-* The conveyor loops cross over at 5.7 MHz to 30 MHz at the slow corners (stability bench), below four times the R4 C4 pole, so the front end and not R4 C4 sets the bandwidth at ss_cold and low common mode. The bandwidth there is 5.39 MHz with C4 at 0.22 pF, and the spread between the lowest and the highest corner is 5.39 MHz to 20.3 MHz. A smaller grounded capacitor at ``sum`` (3.8 pF) gave 5.42 MHz at ss_cold on commit 69ef2de but took the common-mode margin at ff_hot to 41.5 deg, and a 62 uA PMOS tail took it to 44.6 deg (scratch copies), so neither was kept.
-* The common-mode step error is 29 mV to 117 mV, 10 of 15 figures above the 70 mV limit and 117 mV at ff_cold (96 mV before the offset pass), set by the Miller current that both conveyors copy into Z and by the ringing after the step to 0.8 V. In the OUT record of the same run that step moves OUT by -80 mV and +117 mV at ff_cold and -78 mV and +102 mV at tt, ringing at about 33 MHz and 28 MHz for about 100 ns.
-* The input offset's mean ± 3 sigma (-6.11 mV to 5.81 mV against ±6 mV), for the reasons in the section Offset over mismatch.
+* The conveyor loops cross over at 5.7 MHz to 30 MHz at the slow corners (stability bench), below four times the R4 C4 pole, so the front end and not R4 C4 sets the bandwidth at ss_cold and low common mode. The bandwidth there is 5.35 MHz with C4 at 0.22 pF, and the spread between the lowest and the highest corner is 5.35 MHz to 19.1 MHz (``signoff run`` of commit eee9177). A smaller grounded capacitor at ``sum`` (3.8 pF) gave 5.42 MHz at ss_cold on commit 69ef2de but took the common-mode margin at ff_hot to 41.5 deg, and a 62 uA PMOS tail took it to 44.6 deg (scratch copies), so neither was kept.
+* The common-mode step error is 29 mV to 118 mV, 10 of 15 figures above the 70 mV limit and 117.8 mV at ff_cold (``signoff run`` of commit eee9177; 116.9 mV in the CI run of commit 658bede, 96 mV before the offset pass), set by the Miller current that both conveyors copy into Z and by the ringing after the step to 0.8 V. In the OUT record of the CI run of commit 658bede that step moves OUT by -80 mV and +117 mV at ff_cold and -78 mV and +102 mV at tt, ringing at about 33 MHz and 28 MHz for about 100 ns.
+* The input offset's mean ± 3 sigma (-6.12 mV to 6.01 mV against ±6 mV), for the reasons in the section Offset over mismatch.
 * ``ccii_zx`` spread at ss_cold (0.69% on the schematic after pass 11, not run again since) against 0.25%. The conveyor's own Z/X row (``signoff/conveyor.toml``) is met, at 0.9956 to 0.9984.
 * ``ccii_zx_frequency`` up to 30 MHz (27% to 64% against 2% on commit 271984e, not run again since), set by the input pairs' gate capacitance on X, which the offset target sizes.
-* The common-mode margin is 47.0 deg at ff_hot and 47.5 deg at ff_cold, against a 55 deg aim (the row's limit is 45 deg).
-* Headroom at 1.7 V (design bench ``headroom`` with ``--schematic`` at ss_cold and ss_hot, commit 67eba55 with the bench's device types corrected): the fold cascode ``xmp6`` keeps 1 mV to 34 mV at ss_hot, saturated but short of the 50 mV aim, and the fold sinks keep 53 mV at 0.2 V at ss_cold and 47 mV at ss_hot, where they carry the PMOS pair's current. The lvt pair's tails are off at 0.2 V by design. The DDCC keeps 52 mV and 68 mV and the output amplifier 74 mV and 56 mV at ss_cold and ss_hot. The rail devices read -13 mV (output PMOS at 1.6 V) at ss_cold and -43 mV and -20 mV (output PMOS, sink at 0.2 V) at ss_hot, and the ac bench at those output levels holds 5 MHz.
-* The gain over mismatch (19.63 V/V to 20.38 V/V, 22 of 450 values outside).
+* The common-mode margin is 46.8 deg at ff_hot and 47.3 deg at ff_cold, against a 55 deg aim (the row's limit is 45 deg; ``signoff run`` of commit eee9177).
+* Headroom at 1.7 V (design bench ``headroom`` with ``--schematic`` at ss_cold and ss_hot, commit 67eba55 with the bench's device types corrected): the fold cascode ``xmp6`` keeps 1 mV to 34 mV at ss_hot, saturated but short of the 50 mV aim, and the fold sinks keep 53 mV at 0.2 V at ss_cold and 47 mV at ss_hot, where they carry the PMOS pair's current. The lvt pair's tails are off at 0.2 V by design. The DDCC keeps 52 mV and 68 mV and the output amplifier 74 mV and 56 mV at ss_cold and ss_hot. The output PMOS at 1.6 V, a rail device, reads -13 mV at ss_cold and -43 mV at ss_hot, and the ac bench at that output level holds 5 MHz. The output sink at 0.2 V, on its own bias leg since commit eee9177, keeps 126 mV and 91 mV (the same bench on that commit).
+* The gain over mismatch (19.63 V/V to 20.38 V/V, 23 of 450 values outside, ``signoff run`` of commit eee9177).
 
 Input stage and layout
 ----------------------
@@ -476,7 +476,7 @@ Failures
 Output amplifier
 ----------------
 
-The output amplifier has a folded-cascode first stage with an nfet_01v8_lvt pair (6/0.5) on a 60 uA tail and a pfet_01v8 output device (320/0.5) that runs in weak inversion, so it keeps some gain with 0.1 V across it at OUT = 1.6 V and VDD = 1.7 V. The tail has its own low-density bias (10 uA into a 16/2 diode), so its saturation voltage stays under the pair at ss_hot. A 190 uA sink sets the falling slew into 2 pF and C4. Miller compensation is 1.07 pF with a 2.4 kohm nulling resistor, so the tail slews the Miller capacitor at about 56 V/us. The output amplifier draws 309 uA at tt (block scratch bench ``current``, commit 2e40569).
+The output amplifier has a folded-cascode first stage with an nfet_01v8_lvt pair (6/0.5) on a 60 uA tail and a pfet_01v8 output device (320/0.5) that runs in weak inversion, so it keeps some gain with 0.1 V across it at OUT = 1.6 V and VDD = 1.7 V. The tail has its own low-density bias (10 uA into a 16/2 diode), so its saturation voltage stays under the pair at ss_hot. A 190 uA sink (400/2) sets the falling slew into 2 pF and C4. It has a bias leg of its own, a 10 uA pb copy into a 20/2 diode at a fifth of the nb density, so its VDSAT stays under 0.2 V and OUT at the bottom of its swing reaches no bias that the conveyors and the DDCC share. Miller compensation is 1.07 pF with a 2.4 kohm nulling resistor, so the tail slews the Miller capacitor at about 56 V/us. The output amplifier drew 309 uA at tt (block scratch bench ``current``, commit 2e40569), and the sink's bias leg adds 10 uA.
 
 C4 (0.42 pF, 14.4 um square) across R4 sets the macro's bandwidth. Because the DDCC's Z output is a current source, the output loop's feedback factor is close to 1 at high frequency. At OUT = VREF the loop crosses over at 4.6 to 5.1 times the R4·C4 pole of the same corner. At the ends of the swing the crossover falls to 2.0 to 3.8 times, least at OUT = 1.6 V at ss_hot (14 MHz), where the output PMOS has 0.1 V across it.
 
@@ -520,7 +520,7 @@ C4 (0.42 pF, 14.4 um square) across R4 sets the macro's bandwidth. Because the D
      - 11.7 to 13.7
      - 11.8 to 13.5
 
-The least margin of an inner device of the output amplifier is 74 mV at ss_cold and 56 mV at ss_hot (design bench ``headroom`` on commit 2e40569, schematic). The output PMOS at OUT = 1.6 V (-12 mV at ss_cold, -47 mV at ss_hot) and the sink at OUT = 0.2 V (51 mV at ss_cold, -22 mV at ss_hot) are short of saturation at 1.7 V by the locked swing, and are judged by the bandwidth at those output levels.
+The least margin of an inner device of the output amplifier is 74 mV at ss_cold and 56 mV at ss_hot (design bench ``headroom`` on commit 2e40569, schematic). The output PMOS at OUT = 1.6 V (-12 mV at ss_cold, -47 mV at ss_hot) is short of saturation at 1.7 V by the locked swing, and is judged by the bandwidth at that output level. The sink keeps 126 mV at ss_cold and 91 mV at ss_hot at OUT = 0.2 V (design bench ``headroom`` with ``--schematic`` on commit eee9177).
 
 Failures
 ~~~~~~~~
@@ -535,6 +535,7 @@ Failures
 * The 200/0.5 output device crossed over at 12.5 MHz at OUT = 1.6 V at ss_hot. A 320/0.5 device raised the block bandwidth there from 6.35 MHz to 6.57 MHz (scratch block deck). The output device is still short of saturation there.
 * The 60 uA tail on nb had 5 mV of margin at ss_hot with the input common mode at VREF, because its gate copies the nb density. The tail bias is a separate 16/2 diode at a fifth of that density.
 * The cascode bias of the folded mirror left 31 mV across the mirror at ss_cold. A 2/4 diode in place of 2/2 raised it to 74 mV.
+* With OUT near 0.2 V the 80/2 sink on nb left saturation: at ff_hot and -35 mV its VDS was 0.204 V against a VDSAT of 0.267 V (scratch operating point). Its gate-drain capacitance and conductance coupled OUT into nb, which biases every conveyor, the DDCC and the output amplifier, and closed a second loop from OUT through the conveyors' bias currents, Z, the DDCC and the output amplifier back to OUT, whose resonance showed in every loop's return ratio. The stability bench then held OUT at VREF, opened the conveyors only as a pair and read the first falling crossing, so it passed. Read at OUT near 0.2 V, VREF and 1.6 V, each conveyor opened on its own side at full scale and the least margin taken over every crossing (commit 10ab912, ``signoff sim`` of the stability bench at five corners), the conveyor loop read 26.3 deg, the DDCC 35.0 deg and the output amplifier 39.0 deg at ff_hot, and the conveyor loop 31.1 deg to 41.7 deg at the other corners. The first attempt held: the sink became 400/2 on a bias leg of its own at a fifth of the nb density (commit eee9177), and the same bench reads at least 53.9 deg for each conveyor on its own side at full scale (ff_cold, 1.7 V, -35 mV), 58.2 deg for the DDCC and 63.0 deg for the output amplifier at every output level, while the conveyors' common-mode loop with OUT at VREF stays the least, 46.8 deg at ff_hot and 0.7 V (``signoff run`` of the models configuration on commit eee9177, extracted conveyor and network). With OUT near 0.2 V the bandwidth at ss_cold fell by up to 0.43 MHz, where the second loop had lifted it (the CI run of commit de92cbd against ``signoff sim`` of the ac bench at ss_cold on commit eee9177).
 * A block bench with an assumed 0.3 pF on the inverting input read 61 deg, and a bench with a real DDCC read 73 deg at the first 0 dB crossing, which lay in a notch of the loop gain. The stability bench opens the loop by double injection in the whole signal path.
 
 Bandwidth and settling of the macro
@@ -672,11 +673,11 @@ The estimates take a MOSFET as nf·(L + 0.58)·(W/nf + 0.36) um2 times 2.5, a re
 Benches
 -------
 
-* The first stability bench opened both conveyors with an L-C break and injected into one at a time. The other conveyor's X was then open-loop, so each side saw R2 into a high-impedance node and read -89 deg to -4 deg. The loops are now opened by a series voltage source and a shunt current source at each sense gate, the two injections are combined, and the two conveyors are opened together, in phase for the common-mode loop and in antiphase for the differential loop.
+* The first stability bench opened both conveyors with an L-C break and injected into one at a time. The other conveyor's X was then open-loop, so each side saw R2 into a high-impedance node and read -89 deg to -4 deg. The loops are now opened by a series voltage source and a shunt current source at each sense gate and the two injections are combined. With no differential input the two conveyors are opened together, in phase for the common-mode loop and in antiphase for the differential loop. At full scale they sit at different operating points, where a pair opening is no return ratio, so each is opened alone on its own side.
 * Whole-amplifier DC sweeps that stepped the differential input inside the common-mode sweep needed about 1,100 Newton iterations a point. Sweeping the common mode inside the differential step halves that.
 * A DC sweep under signoff's settings restarts every point from gmin stepping, so the 71-point gain sweep took up to 330 s and the CMRR sweep 145 s a sample. dcgain, gain_mc and cmrr now ramp the common mode at 10 mV/us (25 mV/us for gain_mc) in a transient and read OUT at each common mode. The ramp gives the gain of the DC sweep within 0.03% at tt and 0.06% at ss_cold.
 * While the stage was one drawn cell, the stability bench read the conveyor loops from the closed-loop response H = V(X)/V(Y) as H/(1 - H), which read up to 27 degrees above double injection. With the conveyor and the network drawn as separate leaves, the bench opens both conveyors at their sense pins by double injection on the extracted leaves, in common and in differential mode. On the extracted leaves this costs about four times the simulation time of the closed-loop estimate, because every AC run solves its own operating point.
-* The DDCC and output-amplifier loops, whose inputs sit near VREF whatever the input common mode, and the conveyor with the test bus on, are read at both ends of the range and in the middle rather than at every 0.1 V.
+* The DDCC and output-amplifier loops, whose inputs sit near VREF whatever the input common mode, and the conveyor with the test bus on, are read at 0.2 V, 0.9 V and VDD - 0.2 V of common mode rather than at every 0.1 V. There every loop is read with OUT near 0.2 V, VREF and 1.6 V (differential input -35 mV, 0 and +35 mV). Each figure is the least margin over every unity-gain crossing from 100 kHz to 1 GHz, so a second crossing near a resonance counts.
 * Under the shared harness the noise figure halved, because vdiff is half the differential input. The bench prints twice the input noise.
 * The powerdown bench now drops the normal enable with power-down, as the register does.
 * The ac bench runs every common mode at OUT near VREF, 0.2 V and 1.6 V (vdiff of 0, -17.5 mV and +17.5 mV), and a copy of R4 and C4 alone beside the core prints that corner's own R4 C4 pole (``rc_pole_mhz``), the resistor units' own capacitance included. signoff runs each corner alone, so the ratio of the bandwidth between the highest and the lowest corner is read from the run's table.
@@ -687,7 +688,7 @@ Benches
 CPU budget
 ~~~~~~~~~~
 
-The budget below is the run time of each bench summed over its runs in the sign-off run of the models configuration on commit 0df95a4 (pass 12, C4 at 0.32 pF) (``signoff run``, eight runs at a time on eight cores, so each run is slower than alone). The whole run took 39 minutes, 31 of them for the rows and 8 for the three planted faults, which is over the 25 minutes aimed at. The CI run of commit 658bede took 47 minutes in all, 32 of them for the rows of the models configuration and 12 for its faults. The analog configurations of the input stage's leaves take about a minute together.
+The budget below is the run time of each bench summed over its runs in the sign-off run of the models configuration on commit 0df95a4 (pass 12, C4 at 0.32 pF) (``signoff run``, eight runs at a time on eight cores, so each run is slower than alone). The whole run took 39 minutes, 31 of them for the rows and 8 for the three planted faults, which is over the 25 minutes aimed at. The CI run of commit 658bede took 47 minutes in all, 32 of them for the rows of the models configuration and 12 for its faults. The ``signoff run`` of the models configuration on commit eee9177, whose stability bench reads every loop at three output levels, took 78 minutes, 61 of them for the rows and 17 for the faults. The analog configurations of the input stage's leaves take about a minute together.
 
 .. list-table:: Run time of each bench, five corners and 30 mismatch samples
    :header-rows: 1
@@ -735,7 +736,7 @@ The budget below is the run time of each bench summed over its runs in the sign-
      - 246
      -
 
-The offset bench solves six operating points a sample, each through gmin stepping on the extracted leaves, and the stability bench about 84 AC runs a corner, each with its own operating point. Those two are where the next minutes can come from.
+The offset bench solves six operating points a sample, each through gmin stepping on the extracted leaves, and the stability bench 128 to 136 AC runs a corner (two for each of its 64 to 68 loops), each with its own operating point, which took 25 to 31 minutes a corner, eight runs at a time, in the ``signoff run`` of commit eee9177. The stability bench has a 60-minute limit. Those two are where the next minutes can come from.
 
 
 .. include:: crossings.rst

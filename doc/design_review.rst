@@ -247,3 +247,8 @@ The plan was reviewed before any circuit was sized, by working concrete cases th
      - serious
      - Standard-vt MON and MZN, a longer input pair, larger fold loads and DDCC mirror give 2.0 mV, which leaves offset_spread open.
      - offset, offset_spread
+   * - G2
+     - At OUT = 0.2 V the sink left saturation, coupling OUT into shared nb; three loops fell to 26-39 deg at ff_hot.
+     - serious
+     - Sink 400/2 on its own leg, a fifth of nb density.
+     - stability rows, three output levels

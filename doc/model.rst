@@ -69,7 +69,7 @@ The two poles reproduce the -3 dB point of the two block runs in cascade, so the
 Bench results
 -------------
 
-Model bench at every corner on the present circuit (the ``model`` bench of the CI run of commit 658bede, extracted conveyor and network leaves). Every figure except the core bandwidth comes from the model or its fit.
+Model bench at every corner on the present circuit (the ``model`` bench of the ``signoff run`` of commit eee9177, extracted conveyor and network leaves). Every figure except the core bandwidth comes from the model or its fit.
 
 .. list-table::
    :header-rows: 1
@@ -81,41 +81,41 @@ Model bench at every corner on the present circuit (the ``model`` bench of the C
      - ff_cold
      - ff_hot
    * - bw_error_pct (%)
-     - 0.38
-     - -0.01
-     - 0.37
-     - 0.00
-     - -0.07
+     - -1.11
+     - -1.28
+     - -0.96
+     - -1.68
+     - -1.51
    * - model bandwidth (MHz)
-     - 9.09
-     - 5.89
-     - 6.14
-     - 15.61
-     - 14.93
+     - 8.99
+     - 5.82
+     - 6.06
+     - 15.59
+     - 14.89
    * - core bandwidth (MHz)
-     - 9.06
-     - 5.89
+     - 9.09
+     - 5.90
      - 6.12
-     - 15.60
-     - 14.94
+     - 15.86
+     - 15.12
    * - pole 1, front end (MHz)
-     - 10.51
-     - 6.47
-     - 6.93
-     - 20.07
-     - 19.56
+     - 10.47
+     - 6.45
+     - 6.90
+     - 20.05
+     - 19.53
    * - pole 2, output amplifier (MHz)
-     - 23.99
-     - 19.38
-     - 17.70
-     - 31.44
-     - 29.10
+     - 23.17
+     - 18.27
+     - 16.81
+     - 31.39
+     - 28.95
    * - gain (V/V)
      - 20.058
      - 20.083
      - 20.035
      - 20.056
-     - 20.002
+     - 20.003
    * - offset, no mismatch (mV)
      - 0.074
      - 0.102
@@ -123,13 +123,13 @@ Model bench at every corner on the present circuit (the ``model`` bench of the C
      - 0.062
      - 0.098
    * - supply current (mA)
-     - 1.296
-     - 0.993
-     - 1.301
-     - 1.507
-     - 1.993
+     - 1.285
+     - 0.980
+     - 1.292
+     - 1.497
+     - 1.989
 
-The front end's Z current follows the conveyors' output current, which includes what charges the X nodes, so above its first pole the front end's magnitude falls slowly while its phase keeps falling, and a pole placed at its own -3 dB frequency lies well above the one that shapes the core's edge. The model's offset is the nominal circuit's systematic offset. The spread over mismatch is the offset row's (sigma 1.99 mV at tt in the CI run of commit 658bede).
+The front end's Z current follows the conveyors' output current, which includes what charges the X nodes, so above its first pole the front end's magnitude falls slowly while its phase keeps falling, and a pole placed at its own -3 dB frequency lies well above the one that shapes the core's edge. The model's offset is the nominal circuit's systematic offset. The spread over mismatch is the offset row's (sigma 2.02 mV at tt in the ``signoff run`` of commit eee9177).
 
 The figures of the previous front end, on which the row was missed, follow.
 
@@ -252,7 +252,7 @@ Attempts at the bandwidth row
      - -10.1
      - -8.5
 
-Attempt 1 was the first version of the bench, whose block product lay 5% to 12% under the core, so its model error was not kept. Attempts 2 and 3 use the block AC records of the model bench at every corner on commit f624d1b; attempt 3 was computed from those records outside the bench. Both blocks are flat well into their band and then fall steeply, and at ff_hot the front end dips and recovers before its -3 dB point. One real pole placed at the -3 dB point loses gain too early, and one fitted to the magnitude overshoots the flat part at tt, so no single-pole reading of those two blocks met +/-10% at every corner. The class-AB front end then met the row with the method of attempt 2 (within 2.8% in the CI run of commit c544f4e), until the longer input pair of the offset pass took it to 11.5% at ff_cold and 17.2% at ff_hot (CI run of commit 67eba55), because that front end's own -3 dB frequency lies well above the one that shapes the core's edge. Each block's magnitude at the -3 dB frequency of the two blocks together, the bench's method now, gives -0.07% to 0.38% (table above).
+Attempt 1 was the first version of the bench, whose block product lay 5% to 12% under the core, so its model error was not kept. Attempts 2 and 3 use the block AC records of the model bench at every corner on commit f624d1b; attempt 3 was computed from those records outside the bench. Both blocks are flat well into their band and then fall steeply, and at ff_hot the front end dips and recovers before its -3 dB point. One real pole placed at the -3 dB point loses gain too early, and one fitted to the magnitude overshoots the flat part at tt, so no single-pole reading of those two blocks met +/-10% at every corner. The class-AB front end then met the row with the method of attempt 2 (within 2.8% in the CI run of commit c544f4e), until the longer input pair of the offset pass took it to 11.5% at ff_cold and 17.2% at ff_hot (CI run of commit 67eba55), because that front end's own -3 dB frequency lies well above the one that shapes the core's edge. Each block's magnitude at the -3 dB frequency of the two blocks together, the bench's method now, gave -0.07% to 0.38% in the CI run of commit 658bede, and gives -0.96% to -1.68% (table above) since the output sink has its own bias leg, which moved the output amplifier's pole (23.99 MHz to 23.17 MHz at tt) and the core's -3 dB frequency (9.06 MHz to 9.09 MHz at tt) apart; the cause within the two block runs was not traced.
 
 Load-step record
 ----------------

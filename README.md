@@ -18,43 +18,43 @@ Two rail-to-rail CCII+ conveyors copy INP and INN onto their X nodes, so the dif
 
 ## Results
 
-The table is spec/table.md of the CI run (`.ci/run` on a clean clone of commit 658bede with an empty HOME and a copy of the shared folder beside it, 2026-12-26, 47 minutes), with the source of each figure put in its status in place of signoff's own wording, which reads 'on the schematic' for every row whose bench also holds blocks that are not drawn. Every analog row simulates the input stage's two drawn leaves, the conveyor and the R1/R2 network, from their extracted netlists (capacitance only) and the other blocks from their schematics, and the whole-circuit benches (top, matrix) simulate the register as routed by the OpenROAD flow. In the same run `signoff/conveyor.toml`, `signoff/input_network.toml` and `signoff/input_stage.toml` ended SIGNOFF PASS (no DRC error, LVS matches, the conveyor's Z/X current gain 0.9956 to 0.9984, 2·R1/R2 of 5.000 and G1 of 4.955 to 4.978 on the extracted leaves, and the planted layout fault network_wire caught by LVS). The three planted faults of the models configuration were caught: divider_tap by inject_gain (-39.2%), ddcc_miller by bandwidth (3.18 MHz at ss_cold) and atb_code_11 by logic_bench (7856 failures). The specification holds the DC CMRR on the schematic, where the worst of 30 samples at tt reads 51.5 dB (sample 21, `signoff sim signoff/indrailsense.toml cmrr --corner tt --schematic --samples 30` on commit 67eba55, whose circuit is that of commit 658bede, all blocks from their schematics); the table's 53.9 dB comes from the extracted leaves. The offset row holds every sample within 6 mV, but the project's own row offset_spread, the mean ± 3 sigma of the same samples, reaches -6.11 mV. The three stability rows name OUT near 0.2 V, VREF and 1.6 V and the least margin over every crossing, but their bench holds OUT at VREF and reads the first crossing of each loop, so their 'met' says nothing of OUT near 0.2 V, where a run of each loop opened alone at its sense gate, outside this project's benches, reads three loops below 45 deg at ff_hot; `signoff/pending` lists this as stability_output_levels. The rows that are missed stand in `signoff/pending` with their reasons and recorded attempts, so the verdict of the models configuration is SIGNOFF OPEN. The datasheet, `doc/datasheet.rst`, gives every row with its corner and run.
+The table is spec/table.md of `signoff run signoff/indrailsense.toml` on commit eee9177 (2026-12-26, 78 minutes, eight runs at a time), with the source of each figure put in its status in place of signoff's own wording, which reads 'on the schematic' for every row whose bench also holds blocks that are not drawn. Every analog row simulates the input stage's two drawn leaves, the conveyor and the R1/R2 network, from their extracted netlists (capacitance only) and the other blocks from their schematics, and the whole-circuit benches (top, matrix) simulate the register as routed by the OpenROAD flow. In the CI run of commit 658bede (`.ci/run` on a clean clone), whose drawn leaves are those of commit eee9177, `signoff/conveyor.toml`, `signoff/input_network.toml` and `signoff/input_stage.toml` ended SIGNOFF PASS (no DRC error, LVS matches, the conveyor's Z/X current gain 0.9956 to 0.9984, 2·R1/R2 of 5.000 and G1 of 4.955 to 4.978 on the extracted leaves, and the planted layout fault network_wire caught by LVS). In the run of the table the three planted faults of the models configuration were caught: divider_tap by inject_gain (-39.2%), ddcc_miller by bandwidth (3.15 MHz at ss_cold) and atb_code_11 by logic_bench (7856 failures). The specification holds the DC CMRR on the schematic, where the worst of 30 samples at tt reads 51.5 dB (sample 21, `signoff sim signoff/indrailsense.toml cmrr --corner tt --schematic --samples 30` on commit 67eba55, all blocks from their schematics, before the output sink had its own bias leg, and not run again since); the table's 53.9 dB comes from the extracted leaves and reads the same on both circuits. The offset row holds every sample within 6 mV, but the project's own row offset_spread, the mean ± 3 sigma of the same samples, reaches -6.12 mV. The stability bench reads every loop with OUT near 0.2 V, VREF and 1.6 V at 0.2 V, 0.9 V and VDD - 0.2 V of common mode, opens each conveyor on its own side at full scale, and takes the least margin over every unity-gain crossing. The rows that are missed stand in `signoff/pending` with their reasons and recorded attempts, so the verdict of the models configuration is SIGNOFF OPEN. The datasheet, `doc/datasheet.rst`, gives every row with its corner and run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Gain, full scale, untrimmed, at every common mode from 0.2 V to VDD-0.2 V; input stage extracted | at least 19.7, at most 20.3 | 20.232 | V/V | ff_hot | 19.851 | 20.232 | met (extracted conveyor and network leaves, other blocks schematic) |
-| -3 dB bandwidth into 2 pF at 0.2 V, 0.9 V and VDD-0.2 V common mode, with OUT near 0.2 V, VREF and 1.6 V; input stage extracted | at least 5 | 5.3884 | MHz | ss_cold | 5.3884 | 20.331 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Settling to 1% after a 20 mV input step at 0.9 V common mode, whole circuit | at most 250 | 167.26 | ns | ss_cold | 77.55 | 167.26 | met (extracted conveyor and network leaves, other blocks schematic) |
+| -3 dB bandwidth into 2 pF at 0.2 V, 0.9 V and VDD-0.2 V common mode, with OUT near 0.2 V, VREF and 1.6 V; input stage extracted | at least 5 | 5.3498 | MHz | ss_cold | 5.3498 | 19.123 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Settling to 1% after a 20 mV input step at 0.9 V common mode, whole circuit | at most 250 | 166.66 | ns | ss_cold | 79.66 | 166.66 | met (extracted conveyor and network leaves, other blocks schematic) |
 | DC CMRR over 0.2 V to VDD-0.2 V, worst of the mismatch run | at least 50 | 53.936 | dB | tt sample 25 | 53.936 | 86.263 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Input offset at 0.9 V common mode, untrimmed, worst of the mismatch run | at least -6, at most 6 | -5.0461 | mV | tt sample 24 | -5.0461 | 2.562 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Shorted-input readback minus the input offset, worst of the mismatch run | at least -0.3, at most 0.3 | -0.0045424 | mV | tt sample 18 | -0.0045424 | 0.0044787 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Input offset at 0.9 V common mode, untrimmed, worst of the mismatch run | at least -6, at most 6 | -4.3617 | mV | tt sample 19 | -4.3617 | 2.9952 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Shorted-input readback minus the input offset, worst of the mismatch run | at least -0.3, at most 0.3 | 0.006046 | mV | tt sample 4 | -0.0057044 | 0.006046 | met (extracted conveyor and network leaves, other blocks schematic) |
 | Gain read from the injected step against the normal-mode gain | at least -0.5, at most 0.5 | -0.062353 | % | ff_hot | -0.062353 | -0.044618 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Supply current in normal mode, from a transient | at most 1.6 | 1.2983 | mA | tt | 1.2983 | 1.2983 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Gain of the whole circuit after power-up and a register write, typical corner | at least 19.7, at most 20.3 | 20.043 | V/V | tt | 20.043 | 20.043 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Supply current in normal mode, from a transient | at most 1.6 | 1.2869 | mA | tt | 1.2869 | 1.2869 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Gain of the whole circuit after power-up and a register write, typical corner | at least 19.7, at most 20.3 | 20.044 | V/V | tt | 20.044 | 20.044 | met (extracted conveyor and network leaves, other blocks schematic) |
 | Gain of the whole circuit after power-up and a register write, every corner | at least 19.7, at most 20.3 | 20.065 | V/V | ss_cold | 19.982 | 20.065 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Phase margin of each conveyor's X loop, at every common mode, with OUT near 0.2 V, VREF and 1.6 V, least over every unity-gain crossing | at least 45 | 47.029 | deg | ff_hot | 47.029 | 85.377 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Phase margin of the DDCC X loop, with OUT near 0.2 V, VREF and 1.6 V, least over every unity-gain crossing | at least 45 | 58.924 | deg | ff_cold | 58.924 | 60.682 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Phase margin of the output amplifier loop with its feedback network and 2 pF, with OUT near 0.2 V, VREF and 1.6 V, least over every unity-gain crossing | at least 45 | 67.697 | deg | ff_cold | 67.697 | 79.959 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Time for the bias current to settle within 5% after the supply ramp ends, and after power-down is released | at most 10 | 3.401 | us | ss_cold tramp=1e-06 | 0 | 3.401 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Model bandwidth against the transistors' at the same corner | at least -10, at most 10 | 0.3754 | % | tt | -0.0659 | 0.3754 | met (model against the core with its extracted leaves) |
+| Phase margin of each conveyor's X loop, at every common mode, with OUT near 0.2 V, VREF and 1.6 V, least over every unity-gain crossing | at least 45 | 46.841 | deg | ff_hot | 46.841 | 87.742 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Phase margin of the DDCC X loop, with OUT near 0.2 V, VREF and 1.6 V, least over every unity-gain crossing | at least 45 | 58.219 | deg | ff_hot | 58.219 | 67.581 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Phase margin of the output amplifier loop with its feedback network and 2 pF, with OUT near 0.2 V, VREF and 1.6 V, least over every unity-gain crossing | at least 45 | 62.952 | deg | ff_cold | 62.952 | 77.395 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Time for the bias current to settle within 5% after the supply ramp ends, and after power-down is released | at most 10 | 3.49 | us | ss_cold tramp=1e-06 | 0 | 3.49 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Model bandwidth against the transistors' at the same corner | at least -10, at most 10 | -1.6796 | % | ff_cold | -1.6796 | -0.9562 | met (model against the core with its extracted leaves) |
 | Failures of the self-checking register bench | at most 0 | 0 |  | tt | 0 | 0 | met (RTL and synthesised netlist in Icarus) |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met (RTL and synthesised netlist in Icarus) |
 | Routing violations after the OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met (routed register, OpenROAD flow and OpenSTA) |
 | Worst setup slack at the slow corner with a 5% derate | at least 0 | 11.988 | ns | tt | 11.988 | 11.988 | met (routed register, OpenROAD flow and OpenSTA) |
 | Worst hold slack at the fast corner with a 5% derate | at least 0 | 0.186 | ns | tt | 0.186 | 0.186 | met (routed register, OpenROAD flow and OpenSTA) |
 | DC CMRR over the full range, worst of the mismatch run | at least 60 | 53.936 | dB | tt sample 25 | 53.936 | 86.263 | missed (extracted conveyor and network leaves, other blocks schematic) (stretch) |
-| Input-referred noise from 1 kHz to 5 MHz, rms, estimated from .noise | at most 100 | 146.07 | uV | ss_hot | 97.786 | 146.07 | missed (extracted conveyor and network leaves, other blocks schematic) (stretch) |
-| Gain at every common mode over the mismatch run, resistor ratios included | at least 19.7, at most 20.3 | 20.384 | V/V | tt sample 6 | 19.628 | 20.384 | missed (extracted conveyor and network leaves, other blocks schematic) |
-| Input offset at 0.9 V common mode, mean plus and minus three sigma of the mismatch run | at least -6, at most 6 | -6.1084 | mV | tt, 3sigma of 30 samples | -6.1084 | 5.8088 | missed (extracted conveyor and network leaves, other blocks schematic) |
+| Input-referred noise from 1 kHz to 5 MHz, rms, estimated from .noise | at most 100 | 146.08 | uV | ss_hot | 97.79 | 146.08 | missed (extracted conveyor and network leaves, other blocks schematic) (stretch) |
+| Gain at every common mode over the mismatch run, resistor ratios included | at least 19.7, at most 20.3 | 20.381 | V/V | tt sample 6 | 19.626 | 20.381 | missed (extracted conveyor and network leaves, other blocks schematic) |
+| Input offset at 0.9 V common mode, mean plus and minus three sigma of the mismatch run | at least -6, at most 6 | -6.1193 | mV | tt, 3sigma of 30 samples | -6.1193 | 6.0052 | missed (extracted conveyor and network leaves, other blocks schematic) |
 | Small-signal CMRR at 0.9 V common mode and 1 kHz, worst of the mismatch run | at least 50 | 59.106 | dB | tt sample 4 | 59.106 | 93.362 | met (extracted conveyor and network leaves, other blocks schematic) |
 | Time from one test switch opening to the next one closing, at every write, ATB change and reset, with the routed register | at least 0 | 3.219 | ns | ff_cold | 3.219 | 31.041 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Overshoot of OUT after each 20 mV input step at 0.9 V common mode, percent of the step, whole circuit | at most 20 | 0 | % | tt | 0 | 0 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Settling to 1% after full-scale steps (-35 mV to +35 mV and back) at 0.35 V and 1.4 V common mode, each level held 3 us | at most 250 | 189.86 | ns | ss_cold | 71.3 | 189.86 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Core supply current in power-down, averaged from 23 us to 28 us after the power-down edge | at most 1 | 0.0037167 | uA | tt | 0.0037167 | 0.0037167 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Core supply current in power-down at every corner, averaged from 23 us to 28 us after the power-down edge | at most 1 | 0.017965 | uA | ff_hot | 0.0037167 | 0.017965 | met (extracted conveyor and network leaves, other blocks schematic) (stretch) |
-| OUT in power-down, from full scale, averaged from 23 us to 28 us after the power-down edge | at least -50, at most 50 | 0.00026498 | mV | ff_hot | 6.1289e-05 | 0.00026498 | met (extracted conveyor and network leaves, other blocks schematic) |
-| Peak OUT error after 100 mV common-mode steps in 10 ns at 0.9 V and 17.5 mV, and after a droop with a load step | at most 70 | 116.93 | mV | ff_cold | 29.168 | 116.93 | missed (extracted conveyor and network leaves, other blocks schematic) |
-| Time for OUT to return within 1% after each common-mode step and after the droop with a load step | at most 250 | 172 | ns | ss_cold | 69.66 | 172 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Overshoot of OUT after each 20 mV input step at 0.9 V common mode, percent of the step, whole circuit | at most 20 | 0.01 | % | ff_cold | 0 | 0.01 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Settling to 1% after full-scale steps (-35 mV to +35 mV and back) at 0.35 V and 1.4 V common mode, each level held 3 us | at most 250 | 173.08 | ns | ss_cold | 73.89 | 173.08 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Core supply current in power-down, averaged from 23 us to 28 us after the power-down edge | at most 1 | 0.0037325 | uA | tt | 0.0037325 | 0.0037325 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Core supply current in power-down at every corner, averaged from 23 us to 28 us after the power-down edge | at most 1 | 0.018004 | uA | ff_hot | 0.0037325 | 0.018004 | met (extracted conveyor and network leaves, other blocks schematic) (stretch) |
+| OUT in power-down, from full scale, averaged from 23 us to 28 us after the power-down edge | at least -50, at most 50 | -0.0060736 | mV | ss_hot | -0.0060736 | -0.002281 | met (extracted conveyor and network leaves, other blocks schematic) |
+| Peak OUT error after 100 mV common-mode steps in 10 ns at 0.9 V and 17.5 mV, and after a droop with a load step | at most 70 | 117.77 | mV | ff_cold | 29.311 | 117.77 | missed (extracted conveyor and network leaves, other blocks schematic) |
+| Time for OUT to return within 1% after each common-mode step and after the droop with a load step | at most 250 | 172.51 | ns | ss_cold | 69.75 | 172.51 | met (extracted conveyor and network leaves, other blocks schematic) |
 
 ## Pins
 
