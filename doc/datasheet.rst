@@ -159,7 +159,7 @@ The same design bench, run at every corner on commit 1e4aea5 (schematic), holds 
 
 The supply current of this bench is averaged over the last microsecond of each mode, 4 us after the change. At ss_cold and ss_hot the highest figure is the one after the wake-up (4.8% and 6.9% above normal mode), because MON's quasi-floating gate recovers from VSS slowly.
 
-The supply current is not steady across a mode change. In the design bench ``modes`` at tt (``signoff sim benches/design.toml modes --corner tt`` on commit 3eacd3c, schematic), each change between the powered modes draws a peak of 1.60 mA to 1.76 mA, and the power-down edge 2.11 mA. At the wake-up from power-down the core draws up to 8.5 mA, 0.28 us after the release and above 4 mA for about 35 ns, then carries a ringing near 85 MHz of up to 1.5 mA peak to peak that dies out within about 0.4 us, and stays above 1.6 mA for 0.45 us in all while the loops and their capacitors charge. OUT is clamped to VSS all the while. The supply of the macro must hold its level against this inrush, which is far above the 1.6 mA of the normal-mode row. The other corners were not run on the present circuit.
+The supply current is not steady across a mode change. In the design bench ``modes`` at tt (``signoff sim benches/design.toml modes --corner tt --schematic`` on the circuit of commit eee9177), each change between the powered modes draws a peak of 1.59 mA to 1.75 mA, and the power-down edge 2.11 mA. At the wake-up from power-down the core draws up to 7.1 mA, 0.26 us after the release and above 4 mA for about 22 ns, then carries a ringing of up to 0.8 mA peak to peak that dies out within about 0.4 us, and stays above 1.6 mA for 0.38 us in all while the loops and their capacitors charge. OUT is clamped to VSS all the while. The supply of the macro must hold its level against this inrush, which is far above the 1.6 mA of the normal-mode row. The other corners were not run on the present circuit.
 
 Analog test bus
 ~~~~~~~~~~~~~~~

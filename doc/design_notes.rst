@@ -43,7 +43,7 @@ Bias-good reaches the clamp through a delay: a small copy of the unit current ch
 Every mode in turn
 ~~~~~~~~~~~~~~~~~~
 
-On the present class-AB conveyor the same bench at tt (``signoff sim benches/design.toml modes --corner tt`` on commit 3eacd3c, schematic) reads OUT as 1.2527 V in normal mode, 0.9015 V shorted, 1.3027 V and 0.5012 V injected (20.04 V/V from the steps), 1.2889 V and 1.2173 V with X_P and X_N on ATB, 11 nV in power-down and 1.2527 V after the wake-up. Every change between normal, shorted and injected modes is within 0.025% of its final level 250 ns after the edge, and switching X_P onto ATB holds OUT above 1.7 V for 0.29 us while the tester bus charges. The core draws 1.291 mA to 1.301 mA in every powered mode and 4.4 nA in power-down, with peaks of 1.60 mA to 1.76 mA at the mode changes and 2.11 mA at the power-down edge, where OUT rises to 1.56 V before the clamp takes it. At the wake-up the core current peaks at 8.5 mA 0.28 us after the release, then rings near 85 MHz with up to 1.5 mA peak to peak for about 0.4 us, and is above 1.6 mA for 0.45 us in all; on commit c3a1b57 the same bench read a 5.74 mA peak. Which loop rings while the bias comes up was not traced. The clamp holds OUT at VSS through it and lets go 2.48 us after the release, and OUT peaks at 1.38 V. The rest of this section describes the previous conveyor.
+On the present class-AB conveyor, with the output sink on its own bias leg, the same bench at tt (``signoff sim benches/design.toml modes --corner tt --schematic`` on the circuit of commit eee9177) reads OUT as 1.2527 V in normal mode, 0.9015 V shorted, 1.3027 V and 0.5012 V injected (20.04 V/V from the steps), 1.2889 V and 1.2173 V with X_P and X_N on ATB, -14 uV in power-down and 1.2527 V after the wake-up. Every change between normal, shorted and injected modes is within 0.025% of its final level 250 ns after the edge, and switching X_P onto ATB holds OUT above 1.7 V for 0.29 us while the tester bus charges. The core draws 1.283 mA to 1.289 mA in every powered mode and 4.4 nA in power-down, with peaks of 1.59 mA to 1.75 mA at the mode changes and 2.11 mA at the power-down edge, where OUT rises to 1.31 V before the clamp takes it (1.56 V with the sink on nb, commit 3eacd3c). At the wake-up the core current peaks at 7.1 mA 0.26 us after the release, is above 4 mA for 22 ns, rings for about 0.4 us with up to 0.8 mA peak to peak in the 50 ns to 500 ns after the peak (8.5 mA and 2.1 mA by the same reading on commit 3eacd3c), and is above 1.6 mA for 0.38 us in all. Which loop rings while the bias comes up was not traced. The clamp holds OUT at VSS through it and lets go 2.58 us after the release, and OUT peaks at 1.35 V. The rest of this section describes the previous conveyor.
 
 The design bench ``modes`` steps the core through normal, shorted, inject +, inject -, X_P and X_N on ATB (with the normal switch on), 8 us of power-down and a wake-up, 4 us each, through the kit inverters of the bench harness, at 0.9 V and 17.5 mV of differential input. Its run at tt on commit 9d296b3 (schematic conveyors, the design configuration) read OUT as 1.2525 V in normal mode, 0.9034 V shorted, 1.3002 V and 0.5053 V injected (a gain of 19.87 from the steps), 1.2852 V and 1.2169 V with X_P and X_N on ATB, ATB at 0.8993 V and 0.8821 V, 1.3 uV in power-down and 1.2510 V after the wake-up. The core drew 0.956 mA to 0.969 mA in every mode that is powered up, and 3.9 nA in power-down. What the waveforms show beside those figures:
 
@@ -476,7 +476,7 @@ Failures
 Output amplifier
 ----------------
 
-The output amplifier has a folded-cascode first stage with an nfet_01v8_lvt pair (6/0.5) on a 60 uA tail and a pfet_01v8 output device (320/0.5) that runs in weak inversion, so it keeps some gain with 0.1 V across it at OUT = 1.6 V and VDD = 1.7 V. The tail has its own low-density bias (10 uA into a 16/2 diode), so its saturation voltage stays under the pair at ss_hot. A 190 uA sink (400/2) sets the falling slew into 2 pF and C4. It has a bias leg of its own, a 10 uA pb copy into a 20/2 diode at a fifth of the nb density, so its VDSAT stays under 0.2 V and OUT at the bottom of its swing reaches no bias that the conveyors and the DDCC share. Miller compensation is 1.07 pF with a 2.4 kohm nulling resistor, so the tail slews the Miller capacitor at about 56 V/us. The output amplifier drew 309 uA at tt (block scratch bench ``current``, commit 2e40569), and the sink's bias leg adds 10 uA.
+The output amplifier has a folded-cascode first stage with an nfet_01v8_lvt pair (6/0.5) on a 60 uA tail and a pfet_01v8 output device (320/0.5) that runs in weak inversion, so it keeps some gain with 0.1 V across it at OUT = 1.6 V and VDD = 1.7 V. The tail has its own low-density bias (10 uA into a 16/2 diode), so its saturation voltage stays under the pair at ss_hot. A sink of about 200 uA (400/2; 203 uA at tt with OUT at VREF, scratch operating point on commit eee9177, against 224 uA for the former 80/2 on nb) sets the falling slew into 2 pF and C4. It has a bias leg of its own, a 10 uA pb copy into a 20/2 diode at a fifth of the nb density, so its VDSAT stays under 0.2 V and OUT at the bottom of its swing reaches no bias that the conveyors and the DDCC share. Miller compensation is 1.07 pF with a 2.4 kohm nulling resistor, so the tail slews the Miller capacitor at about 56 V/us. The output amplifier drew 309 uA at tt (block scratch bench ``current``, commit 2e40569), and the sink's bias leg adds 10 uA.
 
 C4 (0.42 pF, 14.4 um square) across R4 sets the macro's bandwidth. Because the DDCC's Z output is a current source, the output loop's feedback factor is close to 1 at high frequency. At OUT = VREF the loop crosses over at 4.6 to 5.1 times the R4·C4 pole of the same corner. At the ends of the swing the crossover falls to 2.0 to 3.8 times, least at OUT = 1.6 V at ss_hot (14 MHz), where the output PMOS has 0.1 V across it.
 

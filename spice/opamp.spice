@@ -12,9 +12,11 @@ xmbp3 nt pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58
 xmbn3 nt nt vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ low density
 
 * sink bias
-* the sink has a leg of its own at a fifth of the nb density, so its vdsat
-* stays under 0.2 V at every corner, and out at the bottom of its swing reaches
-* no bias that the conveyors and the ddcc share
+* the sink has a leg of its own at a fifth of the nb density, so it stays
+* saturated at out = 0.2 V (vdsat 0.13 V at ff_hot, 0.08 V at ss_cold and
+* ss_hot), and out at the bottom of its swing reaches no bias that the
+* conveyors and the ddcc share. the leg has no power-down device: pb at vdd
+* cuts its 10 uA, and the diode pulls the sink gate down to leakage level
 xmbp4 ns pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA
 xmbn4 ns ns vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ a fifth of the nb density, sink ratio 20
 
@@ -36,7 +38,7 @@ cwo1 o1 vss 5f $ wire load
 
 * output stage
 xmo out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86 $ weak inversion, gain at 0.1 V vsd
-xmsink out ns vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 $ 190 uA, falling slew into 2 pF and c4; vdsat 0.13 V at ff_hot, saturated at out = 0.2 V
+xmsink out ns vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 $ 200 uA at tt, falling slew into 2 pF and c4; 400/2 keeps vdsat under 0.2 V
 cwout out vss 10f $ wire load
 
 * miller compensation
