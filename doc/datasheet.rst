@@ -122,8 +122,8 @@ The same design bench, run at every corner on commit 1e4aea5 (schematic), holds 
      - inject +
      - inject -
      - gain from the steps (V/V)
-     - VDD powered (mA)
-     - VDD in power-down, 7 us after the edge (nA)
+     - Core VDD powered (mA)
+     - Core VDD in power-down, 7 us after the edge (nA)
    * - tt
      - 1.2525
      - 0.9034
@@ -157,7 +157,7 @@ The same design bench, run at every corner on commit 1e4aea5 (schematic), holds 
      - 1.472 to 1.485
      - 7.3
 
-The supply current of this bench is averaged over the last microsecond of each mode, 4 us after the change. At ss_cold and ss_hot the highest figure is the one after the wake-up (4.8% and 6.9% above normal mode), because MON's quasi-floating gate recovers from VSS slowly.
+The core supply current of this bench is averaged over the last microsecond of each mode, 4 us after the change. At ss_cold and ss_hot the highest figure is the one after the wake-up (4.8% and 6.9% above normal mode), because MON's quasi-floating gate recovers from VSS slowly.
 
 The supply current is not steady across a mode change. In the design bench ``modes`` at tt (``signoff sim benches/design.toml modes --corner tt --schematic`` on the circuit of commit eee9177), each change between the powered modes draws a peak of 1.59 mA to 1.75 mA, and the power-down edge 2.11 mA. At the wake-up from power-down the core draws up to 7.1 mA, 0.26 us after the release and above 4 mA for about 22 ns, then carries a ringing of up to 0.8 mA peak to peak that dies out within about 0.4 us, and stays above 1.6 mA for 0.38 us in all while the loops and their capacitors charge. OUT is clamped to VSS all the while. The supply of the macro must hold its level against this inrush, which is far above the 1.6 mA of the normal-mode row. The other corners were not run on the present circuit.
 
@@ -205,17 +205,17 @@ R_on is largest near 0.9 V, where neither device of the gate is far above thresh
 Power-down
 ~~~~~~~~~~
 
-In power-down every bias node and output gate is pulled to its off rail, every input switch opens and OUT is clamped to VSS. The currents below are the averages from 23 us to 28 us after the power-down edge, from the powerdown bench (``signoff sim signoff/indrailsense.toml powerdown`` at every corner on commit 1e4aea5, input stage extracted). VREF current flows into the macro.
+In power-down every bias node and output gate is pulled to its off rail, every input switch opens and OUT is clamped to VSS. The VDD currents below are the analog core's alone. They leave out the test register, which shares the VDD pin, stays powered in power-down and draws far more than the core at the slow corners. Each power-down figure is the average from 23 us to 28 us after the power-down edge, and the last column is the average from 0.5 us to 50 ns before the edge. The figures come from the powerdown bench (``signoff sim signoff/indrailsense.toml powerdown`` at every corner on commit 1e4aea5, input stage extracted). VREF current flows into the macro.
 
 .. list-table:: Power-down
    :header-rows: 1
    :widths: 16 21 21 21 21
 
    * - Corner
-     - VDD (nA)
+     - Core VDD (nA)
      - VREF (nA)
      - OUT (uV)
-     - VDD before power-down (mA)
+     - Core VDD before power-down (mA)
    * - tt
      - 2.08
      - 0.12
@@ -237,7 +237,7 @@ In power-down every bias node and output gate is pulled to its off rail, every i
      - 0.20
      - 1.468
 
-The VDD figures match the CI run of commit 3390d2d (rows powerdown_current and powerdown_current_corners). The VREF current is printed by the bench as ``iref_pd_ua`` and has no row.
+The core VDD figures match the CI run of commit 3390d2d (rows powerdown_current and powerdown_current_corners). The VREF current is printed by the bench as ``iref_pd_ua`` and has no row.
 
 Input switch leakage
 ~~~~~~~~~~~~~~~~~~~~
