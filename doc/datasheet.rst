@@ -3,7 +3,7 @@ IndRailSense datasheet
 
 IndRailSense is a current-mode instrumentation amplifier hard macro for per-rail current telemetry, built with SKY130 1.8 V devices. It amplifies the drop across a core-rail shunt by +20 V/V into the 2 pF sampling capacitor of the following ADC, with at least 5 MHz of bandwidth, over an input common mode from 0.2 V to VDD - 0.2 V. Two rail-to-rail CCII+ conveyors copy INP and INN onto their X nodes, so the differential input flows through R2 as a current. Class-AB mirrors copy that current to the Z nodes, where R1 returns it to VREF. A DDCC forces the difference of the two Z voltages across R3 and delivers the same current into the virtual ground of a two-stage Miller amplifier, whose feedback resistor R4 sets OUT. The gain is a ratio of res_high_po unit counts, 2·R1/R2 · R4/R3 = 5 · 4, and OUT rises when INP is above INN. A serial test register lets the production tester short the inputs, inject a known step, route an X node to the analog test bus (ATB) or power the macro down.
 
-Every figure below names the run that made it and says whether it comes from the extracted layout, the schematic or the model. In the sign-off configuration (``signoff/indrailsense.toml``) the input stage's two drawn leaves, the conveyor and the R1/R2 network, are simulated from their extracted netlists (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. The design benches (``benches/design.toml``) simulate every block from its schematic. The electrical characteristics, the supply current, the area of the input stage and the model figures come from runs of the present circuit, with its class-AB conveyor. The sections on wake-up, the test modes, the test bus, power-down, switch leakage, noise, CMRR against frequency, headroom and the typical curves give runs of the previous conveyor (quasi-floating MON gate, commit c044d17 and earlier), each named where it is given, and were not run again on the present one, except the supply current across the mode changes and the wake-up, which the modes bench gives at tt on the present circuit.
+Every figure below names the run that made it and says whether it comes from the extracted layout, the schematic or the model. In the sign-off configuration (``signoff/indrailsense.toml``) the input stage's two drawn leaves, the conveyor and the R1/R2 network, are simulated from their extracted netlists (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. The design benches (``benches/design.toml``) simulate every block from its schematic. The electrical characteristics, the supply current, power-down, the area of the input stage and the model figures come from runs of the present circuit, with its class-AB conveyor. The sections on wake-up, the test modes, the test bus, switch leakage, noise, CMRR against frequency, headroom and the typical curves give runs of the previous conveyor (quasi-floating MON gate, commit c044d17 and earlier), each named where it is given, and were not run again on the present one, except the supply current across the mode changes and the wake-up, which the modes bench gives at tt on the present circuit, and the output sink's headroom row.
 
 Pins
 ----
@@ -205,7 +205,7 @@ R_on is largest near 0.9 V, where neither device of the gate is far above thresh
 Power-down
 ~~~~~~~~~~
 
-In power-down every bias node and output gate is pulled to its off rail, every input switch opens and OUT is clamped to VSS. The VDD currents below are the analog core's alone. They leave out the test register, which shares the VDD pin, stays powered in power-down and draws far more than the core at the slow corners. Each power-down figure is the average from 23 us to 28 us after the power-down edge, and the last column is the average from 0.5 us to 50 ns before the edge. The figures come from the powerdown bench (``signoff sim signoff/indrailsense.toml powerdown`` at every corner on commit 1e4aea5, input stage extracted). VREF current flows into the macro.
+In power-down every bias node and output gate is pulled to its off rail, every input switch opens and OUT is clamped to VSS. The VDD currents below are the analog core's alone. They leave out the test register, which shares the VDD pin, stays powered in power-down and draws far more than the core at the slow corners. Each power-down figure is the average from 23 us to 28 us after the power-down edge, and the last column is the average from 0.5 us to 50 ns before the edge. The figures come from the powerdown bench of the CI run of commit 1bc671f (``.ci/run`` on a clean clone, extracted conveyor and network, other blocks schematic). Positive VREF current flows into the macro.
 
 .. list-table:: Power-down
    :header-rows: 1
@@ -217,27 +217,32 @@ In power-down every bias node and output gate is pulled to its off rail, every i
      - OUT (uV)
      - Core VDD before power-down (mA)
    * - tt
-     - 2.08
-     - 0.12
-     - -0.23
-     - 0.951
+     - 3.73
+     - -0.08
+     - -3.31
+     - 1.282
    * - ss_cold
-     - 2.87
-     - 0.04
-     - -0.22
-     - 0.724
+     - 5.00
+     - -0.05
+     - -3.18
+     - 0.977
    * - ss_hot
-     - 6.00
-     - 0.32
-     - -0.20
-     - 0.959
+     - 11.35
+     - -0.11
+     - -6.07
+     - 1.289
+   * - ff_cold
+     - 3.74
+     - -0.28
+     - -2.28
+     - 1.493
    * - ff_hot
-     - 6.83
-     - 0.75
-     - 0.20
-     - 1.468
+     - 18.00
+     - 0.33
+     - -4.43
+     - 1.985
 
-The core VDD figures match the CI run of commit 3390d2d (rows powerdown_current and powerdown_current_corners). The VREF current is printed by the bench as ``iref_pd_ua`` and has no row.
+The core VDD figures are those of the rows powerdown_current and powerdown_current_corners, and OUT is that of the row powerdown_output. The VREF current is printed by the bench as ``iref_pd_ua`` and has no row. On the previous conveyor the same bench read 2.1 nA to 6.8 nA of core VDD current (commit 1e4aea5). Which devices carry the present leakage was not read.
 
 Input switch leakage
 ~~~~~~~~~~~~~~~~~~~~

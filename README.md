@@ -18,7 +18,7 @@ Two rail-to-rail CCII+ conveyors copy INP and INN onto their X nodes, so the dif
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/indrailsense.toml` on commit eee9177 (2026-12-26, 78 minutes, eight runs at a time), with the source of each figure put in its status in place of signoff's own wording, which reads 'on the schematic' for every row whose bench also holds blocks that are not drawn. Every analog row simulates the input stage's two drawn leaves, the conveyor and the R1/R2 network, from their extracted netlists (capacitance only) and the other blocks from their schematics, and the whole-circuit benches (top, matrix) simulate the register as routed by the OpenROAD flow. In the CI run of commit 658bede (`.ci/run` on a clean clone), whose drawn leaves are those of commit eee9177, `signoff/conveyor.toml`, `signoff/input_network.toml` and `signoff/input_stage.toml` ended SIGNOFF PASS (no DRC error, LVS matches, the conveyor's Z/X current gain 0.9956 to 0.9984, 2·R1/R2 of 5.000 and G1 of 4.955 to 4.978 on the extracted leaves, and the planted layout fault network_wire caught by LVS). In the run of the table the three planted faults of the models configuration were caught: divider_tap by inject_gain (-39.2%), ddcc_miller by bandwidth (3.15 MHz at ss_cold) and atb_code_11 by logic_bench (7856 failures). The specification holds the DC CMRR on the schematic, where the worst of 30 samples at tt reads 51.5 dB (sample 21, `signoff sim signoff/indrailsense.toml cmrr --corner tt --schematic --samples 30` on commit 67eba55, all blocks from their schematics, before the output sink had its own bias leg, and not run again since); the table's 53.9 dB comes from the extracted leaves and reads the same on both circuits. The offset row holds every sample within 6 mV, but the project's own row offset_spread, the mean ± 3 sigma of the same samples, reaches -6.12 mV. The stability bench reads every loop with OUT near 0.2 V, VREF and 1.6 V at 0.2 V, 0.9 V and VDD - 0.2 V of common mode, opens each conveyor on its own side at full scale, and takes the least margin over every unity-gain crossing. The rows that are missed stand in `signoff/pending` with their reasons and recorded attempts, so the verdict of the models configuration is SIGNOFF OPEN. The datasheet, `doc/datasheet.rst`, gives every row with its corner and run.
+The table is spec/table.md of the CI run (`.ci/run` on a clean clone of commit 1bc671f with an empty HOME and a copy of the shared folder beside it, 2026-12-27, 78 minutes), whose circuit is that of commit eee9177, with the source of each figure put in its status in place of signoff's own wording, which reads 'on the schematic' for every row whose bench also holds blocks that are not drawn. Every analog row simulates the input stage's two drawn leaves, the conveyor and the R1/R2 network, from their extracted netlists (capacitance only) and the other blocks from their schematics, and the whole-circuit benches (top, matrix) simulate the register as routed by the OpenROAD flow. In the same run `signoff/conveyor.toml`, `signoff/input_network.toml` and `signoff/input_stage.toml` ended SIGNOFF PASS (no DRC error, LVS matches, the conveyor's Z/X current gain 0.9956 to 0.9984, 2·R1/R2 of 5.000 and G1 of 4.955 to 4.978 on the extracted leaves, and the planted layout fault network_wire caught by LVS). The three planted faults of the models configuration were caught: divider_tap by inject_gain (-39.2%), ddcc_miller by bandwidth (3.15 MHz at ss_cold) and atb_code_11 by logic_bench (7856 failures). The specification holds the DC CMRR on the schematic, where the worst of 30 samples at tt reads 51.5 dB (sample 21, `signoff sim signoff/indrailsense.toml cmrr --corner tt --schematic --samples 30` on commit 67eba55, all blocks from their schematics, before the output sink had its own bias leg, and not run again since); the table's 53.9 dB comes from the extracted leaves and reads the same on both circuits. The offset row holds every sample within 6 mV, but the project's own row offset_spread, the mean ± 3 sigma of the same samples, reaches -6.12 mV. The stability bench reads every loop with OUT near 0.2 V, VREF and 1.6 V at 0.2 V, 0.9 V and VDD - 0.2 V of common mode, opens each conveyor on its own side at full scale, and takes the least margin over every unity-gain crossing. The rows that are missed stand in `signoff/pending` with their reasons and recorded attempts, so the verdict of the models configuration is SIGNOFF OPEN. The datasheet, `doc/datasheet.rst`, gives every row with its corner, from `signoff run signoff/indrailsense.toml` on commit eee9177, whose table is the same as this one in every row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
